@@ -1,0 +1,136 @@
+# Netlists of the VCO fixture and the whole channel, as deck lines
+
+namespace eval fixture {
+    # source impedance of every driven pin, in squares of 0.35 um high-resistance poly
+    variable source_length 10
+    variable edge 10e-9
+}
+
+# A pin driven through a poly resistor (about 10 kohm) from a voltage source, or from several
+# sources in series when value is a list of source texts (two tones).
+proc fixture::drive {name node value {series 0}} {
+    variable source_length
+    if {!$series} {
+        set value [list $value]
+    }
+    set lines {}
+    set lower 0
+    set index 0
+    foreach text $value {
+        set upper ${node}_src$index
+        lappend lines "V$name$index $upper $lower $text"
+        set lower $upper
+        incr index
+    }
+    lappend lines "XR$name $lower $node 0 sky130_fd_pr__res_high_po_0p35 l=$source_length"
+    return $lines
+}
+
+# Six DAC bits of a two's complement code.
+proc fixture::code_bits {code} {
+    if {![string is integer -strict $code] || $code < -32 || $code > 31} {
+        error "code out of range: $code"
+    }
+    lmap bit {0 1 2 3 4 5} {expr {(($code & 63) >> $bit) & 1}}
+}
+
+# PWL text of a pin that follows a list of {start level} steps, with real edges. Levels are
+# numbers or parameter expressions such as {vdd}.
+proc fixture::steps {steps} {
+    variable edge
+    set points {}
+    set previous {}
+    foreach step $steps {
+        lassign $step start level
+        if {$previous eq ""} {
+            lappend points 0 $level
+        } elseif {$level ne $previous} {
+            lappend points $start $previous [expr {$start + $edge}] $level
+        }
+        set previous $level
+    }
+    if {[llength $points] == 2} {
+        return [lindex $points 1]
+    }
+    return "pwl([join $points { }])"
+}
+
+# Supplies, trim pins and input bias common to every fixture.
+proc fixture::common {trim_code} {
+    set lines [list "Vdda vdda 0 {vdd}" "Vddd vddd 0 {vddd}" "Vssd vssd 0 0"]
+    foreach bit [trim::bits $trim_code] index {0 1 2 3} {
+        lappend lines {*}[fixture::drive trim$index trim$index "{vdd*$bit}"]
+    }
+    return $lines
+}
+
+# The VCO fixture: bias, both pairs, the three DACs with codes from sources, the transconductor
+# with its inputs at 0.6 V, and the counter logic as the clock load. segments is a list of
+# {start aa ba ab}: from each start time the three DACs hold those codes. The outputs of DACs
+# BA and AB reach the summing nodes through 0 V sources that serve as ammeters
+# (i(vm_ba_p) is the current that DAC BA's outp sinks from the minus ring of pair A).
+proc fixture::vco {trim_code segments} {
+    set lines [fixture::common $trim_code]
+    lappend lines {*}[fixture::drive inp inp 0.6] {*}[fixture::drive inn inn 0.6]
+    lappend lines {*}[fixture::drive rst rst_n 0] {*}[fixture::drive oct0 oct0 0] \
+        {*}[fixture::drive oct1 oct1 0]
+    foreach dac {aa ba ab} column {1 2 3} {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            set steps {}
+            foreach segment $segments {
+                set level [lindex [fixture::code_bits [lindex $segment $column]] $bit]
+                lappend steps [list [lindex $segment 0] [expr {$level ? "{vdd}" : 0}]]
+            }
+            lappend lines {*}[fixture::drive ${dac}$bit ${dac}$bit [fixture::steps $steps]]
+        }
+    }
+    lappend lines \
+        "Xbias vdda 0 trim0 trim1 trim2 trim3 ipa ipb iab iba iaa igm bias" \
+        "Xpa vdda 0 ipa sap san clk_ap clk_an vco_pair" \
+        "Xpb vdda 0 ipb sbp sbn clk_bp clk_bn vco_pair" \
+        "Xgm vdda 0 inp inn sap san igm trim0 trim1 trim2 trim3 transconductor" \
+        "Xaa vdda 0 iaa aa0 aa1 aa2 aa3 aa4 aa5 san sap dac" \
+        "Xba vdda 0 iba ba0 ba1 ba2 ba3 ba4 ba5 ba_p ba_n dac" \
+        "Xab vdda 0 iab ab0 ab1 ab2 ab3 ab4 ab5 ab_p ab_n dac" \
+        "Vm_ba_p san ba_p 0" "Vm_ba_n sap ba_n 0" "Vm_ab_p sbp ab_p 0" "Vm_ab_n sbn ab_n 0" \
+        "Xlogic vddd vssd rst_n oct0 oct1 clk_ap clk_an clk_bp clk_bn la0 la1 la2 la3 la4 la5 lb0 lb1 lb2 lb3 lb4 lb5 counter_logic" \
+        "Cw_sap sap 0 20f" "Cw_san san 0 20f" "Cw_sbp sbp 0 20f" "Cw_sbn sbn 0 20f"
+    return $lines
+}
+
+# The whole channel with its input from sources through the source impedance.
+# input_plus, input_minus: lists of source texts (PWL or SIN), in series on each input.
+proc fixture::channel {trim_code input_plus input_minus reset_release} {
+    set lines [fixture::common $trim_code]
+    lappend lines {*}[fixture::drive inp inp $input_plus 1] {*}[fixture::drive inn inn $input_minus 1]
+    lappend lines {*}[fixture::drive rst rst_n [fixture::steps [list {0 0} [list $reset_release "{vdd}"]]]]
+    lappend lines {*}[fixture::drive oct0 oct0 0] {*}[fixture::drive oct1 oct1 0]
+    lappend lines "Xchannel vdda 0 vddd vssd inp inn trim0 trim1 trim2 trim3 oct0 oct1 rst_n clk_ap clk_an clk_bp clk_bn a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 channel"
+    return $lines
+}
+
+# Edge times of the four restored clocks after a run that wrote them with wrdata.
+proc fixture::clock_edges {path} {
+    set data [waves::read_wrdata $path {ap an bp bn}]
+    set time [dict get $data time]
+    set threshold [expr {[spice::env SIGNOFF_VDD] / 2.0}]
+    set edges [dict create]
+    foreach ring {ap an bp bn} {
+        dict set edges $ring [phase::rising_edges $time [dict get $data $ring] $threshold]
+    }
+    return $edges
+}
+
+# Mean frequency of every ring between two times; a ring with too few edges reads 0 Hz.
+proc fixture::frequencies {edges start stop} {
+    set result [dict create]
+    dict for {ring times} $edges {
+        set kept [lmap t $times {expr {$t >= $start && $t <= $stop ? $t : [continue]}}]
+        if {[llength $kept] < 3} {
+            dict set result $ring 0.0
+        } else {
+            dict set result $ring [expr {([llength $kept] - 1) / ([lindex $kept end] - [lindex $kept 0])}]
+        }
+    }
+    return $result
+}

@@ -1,0 +1,86 @@
+# Ring phase from edge times
+
+namespace eval phase {}
+
+# Rising crossings of a sampled waveform through a threshold, linearly interpolated.
+proc phase::rising_edges {time values threshold} {
+    set count [llength $time]
+    if {$count != [llength $values]} {
+        error "time and value lists differ in length"
+    }
+    set edges {}
+    set previous_time [lindex $time 0]
+    set previous_value [lindex $values 0]
+    for {set i 1} {$i < $count} {incr i} {
+        set t [lindex $time $i]
+        set v [lindex $values $i]
+        if {$previous_value < $threshold && $v >= $threshold} {
+            set fraction [expr {($threshold - $previous_value) / double($v - $previous_value)}]
+            lappend edges [expr {$previous_time + $fraction * ($t - $previous_time)}]
+        }
+        set previous_time $t
+        set previous_value $v
+    }
+    return $edges
+}
+
+# Continuous phase in cycles at each sample time: the edge count plus the fraction of the
+# current period. Times outside the first and last edge are an error.
+proc phase::at_times {edges times} {
+    set edge_count [llength $edges]
+    if {$edge_count < 2} {
+        error "fewer than two edges"
+    }
+    set result {}
+    set k 0
+    foreach t $times {
+        if {$t < [lindex $edges 0] || $t > [lindex $edges end]} {
+            error "time $t lies outside the edges"
+        }
+        while {$k < $edge_count - 2 && [lindex $edges [expr {$k + 1}]] <= $t} {
+            incr k
+        }
+        set start [lindex $edges $k]
+        set stop [lindex $edges [expr {$k + 1}]]
+        lappend result [expr {$k + ($t - $start) / ($stop - $start)}]
+    }
+    return $result
+}
+
+# Uniform grid from start to stop in steps.
+proc phase::grid {start stop step} {
+    if {$step <= 0 || $stop <= $start} {
+        error "empty grid"
+    }
+    set times {}
+    set count [expr {int(floor(($stop - $start) / $step + 1e-9))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend times [expr {$start + $i * $step}]
+    }
+    return $times
+}
+
+# Phase difference (plus ring minus minus ring) in cycles on the given grid.
+proc phase::difference {edges_plus edges_minus times} {
+    set plus [phase::at_times $edges_plus $times]
+    set minus [phase::at_times $edges_minus $times]
+    set result {}
+    foreach p $plus m $minus {
+        lappend result [expr {$p - $m}]
+    }
+    return $result
+}
+
+# Mean frequency over the edges at or after a time.
+proc phase::frequency {edges {after 0.0}} {
+    set kept {}
+    foreach t $edges {
+        if {$t >= $after} {
+            lappend kept $t
+        }
+    }
+    if {[llength $kept] < 3} {
+        error "fewer than three edges after $after s"
+    }
+    return [expr {([llength $kept] - 1) / ([lindex $kept end] - [lindex $kept 0])}]
+}

@@ -1,0 +1,97 @@
+# Running ngspice from a command bench
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# A finite number as ngspice prints it (Tcl itself would also take nan and inf).
+proc spice::number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# A variable of the sign-off environment; a missing one stops the bench.
+proc spice::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set: run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# Header and netlist lines that open every deck of a command bench. The netlist holds the
+# bench's cells with the counter logic and its kit cells. With reference set, the
+# kit's tt section at 1.6 V and 27 C stands in for the corner's header.
+proc spice::preamble {{reference 0}} {
+    variable root
+    set lines {}
+    if {$reference} {
+        set pdk [spice::env PDK_ROOT]
+        lappend lines ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
+        lappend lines ".temp 27" ".param vdd=1.6" ".param vddd=1.6"
+    } else {
+        lappend lines ".include [spice::env SIGNOFF_HEADER]"
+    }
+    lappend lines ".include [spice::env SIGNOFF_NETLIST]"
+    return $lines
+}
+
+# Write a deck, run ngspice on it and return the figures that it echoes as "FIG name value".
+# Any error in the log, a non-zero exit or a missing figure stops the bench.
+proc spice::run {name lines expected} {
+    set directory [spice::env SIGNOFF_DIR]
+    set deck [file join $directory $name.sp]
+    set log [file join $directory $name.log]
+    set channel [open $deck w]
+    puts $channel "* $name"
+    puts $channel [join $lines \n]
+    puts $channel ".end"
+    close $channel
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set text [spice::slurp $log]
+    if {$status} {
+        error "ngspice failed on $deck: $message"
+    }
+    set figures [spice::parse $text $log]
+    foreach figure $expected {
+        if {![dict exists $figures $figure]} {
+            error "$log: figure $figure missing"
+        }
+    }
+    return $figures
+}
+
+proc spice::slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Figures echoed by a deck, after a scan for the failures that ngspice reports but survives.
+proc spice::parse {text source} {
+    foreach pattern {
+        {(?i)\merror\M} {(?i)timestep too small} {(?i)singular matrix}
+        {(?i)simulation interrupted} {(?i)doanalyses}
+    } {
+        if {[regexp -line $pattern $text line]} {
+            error "$source reports a failure: [string trim $line]"
+        }
+    }
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^FIG\s+(\S+)\s+(\S+)\s*$} $line -> name value]} {
+            if {![spice::number $value]} {
+                error "$source: figure $name is not a number: $value"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Print a figure for signoff, as "name = value".
+proc spice::report {name value} {
+    if {![spice::number $value]} {
+        error "figure $name is not a number: $value"
+    }
+    puts [format "%s = %.6g" $name $value]
+}
