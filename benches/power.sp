@@ -5,7 +5,7 @@
 .include ../build/logic/counter_logic.spice
 
 *** options
-.option method=gear
+.option method=gear trtol=20 cshunt=1e-15
 
 *** sources
 Vdda vdda 0 {vdd}
@@ -33,7 +33,7 @@ Xchannel vdda 0 vddd vssd inp inn trim0 trim1 trim2 trim3 oct0 oct1 rst_n
 .save i(vdda) i(vddd) v(clk_ap)
 
 *** analysis
-.tran 2n 150u
+.tran 20n 150u
 .meas tran idda avg i(vdda) from=100u to=150u
 .meas tran iddd avg i(vddd) from=100u to=150u
 .meas tran analog_uw param='-idda*vdd*1e6'

@@ -27,21 +27,19 @@ Xaa vdda 0 iaa 0 0 0 0 0 0 san sap dac
 Xba vdda 0 iba 0 0 0 0 0 0 san sap dac
 Xab vdda 0 iab 0 0 0 0 0 0 sbp sbn dac
 
-*** live operating point
-.nodeset v(xbias.replica)={vdd-0.80} v(xbias.rbottom)={vdd-0.80} v(xbias.copy)=0.56
-+ v(xbias.core)=0.35 v(xbias.trimmed)=0.44 v(xbias.master)={vdd-0.80} v(xbias.alive)={vdd}
-+ v(xbias.dead)=0
-
 *** saves
 .save i(vddb) v(clk_ap)
 
 *** control
 .control
 set num_threads=1
+* The transient runs first: a transient after the operating point would start from it even
+* with uic.
+tran 0.1u 1m uic
 op
 let ilive = -i(vddb)
 set live = "$&ilive"
-tran 0.1u 1m uic
+setplot tran1
 let ibias = -i(vddb)
 let deviation = abs(ibias / $live - 1)
 meas tran tlast when deviation=0.05 cross=LAST
@@ -51,11 +49,17 @@ let live_na = $live * 1e9
 let end_na = iend * 1e9
 echo "live_na = $&live_na"
 echo "end_na = $&end_na"
+* a bias of a few hundred nA; under 100 nA the operating point found no live state
+if live_na < 100
+  echo "no live operating point"
+  let settle_us = 1000
+else
 if dend > 0.05
   echo "bias current not within 5% of the live operating point at the end of the run"
   let settle_us = 1000
 else
   let settle_us = tlast * 1e6
+end
 end
 echo "settle_us = $&settle_us"
 .endc

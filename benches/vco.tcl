@@ -20,9 +20,9 @@ proc run_fixture {name segments windows stop reference} {
     set wave [file join [spice::env SIGNOFF_DIR] $name.wave]
     set lines [spice::preamble $reference]
     lappend lines {*}[fixture::vco $trim_code $segments]
-    lappend lines ".options method=gear reltol=1e-4" ".tran 5n $stop" ".control" "set num_threads=1" \
+    lappend lines [spice::options] ".control" "set num_threads=1" \
         "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn) v(vdda) v(sap) v(san) v(sbp) v(sbn) i(vm_ba_p) i(vm_ba_n) i(vm_ab_p) i(vm_ab_n)" \
-        "run" "wrdata $wave v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)"
+        "tran 20n $stop" "wrdata $wave v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)"
     set expected {}
     set index 0
     foreach window $windows {
@@ -125,7 +125,7 @@ switch $mode {
         spice::report ratio_to_typical $worst_ratio
     }
     mismatch {
-        set corner [lindex [run_fixture mismatch {{0 0 0 0}} {{10e-6 30e-6}} 30e-6 0] 0]
+        set corner [lindex [run_fixture mismatch {{0 0 0 0}} {{8e-6 25e-6}} 25e-6 0] 0]
         set vdd [spice::env SIGNOFF_VDD]
         set oscillating 0
         foreach ring $rings {

@@ -3,14 +3,15 @@
 namespace eval channel {
     # code steps of the search and their windows
     variable step 8
-    variable segment 20e-6
-    variable settle 8e-6
+    variable segment 12e-6
+    variable settle 5e-6
     # reset release of the whole channel
     variable release 5e-6
 }
 
 # Predicted centre and Q at a trim code from one VCO fixture run: DACs BA and AB step by
-# +-step codes together (each feeds its own pair), then DAC AA alone.
+# +-step codes together (each feeds its own pair), then DAC AA alone. The counters are held in
+# reset here.
 proc channel::predict_at {code} {
     variable step
     variable segment
@@ -22,8 +23,8 @@ proc channel::predict_at {code} {
     set wave [file join [spice::env SIGNOFF_DIR] search_$code.wave]
     set lines [spice::preamble]
     lappend lines {*}[fixture::vco $code $segments]
-    lappend lines ".options method=gear reltol=1e-4" ".tran 5n $stop" ".control" "set num_threads=1" \
-        "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "run" \
+    lappend lines [spice::options] ".control" "set num_threads=1" \
+        "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "tran 20n $stop" \
         "wrdata $wave v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "quit" ".endc"
     spice::run search_$code $lines {}
     set edges [fixture::clock_edges $wave]
@@ -69,8 +70,8 @@ proc channel::run {name code input_plus input_minus stop} {
     set lines [spice::preamble]
     lappend lines ".include [file join $spice::root cells channel.spice]"
     lappend lines {*}[fixture::channel $code $input_plus $input_minus $release]
-    lappend lines ".options method=gear" ".tran 20n $stop" ".control" "set num_threads=1" \
-        "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "run" \
+    lappend lines [spice::options] ".control" "set num_threads=1" \
+        "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "tran 20n $stop" \
         "wrdata $wave v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "quit" ".endc"
     spice::run $name $lines {}
     return [fixture::clock_edges $wave]

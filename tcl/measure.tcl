@@ -1,6 +1,6 @@
 # Measurement procedures of the benches
-set here [file dirname [info script]]
-foreach part {waves phase fit trim spice} {
-    source [file join $here $part.tcl]
-}
-unset here part
+apply {{directory} {
+    foreach part {waves phase fit trim spice} {
+        uplevel #0 [list source [file join $directory $part.tcl]]
+    }
+}} [file dirname [info script]]

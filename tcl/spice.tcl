@@ -34,6 +34,13 @@ proc spice::preamble {{reference 0}} {
     return $lines
 }
 
+# Simulator options of every fixture and channel deck. The kit's cell netlists carry no junction
+# or wire capacitance, and without some capacitance on their internal nodes the flip-flops
+# miscount under gear integration, so every node gets 1 fF, our estimate of its wiring.
+proc spice::options {} {
+    return ".options method=gear trtol=20 cshunt=1e-15"
+}
+
 # Write a deck, run ngspice on it and return the figures that it echoes as "FIG name value".
 # Any error in the log, a non-zero exit or a missing figure stops the bench.
 proc spice::run {name lines expected} {

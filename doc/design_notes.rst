@@ -1,0 +1,147 @@
+Design notes
+============
+
+These notes keep every design failure met so far, with its cause and the fix, and the run-time
+measurements that size the long benches. Figures come from schematic runs in ngspice 45 on the
+sky130A models; each names its run.
+
+Ring oscillator and restorer
+----------------------------
+
+Rest frequency against ring gain
+   With 13 um² of gate a stage the ring reached K_v = 5 kHz/nA but rested at 1.55 MHz at tt.
+   The ring's f(I) is sublinear (f grows as about I^0.83, because the rail and the gate capacitance
+   both rise with current), so K_v is only about 0.83·f/I, and 1.0 MHz with 5 kHz/nA is not
+   possible at 250 nA. The long channel runs cost time in proportion to the ring frequency, so we
+   went back to 24 um² a stage (1.02 to 1.03 MHz at tt in the ``vco`` bench, run with
+   ``signoff sim ... vco --corner tt``) and raised the DAC unit to 3.75 nA and the damping unit
+   to 1.25 nA, which keeps ω0 = 2·K_v·I_u near 2π·4 kHz with K_v near 3.3 kHz/nA.
+
+Ring gain is not linear over the trim range
+   K_v is 14 to 16% above its rest value at 0.5·I_r (block runs of the pair with ideal sinks),
+   against ±10% in the plan. This follows from the same sublinearity and is not fixed. The trim
+   search measures the step gain at the code it picks, so the centre is still set from the real gain.
+
+Cross-coupled level shifter drew 0.93 uA
+   Adjacent ring phases are both low for a whole stage delay, and the ring's edges take about
+   100 ns, so the shifter's pfets fought its nfets for that long. Weak cross-coupled nfets
+   (0.42/8 to 0.42/20) still drew 1 to 2 uA. The restorer is now a window circuit: five nodes,
+   each pulled up while two phases two stages apart are both low and pulled down by the window
+   four delays later, so pull-up and pull-down never overlap.
+
+Window pfets oscillated on their own at fast
+   Low-Vt pfets of 0.42/0.35 leak about 0.25 uA at zero gate drive at ff and 70 C, and the five
+   window nodes ran as a ring of their own at 12 to 26 MHz. L = 1 cuts the leakage to a few nA.
+   Standard-Vt and high-Vt pfets did not switch at all at the 0.57 to 0.62 V rail.
+
+Rest frequency over the corners
+   The ``vco`` bench at trim code 8 gives a lowest ring of 1.021 MHz at tt, 0.882 MHz at slow
+   (ratio to tt 0.855) and 0.995 MHz at fast (0.974). At the crossing ff, 70 C and 1.4 V
+   (``--corner fast --at vdd=1.4 --at vddd=1.4``) it gives 0.997 MHz (0.972). Every ratio lies in the
+   0.83 to 1.33 window of the plan, slow with the least margin. The ``vco_gain`` bench gives
+   K_v = 3.23 to 3.27 kHz/nA at tt and a worst ratio to tt of 0.909 at slow and 0.940 at fast.
+
+Halves of a pair lock together (open)
+   The two rings of a pair lock to one frequency when their currents differ by less than about
+   0.25 nA (pair block run at tt). The coupling path is the shared starving gate, fed by ripple
+   on each summing node through the starving devices' gate-drain capacitance. A separate diode per
+   ring removes the lock. The dead band is a fifteenth of one DAC unit, so it is left for the next
+   revision, where a cascode on the starving devices is the candidate fix.
+
+Restorer power over budget (open)
+   The four restorers draw about 0.96 uA at tt, 1.8 V and code 15 in block runs at the earlier
+   1.55 MHz sizing, against 0.7 uA in the plan, most of it the 59 fF clock load at the ring rate.
+   The 1.0 MHz sizing lowers this; the ``power`` bench holds the whole analog total to 8 uW.
+
+Bias
+----
+
+Inverter-stack replica did not follow the ring
+   A pfet and nfet diode stack matched the ring's rail only near 0.1 nA a square, because the rail
+   is set by switching and not by crowbar current. A diode of 30 pfet units stands in for the rail.
+
+No headroom at 1.4 V and 0 C
+   The replica voltage, a copy device's Vsg and its saturation voltage exceeded the supply. The copy
+   pair is now wide, low-Vt and in its own wells, and the replica runs at a low current density.
+
+Mirror ratios between different geometries moved with the corner
+   In weak inversion, ratios between W = 0.42 and W = 8 devices moved 6 to 30% over the corners.
+   Every ratio is now a count of identical units.
+
+Weak-inversion nfet mirrors moved 17% a volt
+   Drain-induced barrier lowering made the outputs follow the supply at fast. The units on nodes that
+   follow vdda are self-cascoded, and the outputs come from the pfet family of the replica.
+
+Slow start from the output gate bus
+   The master bus charged from vdda on 23 nA and took 145 us to settle. A switch ties the master
+   to the replica while the start-up runs, which brings the settling time to about 46 us.
+
+The bias starts from leakage at tt and fast
+   Without its start-up device the loop still starts from leakage, late, at tt (379 us) and fast
+   (218 us) in the bias block runs. A device that held the core at 0 V until the start-up had run
+   was tried, so that a missing start-up device would show at every corner. It made the bias
+   depend on its start-up circuit where it did not have to, so it was removed. A dead start-up is
+   caught at slow, where leakage cannot start the loop within the run.
+
+Transconductor trimmed twice
+   The transconductor's output mirrors carry the trim, and its tail came from a trimmed bias output,
+   so G_m followed the square of the trim law (×0.51 at code 0). The bias now feeds the
+   transconductor from the untrimmed replica.
+
+Benches
+-------
+
+Start-up bench started from the live state
+   ``.nodeset`` values became the initial state of the ``uic`` transient in ngspice, so the bias
+   began at its live voltages with the supply at 0 V and was pushed into a dead state above the
+   rail. Without the node set the same happened whenever the operating point was solved before the
+   transient: a ``uic`` transient starts from the last solution, so at slow the sense node began at
+   1.48 V, the start-up never fired and the bias stayed dead (0.52 nA against 348 nA). The deck now
+   runs the transient first and solves the operating point afterwards, and takes a live current
+   under 100 nA as no live operating point. The ``startup`` bench then settles in 37 to 40 us at tt,
+   slow and fast (``signoff sim ... startup`` at each corner).
+
+Start-up device removed
+   As a check of the start-up row, the slow ``startup`` deck was run once by hand with the start-up
+   device deleted from a copy of the bias. The operating point still found the live state
+   (348 nA), the transient stayed dead (0.47 nA at 1 ms), and the deck printed a settling time of
+   1000 us, which fails the 500 us limit. The planted fault that does this in CI is not built yet.
+
+Power deck ran its transient twice
+   A ``.tran`` line in the netlist and a ``run`` command in the control block each started the
+   analysis. The deck now has no control block.
+
+Counters miscounted in the whole-channel run
+   The first ring-down at tt (gear integration, reltol 1e-3, trtol 20) ran away: pair A's phase
+   difference reached 139 counts and xB −37, and the codes jumped between small values and the
+   clamp for microseconds at a time. The gate netlist itself is right: an Icarus run of the same
+   Yosys netlist on the kit's Verilog models, with four clocks at 1.0, 1.2, 1.1 and 1.0 MHz, counts
+   exactly. In ngspice, with the same clocks from pulse sources, the counters of two rings stopped
+   after their first count under gear integration at reltol 1e-3, with a 20 ns or a 2 ns step
+   ceiling. They counted correctly under gear at reltol 1e-4 and under trapezoidal integration, but
+   reltol 1e-4 made the channel run about four times slower, and trapezoidal integration put pulses
+   as short as 87 ns on the restored clocks of the whole channel. The kit's cell netlists carry no
+   junction or wire capacitance, so the latches' inner nodes hold almost no charge. With 1 fF on
+   every node (ngspice's ``cshunt``, our estimate of each node's wiring until the layout exists)
+   the counters count correctly under gear at reltol 1e-3 and trtol 20. Every fixture and channel
+   deck now uses that setting.
+
+Trapezoidal ringing on the start-up sense node
+   With trapezoidal integration the supply current alternated by ±17% while the node voltages were
+   right. Every deck uses gear integration.
+
+Run time
+--------
+
+Whole channel, 20 us at tt
+   Measured with ``/usr/bin/time -v`` on a 20 us transient of the whole channel at tt, 1.6 V,
+   27 C, trim code 15, gear integration and a 20 ns step ceiling (the ``power`` deck shortened):
+   340 s of CPU time and a peak resident size of 1.09 GB. Of that, 155 s went into ngspice's
+   subcircuit and parameter expansion of the 3,369 logic transistors and the analog blocks, and
+   182 s into the transient itself (4,086 time points, 1,391 of them rejected, 41,452 iterations),
+   about 9 s of CPU a simulated microsecond. A first run with a 2 ns step ceiling took 21 s a
+   microsecond.
+
+Counter logic alone
+   The gate netlist alone, driven by four clocks near 1 MHz, costs 2.6 to 3.3 s of CPU a simulated
+   microsecond at tt (3,369 transistors, 68 flip-flops).

@@ -1,0 +1,76 @@
+# Tests of the fixture and channel procedures that the command benches use
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [info script]]
+source [file join $here .. tcl measure.tcl]
+source [file join $here .. tcl fixture.tcl]
+source [file join $here .. tcl channel.tcl]
+
+# code bits
+test bits-1 {two's complement bits, least significant first} -body {
+    list [fixture::code_bits 0] [fixture::code_bits 8] [fixture::code_bits -8] \
+        [fixture::code_bits 31] [fixture::code_bits -32]
+} -result {{0 0 0 0 0 0} {0 0 0 1 0 0} {0 0 0 1 1 1} {1 1 1 1 1 0} {0 0 0 0 0 1}}
+
+test bits-2 {a code past the clamp fails} -body {
+    fixture::code_bits 32
+} -returnCodes error -match glob -result {*out of range*}
+
+test bits-3 {a code that is not a number fails} -body {
+    fixture::code_bits eight
+} -returnCodes error -match glob -result {*out of range*}
+
+# stepped sources
+test steps-1 {steps become a PWL with real edges} -body {
+    fixture::steps {{0 0} {5e-6 {{vdd}}} {9e-6 {{vdd}}} {12e-6 0}}
+} -result {pwl(0 0 5e-6 0 5.01e-6 {vdd} 12e-6 {vdd} 1.201e-5 0)}
+
+test steps-2 {a level that never changes is a plain value} -body {
+    fixture::steps {{0 0.6} {5e-6 0.6}}
+} -result 0.6
+
+# drive
+test drive-1 {one source and the source impedance} -body {
+    fixture::drive rst rst_n 0
+} -result {{Vrst0 rst_n_src0 0 0} {XRrst rst_n_src0 rst_n 0 sky130_fd_pr__res_high_po_0p35 l=10}}
+
+test drive-2 {two tones in series} -body {
+    llength [fixture::drive inp inp {{sin(0.6 0.025 4000 0)} {sin(0 0.025 40000 0)}} 1]
+} -result 3
+
+# ring frequencies in a window
+test window-1 {frequency of each ring between two times} -body {
+    set edges [dict create ap {0 1e-6 2e-6 3e-6 4e-6 5e-6} an {0 2e-6 4e-6 6e-6}]
+    set result [fixture::frequencies $edges 0.5e-6 5.5e-6]
+    list [expr {round([dict get $result ap])}] [dict get $result an]
+} -result {1000000 0.0}
+
+# clamp detection
+test clamp-1 {states inside the range pass} -body {
+    channel::check_range {-10 0 12.5} {3 -30.9 20}
+} -output "code_a_max = 12.5\ncode_a_min = -10\ncode_b_max = 20\ncode_b_min = -30.9\n" -result 0
+
+test clamp-2 {a state at the top clamp is caught} -body {
+    channel::check_range {0 30.6 1} {0 1 2}
+} -match glob -output * -result 1
+
+test clamp-3 {a state at the bottom clamp is caught, in the other pair} -body {
+    channel::check_range {0 1 2} {0 -31.6 1}
+} -match glob -output * -result 1
+
+# continuous states
+test states-1 {a faster plus ring gives a growing positive state from zero at release} -body {
+    # 1/0.99 - 1/1.01 MHz over the 172 us from the release at 8 us: 3.440 cycles
+    set plus {}
+    set minus {}
+    for {set k 0} {$k <= 200} {incr k} {
+        lappend plus [expr {$k * 0.99e-6}]
+        lappend minus [expr {$k * 1.01e-6}]
+    }
+    set edges [dict create ap $plus an $minus bp $minus bn $plus]
+    lassign [channel::states $edges 20e-6 180e-6 10e-6] times xa xb
+    list [expr {[lindex $xa 0] > 0}] [expr {[lindex $xa end] > [lindex $xa 0]}] \
+        [expr {[lindex $xb end] < 0}] [format %.3f [lindex $xa end]]
+} -result {1 1 1 3.440}
+
+cleanupTests

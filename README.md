@@ -1,0 +1,92 @@
+# hoist-octave-bandpass
+
+One channel of an always-on voice-activity feature-extraction bank on SKY130: a band-pass biquad
+centred at 4 kHz with a Q near 3, whose two integrators are differential pairs of current-starved
+ring oscillators followed by counters. No capacitor sets a time constant. The phase of a ring is
+the integral of its current, the counters hold the phase difference of each pair as an integer,
+and current DACs driven by those counts close the loop. The octave setting (1, 2, 4 or 8) and a
+4-bit bias trim are pins.
+
+```
+ inp,inn ──► transconductor ──►┐
+                  dac AA ─────►┤   −xA/3, damping
+                  dac BA ─────►┤   −xB, loop
+                               ▼
+                          vco_pair A ──clk_ap, clk_an──► counters ──► xA ──┬──► dac AA, dac AB
+                  dac AB ─────►┐   +xA, forward                          │
+                               ▼                                         │
+                          vco_pair B ──clk_bp, clk_bn──► counters ──► xB ─┴──► dac BA
+
+ bias with trim[3:0] feeds every analog block; octave[1:0] sets the prescalers ahead of the counters
+```
+
+The loop is
+
+    dxA/dt = K_v·(G_m·v_in − 2·I_AA·xA − 2·I_u·xB)
+    dxB/dt = K_v·2·I_u·xA
+
+so ω0 = 2·K_v·I_u and Q = I_u/I_AA = 3. With the ring gain K_v near 3.3 kHz/nA at a rest current of
+250 nA, the DAC unit is I_u = 3.75 nA and the damping unit I_AA = 1.25 nA. The trim scales every bias
+current by (20 + code)/28, so code 8 is nominal and the range is −29% to +25%.
+
+## Pins of the transistor-level channel
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vdda, vssa | supply | analog | 1.4 to 1.8 V |
+| vddd, vssd | supply | logic | same voltage as vdda |
+| inp, inn | input | analog | differential input, common mode 0.6 V, full scale 100 mV peak |
+| trim0..trim3 | input | analog | bias trim code, trim3 the most significant bit |
+| oct0, oct1 | input | logic | octave setting: D = 1, 2, 4, 8 for codes 0 to 3 |
+| rst_n | input | logic | asynchronous clear, released in each ring's clock domain |
+| clk_ap, clk_an, clk_bp, clk_bn | output | analog | restored ring clocks |
+| a0..a5, b0..b5 | output | logic | clamped states xA and xB, two's complement −32 to 31 |
+
+The energy readout (clk, energy[19:0], frame_valid) is part of the plan but is not built yet.
+
+## Blocks
+
+| File | Block |
+|---|---|
+| `cells/bias.spice` | ring-tracking self-biased reference (pfet replica of the ring's rail across 5.5 MΩ of high-resistance poly), start-up, trim segments, six outputs |
+| `cells/transconductor.spice` | degenerated low-Vt pfet pair, trimmed output mirrors, output limited by its 120 nA tail |
+| `cells/vco.spice` | five-stage current-starved ring between vdda and its summing node, 40 um² starving nfet |
+| `cells/restorer.spice` | window level restorer, no static current, full-swing clock |
+| `cells/vco_pair.spice` | the two rings of one integrator with their restorers |
+| `cells/dac.spice` | 6-bit current-steering DAC, unit iref/8 |
+| `cells/channel.spice` | top level; instantiates the counter logic |
+| `rtl/*.sv` | prescalers, 8-bit Gray counters, difference modulo 256 and clamp |
+
+`make logic` synthesises the RTL with Yosys to sky130_fd_sc_hd cells and writes the gate netlist
+that the channel simulates on the kit's cell SPICE (`build/logic/counter_logic.spice`).
+
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice on the
+sky130A models by the named `signoff sim` run, with the corners of the specification: tt (1.6 V,
+27 C), slow (ss, 1.4 V, 0 C) and fast (ff, 1.8 V, 70 C). VCO figures are at trim code 8; filter
+figures at the code the trim search picks.
+
+RESULTS_TABLE
+
+Open items, including every row not yet met and every part not yet built, are listed in
+`signoff/pending`, which CI prints.
+
+## Building and testing
+
+The project needs ngspice, Yosys, Icarus Verilog, tclsh with tcltest, make and the sky130A PDK
+under `$PDK_ROOT`, and the sign-off tool `signoff`, which is not part of this repository.
+`signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the logic netlist and runs the short typical benches (vco, startup, power) |
+| `make check` | the test command: unit tests of the measurement procedures, the RTL testbench, the netlist converter and equivalence tests, then `signoff run` on every configuration in `signoff/` |
+| `make ringdown`, `make tones`, `make tones-fast` | long single-corner runs |
+| `.ci/run` | what CI runs: tool check, `make logic`, `make check` |
+
+The benches are in `benches/`. Command benches (`vco.tcl`, `ringdown.tcl`, `tones.tcl`) write their
+own decks, run ngspice and measure with the procedures in `tcl/`: ring edge times, continuous
+phase difference, damped-sinusoid and tone fits, and the trim search. The design review and the
+design notes are in `doc/`.
