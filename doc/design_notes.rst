@@ -123,8 +123,25 @@ Counters miscounted in the whole-channel run
    as short as 87 ns on the restored clocks of the whole channel. The kit's cell netlists carry no
    junction or wire capacitance, so the latches' inner nodes hold almost no charge. With 1 fF on
    every node (ngspice's ``cshunt``, our estimate of each node's wiring until the layout exists)
-   the counters count correctly under gear at reltol 1e-3 and trtol 20. Every fixture and channel
-   deck now uses that setting.
+   the counters count correctly under gear at reltol 1e-3 and trtol 20 in the logic-alone run.
+   Every fixture and channel deck now uses that setting.
+
+Counters still miscount in the whole channel (open)
+   With 1 fF on every node, a 40 us run of the whole channel at tt (the ring-down deck, cut short)
+   still shows the clamped codes a and b jumping between small values and ±31 within a few
+   microseconds of the reset release, while the phase differences of the rings, taken from their
+   edge times, stay within 7 counts. The restored clocks show no extra crossing at 0.3, 0.8 or
+   1.3 V in the saved waveform, which has a 20 ns step ceiling and could miss a pulse of a few
+   nanoseconds. The same happens with the loop open: in the VCO fixture, with the DAC codes held
+   by sources and the counters released at 5 us, code a fell by about one count a microsecond
+   where the two rings' frequencies (931 and 1133 kHz) predict one count in five, and then sat at
+   the clamp. A recount of the saved clocks at ten thresholds from 0.2 to 1.4 V finds the same
+   number of rising edges at every threshold. So the fault lies in how the counters see the ring
+   clocks in ngspice, not in the loop. The cause is not found yet. The next runs probe the flip-flops' clock pins and inner
+   nodes in the channel, and compare the codes with an Icarus run of the gate netlist driven by the
+   ring edge times that ngspice produced. Until then the ring-down and tone benches reach the clamp,
+   and their rows stand in the pending list. The VCO fixtures hold the counters in reset and are not
+   affected.
 
 Trapezoidal ringing on the start-up sense node
    With trapezoidal integration the supply current alternated by ±17% while the node voltages were
@@ -141,6 +158,13 @@ Whole channel, 20 us at tt
    182 s into the transient itself (4,086 time points, 1,391 of them rejected, 41,452 iterations),
    about 9 s of CPU a simulated microsecond. A first run with a 2 ns step ceiling took 21 s a
    microsecond.
+
+Long records cut to fit CI
+   With four sign-off corners of ring-down, one tone run and 30 mismatch samples, the plan's
+   records (0.6 ms of ring-down, 1.0 ms of tones) would have taken CI to about 90 minutes with the
+   channel at 2 to 4 s of CPU a simulated microsecond. The records are now 0.4 ms after the step
+   and 0.6 ms of tones, which is 1.6 and 2.4 periods of the centre. With Q = 3 the ring-down's
+   envelope falls by e^-1 every 0.24 ms, so 0.4 ms still holds most of the decay.
 
 Counter logic alone
    The gate netlist alone, driven by four clocks near 1 MHz, costs 2.6 to 3.3 s of CPU a simulated
