@@ -130,18 +130,22 @@ Counters still miscount in the whole channel (open)
    With 1 fF on every node, a 40 us run of the whole channel at tt (the ring-down deck, cut short)
    still shows the clamped codes a and b jumping between small values and ±31 within a few
    microseconds of the reset release, while the phase differences of the rings, taken from their
-   edge times, stay within 7 counts. The restored clocks show no extra crossing at 0.3, 0.8 or
-   1.3 V in the saved waveform, which has a 20 ns step ceiling and could miss a pulse of a few
-   nanoseconds. The same happens with the loop open: in the VCO fixture, with the DAC codes held
-   by sources and the counters released at 5 us, code a fell by about one count a microsecond
-   where the two rings' frequencies (931 and 1133 kHz) predict one count in five, and then sat at
-   the clamp. A recount of the saved clocks at ten thresholds from 0.2 to 1.4 V finds the same
-   number of rising edges at every threshold. So the fault lies in how the counters see the ring
-   clocks in ngspice, not in the loop. The cause is not found yet. The next runs probe the flip-flops' clock pins and inner
-   nodes in the channel, and compare the codes with an Icarus run of the gate netlist driven by the
-   ring edge times that ngspice produced. Until then the ring-down and tone benches reach the clamp,
-   and their rows stand in the pending list. The VCO fixtures hold the counters in reset and are not
-   affected.
+   edge times, stay within 7 counts. The same happens with the loop open: in the VCO fixture, with
+   the DAC codes held by sources and the counters released at 5 us, code a fell by about one count
+   a microsecond where the two rings' frequencies (931 and 1133 kHz) predict one count in five.
+
+   The cause is the time step. Under gear integration with trtol 20 the restored clock goes from
+   0.01 V to 1.59 V inside one 20 ns step, so a flip-flop's master and slave see the clock edge at
+   once and the Gray counter's next state races through. The logic-alone run had been driven by
+   pulse sources, whose corners are breakpoints that force small steps, so it never showed this.
+   Replaying the restored clocks of the fixture run as PWL sources into the logic alone reproduces
+   the fault (the first count reads 0000 to 1111), at trtol 20 and at the default trtol of 7. With a
+   2 ns step ceiling the same replay counts the exact Gray sequence on every ring. A 2 ns ceiling
+   costs about 21 s of CPU a simulated microsecond on the whole channel (first timing run below),
+   so a 0.4 ms ring-down would take more than two hours a corner, beyond CI's time. Until the run
+   time is brought down (fewer transistors in the ngspice logic, or a step ceiling only around the
+   clock edges), the ring-down and tone benches reach the clamp and their rows stand in the pending
+   list. The VCO fixtures hold the counters in reset and are not affected.
 
 Trapezoidal ringing on the start-up sense node
    With trapezoidal integration the supply current alternated by ±17% while the node voltages were
