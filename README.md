@@ -83,7 +83,7 @@ gain, mismatch and start-up figures come from runs made while designing,
 before every deck gained 1 fF of estimated wiring on each node; the CI run of each landing writes
 the current figures to `build/signoff/bandpass/spec/table.md`. A 20 us timing run of the whole
 channel at tt, 1.6 V and code 15 drew 3.58 uW from the analog supply and 5.25 uW from the logic
-supply; that run is not the power bench.
+supply, with the counters miscounting as described in the design notes; that run is not the power bench.
 
 Open items, including every row not yet met and every part not yet built, are listed in
 `signoff/pending`, which CI prints.
