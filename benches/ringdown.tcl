@@ -17,8 +17,8 @@ set rise [expr {$step_at + 1e-6}]
 set high [expr {0.6 + $step_v / 2}]
 set low [expr {0.6 - $step_v / 2}]
 set stop [expr {$step_at + $record}]
-set edges [channel::run ringdown $code [list "pwl(0 0.6 $step_at 0.6 $rise $high)"] \
-               [list "pwl(0 0.6 $step_at 0.6 $rise $low)"] $stop]
+lassign [channel::run ringdown $code [list "pwl(0 0.6 $step_at 0.6 $rise $high)"] \
+               [list "pwl(0 0.6 $step_at 0.6 $rise $low)"] $stop] edges codes
 
 lassign [channel::states $edges [expr {$step_at + 2e-6}] [expr {$stop - 2e-6}] 1e-6] times xa xb
 set result [fit::ringdown $times $xa]
@@ -33,9 +33,14 @@ spice::report prediction_error_pct [expr {100.0 * abs($prediction - $centre) / $
 spice::report fit_rms_counts [dict get $result rms]
 spice::report amplitude_counts [dict get $result amplitude]
 set clamped [channel::check_range $xa $xb]
+set counted [channel::check_codes $codes $times $xa $xb]
 spice::report centre_khz [expr {$centre / 1e3}]
 spice::report q [dict get $result q]
 if {$clamped} {
     puts stderr "a state reached the clamp: the step is too large for this corner"
+    exit 1
+}
+if {!$counted} {
+    puts stderr "the counter codes do not follow the rings' phase difference"
     exit 1
 }

@@ -18,9 +18,10 @@ set search [channel::search]
 set code [dict get $search code]
 set predicted [dict get $search predicted]
 
-set edges [channel::run tones $code \
+lassign [channel::run tones $code \
                [list "sin(0.6 $amplitude $centre $start)" "sin(0 $amplitude $far $start)"] \
-               [list "sin(0.6 -$amplitude $centre $start)" "sin(0 -$amplitude $far $start)"] $stop]
+               [list "sin(0.6 -$amplitude $centre $start)" "sin(0 -$amplitude $far $start)"] $stop] \
+    edges codes
 
 lassign [channel::states $edges $fit_from [expr {$stop - 2e-6}] 1e-6] times xa xb
 set omega [expr {2.0 * $pi * [dict get $predicted centre_hz]}]
@@ -37,8 +38,13 @@ spice::report centre_amplitude_counts $near_amplitude
 spice::report far_amplitude_counts $far_amplitude
 spice::report fit_rms_counts [dict get $result rms]
 set clamped [channel::check_range $xa $xb]
+set counted [channel::check_codes $codes $times $xa $xb]
 spice::report selectivity_db [expr {20.0 * log10($near_amplitude / $far_amplitude)}]
 if {$clamped} {
     puts stderr "a state reached the clamp"
+    exit 1
+}
+if {!$counted} {
+    puts stderr "the counter codes do not follow the rings' phase difference"
     exit 1
 }

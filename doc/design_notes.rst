@@ -147,6 +147,11 @@ Counters still miscount in the whole channel (open)
    clock edges), the ring-down and tone benches reach the clamp and their rows stand in the pending
    list. The VCO fixtures hold the counters in reset and are not affected.
 
+   The ring-down and tone benches now also save the codes a and b and compare them every
+   microsecond with the rings' continuous phase differences. A run in which more than 5% of the
+   samples differ by over 1.5 counts from their median offset fails, so a run whose logic does not
+   count can no longer give a centre, Q or selectivity by chance.
+
 Trapezoidal ringing on the start-up sense node
    With trapezoidal integration the supply current alternated by ±17% while the node voltages were
    right. Every deck uses gear integration.

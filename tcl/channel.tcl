@@ -70,11 +70,86 @@ proc channel::run {name code input_plus input_minus stop} {
     set lines [spice::preamble]
     lappend lines ".include [file join $spice::root cells channel.spice]"
     lappend lines {*}[fixture::channel $code $input_plus $input_minus $release]
+    set bits [file join [spice::env SIGNOFF_DIR] $name.bits]
+    set codes {v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)}
     lappend lines [spice::options] ".control" "set num_threads=1" \
-        "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "tran 20n $stop" \
-        "wrdata $wave v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "quit" ".endc"
+        "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn) $codes" "tran 20n $stop" \
+        "wrdata $wave v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "wrdata $bits $codes" "quit" ".endc"
     spice::run $name $lines {}
-    return [fixture::clock_edges $wave]
+    return [list [fixture::clock_edges $wave] [channel::codes $bits [spice::env SIGNOFF_VDD]]]
+}
+
+# Codes a and b that the counter logic drives, from a wrdata file of a0..a5 and b0..b5.
+# Returns {times a b}.
+proc channel::codes {path vdd} {
+    set names {a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5}
+    set data [waves::read_wrdata $path $names]
+    set threshold [expr {$vdd / 2.0}]
+    set result [list [dict get $data time]]
+    foreach pair {a b} {
+        set columns [lmap bit {0 1 2 3 4 5} {dict get $data $pair$bit}]
+        set codes {}
+        foreach b0 [lindex $columns 0] b1 [lindex $columns 1] b2 [lindex $columns 2] \
+                b3 [lindex $columns 3] b4 [lindex $columns 4] b5 [lindex $columns 5] {
+            set code 0
+            set weight 1
+            foreach level [list $b0 $b1 $b2 $b3 $b4] {
+                if {$level > $threshold} {
+                    incr code $weight
+                }
+                set weight [expr {2 * $weight}]
+            }
+            if {$b5 > $threshold} {
+                incr code -32
+            }
+            lappend codes $code
+        }
+        lappend result $codes
+    }
+    return $result
+}
+
+# Share of sample times at which a pair's code differs from its continuous state, clamped to
+# -32..31, by more than 1.5 counts beyond their median difference. The counters hold the state to
+# within one count of a fixed offset, so a larger share means the logic is not counting the rings.
+proc channel::code_mismatch {code_times codes sample_times states} {
+    if {[llength $sample_times] != [llength $states] || [llength $states] == 0} {
+        error "no states to compare"
+    }
+    if {[llength $code_times] != [llength $codes] || [llength $codes] == 0} {
+        error "no codes to compare"
+    }
+    set differences {}
+    set index 0
+    set last [expr {[llength $code_times] - 1}]
+    foreach t $sample_times x $states {
+        while {$index < $last && [lindex $code_times [expr {$index + 1}]] <= $t} {
+            incr index
+        }
+        set clamped [expr {min(31.0, max(-32.0, $x))}]
+        lappend differences [expr {[lindex $codes $index] - $clamped}]
+    }
+    set sorted [lsort -real $differences]
+    set median [lindex $sorted [expr {[llength $sorted] / 2}]]
+    set bad 0
+    foreach difference $differences {
+        if {abs($difference - $median) > 1.5} {
+            incr bad
+        }
+    }
+    return [expr {100.0 * $bad / [llength $differences]}]
+}
+
+# Print the code mismatch of both pairs and say whether the run counted.
+proc channel::check_codes {codes times xa xb} {
+    lassign $codes code_times a b
+    set worst 0.0
+    foreach name {a b} values [list $a $b] states [list $xa $xb] {
+        set share [channel::code_mismatch $code_times $values $times $states]
+        spice::report code_mismatch_${name}_pct $share
+        set worst [expr {max($worst, $share)}]
+    }
+    return [expr {$worst <= 5.0}]
 }
 
 # Continuous states of both pairs on a grid, zero at the counters' release a few ring periods

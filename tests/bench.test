@@ -73,4 +73,38 @@ test states-1 {a faster plus ring gives a growing positive state from zero at re
         [expr {[lindex $xb end] < 0}] [format %.3f [lindex $xa end]]
 } -result {1 1 1 3.440}
 
+# counter codes against the rings' phase difference
+test codes-1 {codes read from the bit waveforms, two's complement} -body {
+    lassign [channel::codes [file join $here cases codes_good.txt] 1.6] times a b
+    list $a $b
+} -result {{5 6 -32} {-3 -3 31}}
+
+test codes-2 {a missing bit file fails} -body {
+    channel::codes [file join $here cases no_such_file.txt] 1.6
+} -returnCodes error -match glob -result {*missing*}
+
+test mismatch-1 {codes one count above the state all agree} -body {
+    set times {0 1 2 3 4 5 6 7}
+    set states {0.2 1.4 2.6 3.1 2.2 0.9 -0.7 -2.3}
+    set codes [lmap x $states {expr {int(floor($x)) + 1}}]
+    channel::code_mismatch $times $codes $times $states
+} -result 0.0
+
+test mismatch-2 {codes that jump to the clamp are counted, whichever end} -body {
+    set times {0 1 2 3 4 5 6 7}
+    set states {0.2 1.4 2.6 3.1 2.2 0.9 -0.7 -2.3}
+    set high {0 1 31 31 2 0 -1 -3}
+    set low {0 1 2 3 -32 -32 -1 -3}
+    list [channel::code_mismatch $times $high $times $states] \
+        [channel::code_mismatch $times $low $times $states]
+} -result {25.0 25.0}
+
+test mismatch-3 {a state beyond the clamp compares with the clamped code} -body {
+    channel::code_mismatch {0 1 2} {30 31 31} {0 1 2} {30.2 33.0 40.0}
+} -result 0.0
+
+test mismatch-4 {no states fails} -body {
+    channel::code_mismatch {0 1} {0 0} {} {}
+} -returnCodes error -match glob -result {*no states*}
+
 cleanupTests
