@@ -7,7 +7,7 @@ foreach part {measure fixture channel} {
 # 120 mV keeps both states inside +-20 counts at the worst corner.
 set step_v 0.12
 set step_at 20e-6
-set record 400e-6
+set record 350e-6
 
 set search [channel::search]
 set code [dict get $search code]

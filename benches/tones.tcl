@@ -10,7 +10,7 @@ set far 40000.0
 # half of the 100 mV full scale each, split between the two inputs
 set amplitude 0.025
 set start 20e-6
-set stop 620e-6
+set stop 470e-6
 # the filter's own transient is fitted, so the fit may begin 150 us after the tones
 set fit_from [expr {$start + 150e-6}]
 

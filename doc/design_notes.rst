@@ -169,11 +169,13 @@ Whole channel, 20 us at tt
    microsecond.
 
 Long records cut to fit CI
-   With four sign-off corners of ring-down, one tone run and 30 mismatch samples, the plan's
-   records (0.6 ms of ring-down, 1.0 ms of tones) would have taken CI to about 90 minutes with the
-   channel at 2 to 4 s of CPU a simulated microsecond. The records are now 0.4 ms after the step
-   and 0.6 ms of tones, which is 1.6 and 2.4 periods of the centre. With Q = 3 the ring-down's
-   envelope falls by e^-1 every 0.24 ms, so 0.4 ms still holds most of the decay.
+   With three sign-off corners of ring-down, one tone run and 30 mismatch samples, the plan's
+   records (0.6 ms of ring-down, 1.0 ms of tones) would have taken CI past 100 minutes with the
+   channel at 3 to 5 s of CPU a simulated microsecond on a loaded machine. The records are now
+   0.35 ms after the step and 0.45 ms of tones (1.4 and 1.8 periods of the centre), and the
+   mismatch fixture runs 20 us. With Q = 3 the ring-down's envelope falls by e^-1 every 0.24 ms.
+   The time-outs of the VCO fixture benches were raised to 60 minutes after a ``vco_gain`` run at
+   slow, which simulates the fixture twice, was cut short under that load.
 
 Counter logic alone
    The gate netlist alone, driven by four clocks near 1 MHz, costs 2.6 to 3.3 s of CPU a simulated
