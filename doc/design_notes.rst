@@ -142,7 +142,7 @@ Counters still miscount in the whole channel (open)
    the fault (the first count reads 0000 to 1111), at trtol 20 and at the default trtol of 7. With a
    2 ns step ceiling the same replay counts the exact Gray sequence on every ring. A 2 ns ceiling
    costs about 21 s of CPU a simulated microsecond on the whole channel (first timing run below),
-   so a 0.4 ms ring-down would take more than two hours a corner, beyond CI's time. Until the run
+   so a 0.35 ms ring-down would take about two hours a corner, beyond CI's time. Until the run
    time is brought down (fewer transistors in the ngspice logic, or a step ceiling only around the
    clock edges), the ring-down and tone benches reach the clamp and their rows stand in the pending
    list. The VCO fixtures hold the counters in reset and are not affected.
