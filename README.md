@@ -69,19 +69,20 @@ figures at the code the trim search picks.
 
 | Row | Limit | tt | slow | fast | Netlist, run |
 |---|---|---|---|---|---|
-| VCO rest frequency, lowest ring, code 8 | ≥ 0.7 MHz | 1.021 MHz | 0.882 MHz | 0.995 MHz | schematic, `signoff sim ... vco` |
-| Rest frequency over tt (plan: 0.83 to 1.33) | | 1 | 0.855 | 0.974 | schematic, same run |
+| VCO rest frequency, lowest ring, code 8 | ≥ 0.7 MHz | 1.009 MHz | 0.872 MHz | 0.987 MHz | schematic, CI run of `signoff run` |
+| Rest frequency over tt (plan: 0.83 to 1.33) | | 1 | 0.857 | 0.976 | schematic, same run |
 | VCO gain over its tt value, worst ring | 0.75 to 1.25 | 1 (3.23 to 3.27 kHz/nA) | 0.909 | 0.940 | schematic, `signoff sim ... vco_gain` |
-| Rings oscillating, 30 mismatch samples, 27 C | ≥ 4 | | 4 in every sample | | schematic, `signoff sim ... mismatch` |
-| Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 2.24% | | schematic, same run |
+| Rings oscillating, 30 mismatch samples, 27 C | ≥ 4 | | 4 in every sample | | schematic, CI run of `signoff run` |
+| Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 2.31% | | schematic, same run |
 | Bias start-up settling, code 8 | ≤ 500 us | 37 us | 39.7 us | 38.0 us | schematic, `signoff sim ... startup` |
 | Centre frequency, Q, selectivity | see specification | not met | not met | not met | schematic, whole channel; the counters race through coarse time steps in ngspice (design notes) |
 | Analog power, 1.8 V, code 15 | ≤ 8 uW | not yet measured by the power bench | | | |
 
-The start-up figure at tt comes from a hand run of the deck that `signoff sim` wrote. The VCO,
-gain, mismatch and start-up figures come from runs made while designing,
-before every deck gained 1 fF of estimated wiring on each node; the CI run of each landing writes
-the current figures to `build/signoff/bandpass/spec/table.md`. A 20 us timing run of the whole
+The rest-frequency and mismatch figures come from a CI run of `signoff run` in a clean clone
+(mismatch fixture of 25 us then; it is 20 us now). The gain and start-up figures come from
+`signoff sim` runs made while designing, before every deck gained 1 fF of estimated wiring on each
+node, and the start-up figure at tt from a hand run of the deck that `signoff sim` wrote. Each CI
+run writes the current figures to `build/signoff/bandpass/spec/table.md`. A 20 us timing run of the whole
 channel at tt, 1.6 V and code 15 drew 3.58 uW from the analog supply and 5.25 uW from the logic
 supply, with the counters miscounting as described in the design notes; that run is not the power bench.
 
