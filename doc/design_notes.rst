@@ -139,8 +139,9 @@ Counters still miscount in the whole channel (open)
    once and the Gray counter's next state races through. The logic-alone run had been driven by
    pulse sources, whose corners are breakpoints that force small steps, so it never showed this.
    Replaying the restored clocks of the fixture run as PWL sources into the logic alone reproduces
-   the fault (the first count reads 0000 to 1111), at trtol 20 and at the default trtol of 7. With a
-   2 ns step ceiling the same replay counts the exact Gray sequence on every ring. A 2 ns ceiling
+   the fault (the first count reads 0000 to 1111), at trtol 20 and at the default trtol of 7. With
+   1 fF on every node and a 2 ns step ceiling, the same replay counts the exact Gray sequence on
+   every ring. A 2 ns ceiling
    costs about 21 s of CPU a simulated microsecond on the whole channel (first timing run below),
    so a 0.35 ms ring-down would take about two hours a corner, beyond CI's time. Until the run
    time is brought down (fewer transistors in the ngspice logic, or a step ceiling only around the
