@@ -2,6 +2,8 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/bandpass.toml
+# Each whole-channel ngspice run holds about 2.7 GB, so seven at once stay inside 24 GB.
+JOBS ?= 7
 export TMPDIR ?= /tmp
 
 LOGIC := build/logic/counter_logic.spice
@@ -27,7 +29,7 @@ check: test
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
 
 lock:

@@ -5,7 +5,7 @@
 .include ../build/logic/counter_logic.spice
 
 *** options
-.option method=gear trtol=20 cshunt=1e-15
+.option method=gear trtol=20 cshunt=1e-15 klu
 
 *** sources
 Vdda vdda 0 {vdd}
@@ -33,9 +33,12 @@ Xchannel vdda 0 vddd vssd inp inn trim0 trim1 trim2 trim3 oct0 oct1 rst_n
 .save i(vdda) i(vddd) v(clk_ap)
 
 *** analysis
-.tran 20n 150u
-.meas tran idda avg i(vdda) from=100u to=150u
-.meas tran iddd avg i(vddd) from=100u to=150u
+* The counters run from 5 us. The mean is taken over 30 us, some 30 ring periods, after 45 us: a
+* bias that had to start up in the transient would have settled by then (37 to 40 us in the
+* startup bench).
+.tran 20n 75u
+.meas tran idda avg i(vdda) from=45u to=75u
+.meas tran iddd avg i(vddd) from=45u to=75u
 .meas tran analog_uw param='-idda*vdd*1e6'
 .meas tran logic_uw param='-iddd*vddd*1e6'
 .end

@@ -7,7 +7,9 @@ foreach part {measure fixture channel} {
 # 120 mV keeps both states inside +-20 counts at the worst corner.
 set step_v 0.12
 set step_at 20e-6
-set record 350e-6
+# 1.2 periods of the centre, which give the fit's first guess three crossings of the mean; with
+# Q = 3 the envelope falls to about 0.3 over it
+set record 300e-6
 
 set search [channel::search]
 set code [dict get $search code]

@@ -20,8 +20,8 @@ XRinn in_src inn 0 sky130_fd_pr__res_high_po_0p35 l=10
 Xbias vddb 0 trim0 trim1 trim2 trim3 ipa ipb iab iba iaa igm bias
 
 *** loads
-Xpa vdda 0 ipa sap san clk_ap clk_an vco_pair
-Xpb vdda 0 ipb sbp sbn clk_bp clk_bn vco_pair
+Xpa vdda 0 ipa sap san clk_ap phi2_ap clk_an phi2_an vco_pair
+Xpb vdda 0 ipb sbp sbn clk_bp phi2_bp clk_bn phi2_bn vco_pair
 Xgm vdda 0 inp inn sap san igm trim0 trim1 trim2 trim3 transconductor
 Xaa vdda 0 iaa 0 0 0 0 0 0 san sap dac
 Xba vdda 0 iba 0 0 0 0 0 0 san sap dac

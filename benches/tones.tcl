@@ -10,9 +10,10 @@ set far 40000.0
 # half of the 100 mV full scale each, split between the two inputs
 set amplitude 0.025
 set start 20e-6
-set stop 470e-6
-# the filter's own transient is fitted, so the fit may begin 150 us after the tones
-set fit_from [expr {$start + 150e-6}]
+set stop 300e-6
+# The filter's own transient is fitted with the tones, so the fit may begin 60 us after them;
+# 220 us holds 0.9 periods of the centre and 9 of the far tone.
+set fit_from [expr {$start + 60e-6}]
 
 set search [channel::search]
 set code [dict get $search code]

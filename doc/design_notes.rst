@@ -153,6 +153,47 @@ Counters still miscount in the whole channel (open)
    samples differ by over 1.5 counts from their median offset fails, so a run whose logic does not
    count can no longer give a centre, Q or selectivity by chance.
 
+Counters count on mid-level clock samples (open)
+   To find which edges miscount, the VCO fixture at tt (trim code 8, DAC codes 0, 6 and −6,
+   counters released at 5 us, 12 us run) saved the eight Gray bits of every ring. Decoded and set
+   beside the rising edges of the restored clocks, each ring counts once an edge at first, and
+   then a few counts come wrong: ring bn counts twice 14 ns apart at one rising edge, and ring bp
+   counts once 390 ns after a rising edge, at a falling edge. Whenever a time point of the
+   transient falls on a restored clock half-way through its edge, the kit flip-flop's master and
+   slave latches both conduct at that point, and over a step of several nanoseconds the solution
+   there is close to the static one: the flip-flop is transparent, and the Gray counter's next
+   state runs through it. In the chip that half-way state lasts some tens of picoseconds.
+
+   Settings tried on the same fixture, 20 to 30 us each, all with 1 fF on every node: a charge
+   tolerance of 1e-16 C (twice the CPU time; codes still jump to 17 and 25 against phase
+   differences under 3 counts), a 5 ns step ceiling (1.8 times the CPU time; pair B counted right,
+   pair A did not) and 5 fF on every node (pair A 20% and pair B 50% of the samples wrong). None
+   removes the mid-level time points, so the fault is one of the logic style under a transient
+   solver, not of a tolerance.
+
+   The fix is in the logic: each counter bit is now two latches on two non-overlapping phases of
+   its ring instead of one edge-triggered flip-flop (see the next note).
+
+Two-phase latch counters
+   The restorer now gives each ring a second clock phase, phi2, the NOR of not-a6 and a8, beside
+   phi1 (the buffered window a0). In a VCO fixture run at tt with the counters in reset, phi1 was
+   high for about 380 ns and phi2 for about 190 ns of each 1 us period, with 230 ns and 190 ns
+   between them. Every bit of the prescalers, the Gray counters and the synchronisers is a master
+   latch open on phi1 and a slave latch open on phi2, so no state can run through both latches at
+   any time point. The logic grew from 3,369 to 3,977 transistors (64 kit latches without and 68
+   with reset, against 68 flip-flops).
+
+   With the same fixture and settings as above, the codes now follow the rings' phase difference
+   to within a count or two over 30 us (5% and 10% of the samples off by more than 1.5 counts
+   from the median offset, against 40% and 50% before), but not exactly.
+
+Latches flip between time points (open)
+   With the Gray bits, masters and phases of ring A+ saved, one wrong count showed its cause: at
+   one time point (11.09 us) the master went from 111 to 101 and the slave from 110 to 101 while
+   both phases read 0.00 V. No latch was open; in a step of 17 ns that ended just before phi2
+   rose, the Newton iteration settled both bistable latches in their other state. The truncation
+   error at trtol 20 did not reject the step.
+
 Trapezoidal ringing on the start-up sense node
    With trapezoidal integration the supply current alternated by ±17% while the node voltages were
    right. Every deck uses gear integration.

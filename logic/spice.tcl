@@ -10,8 +10,8 @@ set kit_file     $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 
 set top        counter_logic
 set cell_match {^sky130_fd_sc_hd__}
-set port_order {vddd vssd rst_n oct0 oct1 clk_ap clk_an clk_bp clk_bn
-                a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5}
+set port_order {vddd vssd rst_n oct0 oct1 phi1_ap phi2_ap phi1_an phi2_an
+                phi1_bp phi2_bp phi1_bn phi2_bn a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5}
 set supply_pin {VPWR vddd VPB vddd VGND vssd VNB vssd}
 
 proc fail {message} {

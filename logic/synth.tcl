@@ -15,7 +15,8 @@ synth -flatten -top counter_logic
 # We map for area and keep out the low-power-flow and probe cells. The cells run in every
 # transistor-level channel run, where their count sets the run time, while their speed is far
 # beyond what microsecond ring periods need.
-dfflibmap -liberty $liberty
+# The counters are built of latches; the low-power flow's isolation latch is kept out.
+dfflibmap -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_* \
     -script {+strash;dch,-f;amap;topo}
 

@@ -89,13 +89,13 @@ test phase-6 {too few edges fail} -body {
 } -returnCodes error -match glob -result {*fewer than three*}
 
 # ring-down fit
-proc ringdown_record {centre q amplitude offset {ripple 0.0}} {
+proc ringdown_record {centre q amplitude offset {ripple 0.0} {length 600}} {
     set omega0 [expr {2.0 * $::pi * $centre}]
     set alpha [expr {$omega0 / (2.0 * $q)}]
     set omega [expr {sqrt($omega0 ** 2 - $alpha ** 2)}]
     set times {}
     set values {}
-    for {set i 0} {$i <= 600} {incr i} {
+    for {set i 0} {$i <= $length} {incr i} {
         set t [expr {$i * 1e-6}]
         lappend times $t
         lappend values [expr {$offset + $amplitude * exp(-$alpha * $t) * sin($omega * $t)
@@ -115,6 +115,12 @@ test ringdown-2 {a lower, broader ring-down with ripple} -body {
     lassign [ringdown_record 3800 2.2 8 -1 0.2] times values
     set result [fit::ringdown $times $values]
     list [near [dict get $result centre_hz] 3800 0.005] [near [dict get $result q] 2.2 0.03]
+} -result {1 1}
+
+test ringdown-5 {the bench's record of 1.2 periods, starting 2 us after the step} -body {
+    lassign [ringdown_record 4100 3.4 15 0.3 0.0 298] times values
+    set result [fit::ringdown [lrange $times 2 end] [lrange $values 2 end]]
+    list [near [dict get $result centre_hz] 4100 0.002] [near [dict get $result q] 3.4 0.01]
 } -result {1 1}
 
 test ringdown-3 {a short record fails} -body {
@@ -157,6 +163,21 @@ test tones-2 {amplitudes follow their frequencies in either order} -body {
     set result [fit::tones $times $values {40000 4000}]
     lassign [dict get $result amplitudes] first second
     list [near $first 7 0.01] [near $second 0.5 0.01]
+} -result {1 1}
+
+test tones-4 {the bench's 220 us window, with a strong mode near the centre} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 220} {incr i} {
+        set t [expr {80e-6 + $i * 1e-6}]
+        lappend times $t
+        lappend values [expr {1.5 + 200.0 * $t + 10 * sin(2.0 * $pi * 4000 * $t + 0.3)
+                              + 0.33 * cos(2.0 * $pi * 40000 * $t - 1.1)
+                              + 8 * exp(-4200.0 * $t) * cos(2.0 * $pi * 4050 * $t + 0.7)}]
+    }
+    set result [fit::tones $times $values {4000 40000} [list 3800.0 [expr {2 * $pi * 3950}]]]
+    lassign [dict get $result amplitudes] first second
+    list [near $first 10 0.01] [near $second 0.33 0.01]
 } -result {1 1}
 
 test tones-3 {no frequency fails} -body {

@@ -1,38 +1,68 @@
-// Self-checking testbench of counter_logic against a cycle model of its four ring counters
+// Self-checking testbench of counter_logic against a latch-level model of its four ring counters
 `timescale 1ns / 1ps
 
 module counter_logic_tb;
 
   logic       rst_n;
-  logic [1:0] oct   = 2'd0;
-  logic       clk_ap = 1'b0, clk_an = 1'b0, clk_bp = 1'b0, clk_bn = 1'b0;
+  logic [1:0] oct = 2'd0;
+  logic       phi1_ap, phi2_ap, phi1_an, phi2_an, phi1_bp, phi2_bp, phi1_bn, phi2_bn;
   logic [5:0] a, b;
 
   counter_logic dut (.*);
 
   // ring clocks
-  // Unequal periods, so pair A counts up (A+ faster) and pair B counts down (B- faster).
-  // Every rising edge falls on a whole nanosecond, and the bench moves rst_n and oct only
-  // on half nanoseconds, so no input change races a clock edge.
+  // Unequal periods, so pair A counts up (A+ faster) and pair B counts down (B- faster). As the
+  // restorer makes them, phi1 is high over the first 0.4 of each period and phi2 over 0.6 to 0.8.
+  // Every phase edge falls on a multiple of 0.2 ns, and the bench moves rst_n and oct only on
+  // half nanoseconds, so no input change coincides with an edge.
   localparam int PeriodAp = 10, PeriodAn = 13, PeriodBp = 17, PeriodBn = 11;
 
-  initial begin #3 forever begin clk_ap = 1'b1; #(PeriodAp / 2.0); clk_ap = 1'b0; #(PeriodAp / 2.0); end end
-  initial begin #1 forever begin clk_an = 1'b1; #(PeriodAn / 2.0); clk_an = 1'b0; #(PeriodAn / 2.0); end end
-  initial begin #7 forever begin clk_bp = 1'b1; #(PeriodBp / 2.0); clk_bp = 1'b0; #(PeriodBp / 2.0); end end
-  initial begin #2 forever begin clk_bn = 1'b1; #(PeriodBn / 2.0); clk_bn = 1'b0; #(PeriodBn / 2.0); end end
+  logic [1:0] phases [4];
+
+  task automatic ring(int r, int start, int period);
+    #(start);
+    forever begin
+      phases[r] = 2'b01; #(0.4 * period);
+      phases[r] = 2'b00; #(0.2 * period);
+      phases[r] = 2'b10; #(0.2 * period);
+      phases[r] = 2'b00; #(0.2 * period);
+    end
+  endtask
+
+  initial begin
+    for (int r = 0; r < 4; r++) phases[r] = 2'b00;
+    fork
+      ring(0, 3, PeriodAp);
+      ring(1, 1, PeriodAn);
+      ring(2, 7, PeriodBp);
+      ring(3, 2, PeriodBn);
+    join_none
+  end
+
+  assign {phi2_ap, phi1_ap} = phases[0];
+  assign {phi2_an, phi1_an} = phases[1];
+  assign {phi2_bp, phi1_bp} = phases[2];
+  assign {phi2_bn, phi1_bn} = phases[3];
 
   // reference model
-  // Per ring: edges seen since reset release, the two-stage octave pipeline, the
-  // prescaler phase, the 8-bit count, and an unwrapped total for coverage.
-  int         edges [4];
+  // Per ring, the slave state (reset pipeline, octave pipeline, prescaler phase, 8-bit count)
+  // and what the masters hold when phi1 closes them; an unwrapped total for coverage. The
+  // slaves take the masters' values while phi2 is high, and rst_n clears them at once.
+  logic       meta [4], released [4];
   logic [1:0] octave_first [4], octave_second [4];
   int         phase [4];
   int         count [4];
   longint     total [4];
+  logic       meta_m [4], released_m [4];
+  logic [1:0] octave_first_m [4], octave_second_m [4];
+  int         phase_m [4];
+  int         count_m [4];
+  logic       counted_m [4];
 
   task automatic reference_clear();
     for (int r = 0; r < 4; r++) begin
-      edges[r] = 0;
+      meta[r] = 1'b0;
+      released[r] = 1'b0;
       octave_first[r] = 2'd0;
       octave_second[r] = 2'd0;
       phase[r] = 0;
@@ -41,22 +71,31 @@ module counter_logic_tb;
     end
   endtask
 
-  // The domain reset is released by the second edge after rst_n rises, so counting
-  // starts on the third edge, with the octave sampled on the first.
-  task automatic reference_edge(int r);
+  // phi1 closes: the masters keep the next state of the slaves as they stand.
+  task automatic reference_master(int r);
     int divide;
+    divide = 1 << octave_second[r];
+    meta_m[r] = 1'b1;
+    released_m[r] = meta[r];
+    octave_first_m[r] = oct;
+    octave_second_m[r] = octave_first[r];
+    phase_m[r] = (phase[r] + 1) % 8;
+    counted_m[r] = (phase[r] % divide == divide - 1);
+    count_m[r] = counted_m[r] ? (count[r] + 1) % 256 : count[r];
+  endtask
+
+  // phi2 opens, or rst_n rises while phi2 is high: the slaves take the masters.
+  task automatic reference_slave(int r);
     if (!rst_n) return;
-    if (edges[r] >= 2) begin
-      divide = 1 << octave_second[r];
-      if (phase[r] % divide == divide - 1) begin
-        count[r] = (count[r] + 1) % 256;
-        total[r]++;
-      end
-      phase[r] = (phase[r] + 1) % 8;
+    meta[r] = meta_m[r];
+    released[r] = released_m[r];
+    octave_first[r] = octave_first_m[r];
+    octave_second[r] = octave_second_m[r];
+    if (released[r]) begin
+      phase[r] = phase_m[r];
+      count[r] = count_m[r];
+      if (counted_m[r]) total[r]++;
     end
-    octave_second[r] = octave_first[r];
-    octave_first[r] = oct;
-    edges[r]++;
   endtask
 
   function automatic int clamp(int plus, int minus);
@@ -134,11 +173,24 @@ module counter_logic_tb;
   endtask
 
   // edge handlers
-  // Outputs are compared a quarter nanosecond after every edge, once the model has moved.
-  always @(posedge clk_ap) begin reference_edge(0); #0.25 check_all("ap edge"); note_coverage(); end
-  always @(posedge clk_an) begin reference_edge(1); #0.25 check_all("an edge"); note_coverage(); end
-  always @(posedge clk_bp) begin reference_edge(2); #0.25 check_all("bp edge"); note_coverage(); end
-  always @(posedge clk_bn) begin reference_edge(3); #0.25 check_all("bn edge"); note_coverage(); end
+  // Outputs are compared a quarter nanosecond after every phi2 rise, once the model has moved,
+  // and again after every phi1 rise, where nothing may have moved.
+  always @(negedge phi1_ap) reference_master(0);
+  always @(negedge phi1_an) reference_master(1);
+  always @(negedge phi1_bp) reference_master(2);
+  always @(negedge phi1_bn) reference_master(3);
+  always @(posedge phi2_ap) begin reference_slave(0); #0.25 check_all("ap phi2"); note_coverage(); end
+  always @(posedge phi2_an) begin reference_slave(1); #0.25 check_all("an phi2"); note_coverage(); end
+  always @(posedge phi2_bp) begin reference_slave(2); #0.25 check_all("bp phi2"); note_coverage(); end
+  always @(posedge phi2_bn) begin reference_slave(3); #0.25 check_all("bn phi2"); note_coverage(); end
+  always @(posedge phi1_ap) #0.25 check_all("ap phi1");
+  always @(posedge phi1_bn) #0.25 check_all("bn phi1");
+  always @(posedge rst_n) begin
+    if (phi2_ap) reference_slave(0);
+    if (phi2_an) reference_slave(1);
+    if (phi2_bp) reference_slave(2);
+    if (phi2_bn) reference_slave(3);
+  end
 
   // reset and octave sequence
   // The octave setting takes effect a couple of edges after each change, and the

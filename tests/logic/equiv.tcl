@@ -22,10 +22,11 @@ yosys rename counter_logic gate
 design -stash gate
 
 # proof
-# The asynchronous clears are modelled as synchronous ones, which both sides share.
+# The latches and their asynchronous clears become flip-flop logic on one global clock, which
+# both sides share.
 design -copy-from gold -as gold gold
 design -copy-from gate -as gate gate
-async2sync
+clk2fflogic
 equiv_make gold gate equiv
 hierarchy -top equiv
 equiv_simple -seq 5
