@@ -213,12 +213,35 @@ Whole channel, 20 us at tt
 Long records cut to fit CI
    With three sign-off corners of ring-down, one tone run and 30 mismatch samples, the plan's
    records (0.6 ms of ring-down, 1.0 ms of tones) would have taken CI past 100 minutes with the
-   channel at 3 to 5 s of CPU a simulated microsecond on a loaded machine. The records are now
-   0.35 ms after the step and 0.45 ms of tones (1.4 and 1.8 periods of the centre), and the
-   mismatch fixture runs 20 us. With Q = 3 the ring-down's envelope falls by e^-1 every 0.24 ms.
-   The time-outs of the VCO fixture benches were raised to 60 minutes after a ``vco_gain`` run at
-   slow, which simulates the fixture twice, was cut short under that load.
+   channel at 3 to 5 s of CPU a simulated microsecond on a loaded machine. The records were cut
+   to 0.35 ms after the step and 0.45 ms of tones, and the mismatch fixture to 20 us. A CI run
+   with those lengths still did not finish in its 120 minutes.
+
+Where the time goes
+   Profiled with ``rusage all`` on 10 us of the VCO fixture at tt (counters running): the analog
+   blocks alone (313 transistors, the counter logic replaced by 15 fF on each clock) take 5 s of
+   transient, 0.5 s a simulated microsecond; with the 3,369-transistor logic the same run takes
+   126 s, 57% of it in device evaluation. Each kit transistor is a subcircuit whose model cards
+   hold expressions of its own size, so ngspice keeps a copy of every bin's model for every
+   instance (a resident size of 2.7 to 3 GB). With the settings that signoff writes
+   (``ng_nomodcheck``) reading and expanding the netlist takes about 8 s; without them it took
+   155 to 270 s. KLU cuts the matrix factor and solve time from 46 s to 11 s of the 126 s and is
+   now set in every fixture and channel deck. The latch counters (3,977 transistors) take 35%
+   more time points than the flip-flops, for their second clock phase, and 22% more time an
+   iteration: 16 s of CPU a simulated microsecond at tt with five runs sharing the machine, and
+   29 s in the ``power`` run at 1.8 V and code 15, where the rings run faster.
+
+Records now
+   The VCO fixture measures rest frequency over 8 to 20 us, gain over two 7 us windows, and
+   mismatch over 6 to 14 us; a search run is four 6 us segments; the ring-down records 0.3 ms
+   after the step (1.2 periods, so that the fit's first guess sees three crossings of the mean)
+   and the tones 0.28 ms, fitted from 60 us after they start, with the filter's own mode fitted
+   beside them (a synthetic record of that length in the tests gives both amplitudes to 1%); the
+   ``power`` run averages 45 to 75 us. The two channel benches start first. At the rates above
+   the tone run takes about 90 minutes and the ring-down at fast about 180, over the 60-minute CI
+   budget and, at fast, over the bench's 90-minute time-out, which keeps CI inside its 120 minutes.
+   The budget of 30 CPU minutes for a 0.6 ms ring-down is missed by a factor of about five.
 
 Counter logic alone
-   The gate netlist alone, driven by four clocks near 1 MHz, costs 2.6 to 3.3 s of CPU a simulated
-   microsecond at tt (3,369 transistors, 68 flip-flops).
+   The flip-flop gate netlist alone, driven by four clocks near 1 MHz, cost 2.6 to 3.3 s of CPU a
+   simulated microsecond at tt (3,369 transistors, 68 flip-flops).

@@ -35,7 +35,7 @@ proc spice::preamble {{reference 0}} {
 }
 
 # Simulator options of every fixture and channel deck. The kit's cell netlists carry no junction
-# or wire capacitance, and without some capacitance on their internal nodes the flip-flops
+# or wire capacitance, and without some capacitance on their internal nodes the kit flip-flops
 # miscount under gear integration, so every node gets 1 fF, our estimate of its wiring.
 # KLU factors the channel's matrix in a quarter of the time that Sparse 1.3 takes.
 proc spice::options {} {

@@ -239,7 +239,7 @@ module counter_logic_tb;
     end
 
     // start in reset
-    // rst_n goes from unknown to low before the first edge, which clears every flip-flop.
+    // rst_n goes from unknown to low before the first phase, which clears every slave latch.
     #0.5 rst_n = 1'b0;
     #100;
     rst_n = 1'b1;

@@ -5,7 +5,7 @@ set liberty /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_02
 
 # RTL
 # Splitting the nets gives the registers the same bit names as in the netlist, so the
-# flip-flops pair up and induction needs only a few steps.
+# latches pair up and induction needs only a few steps.
 read_verilog -sv rtl/ring_counter.sv rtl/pair_state.sv rtl/counter_logic.sv
 yosys proc
 flatten

@@ -12,10 +12,10 @@ and current DACs driven by those counts close the loop. The octave setting (1, 2
                   dac AA ─────►┤   −xA/3, damping
                   dac BA ─────►┤   −xB, loop
                                ▼
-                          vco_pair A ──clk_ap, clk_an──► counters ──► xA ──┬──► dac AA, dac AB
+                          vco_pair A ──phi1, phi2 (±)──► counters ──► xA ──┬──► dac AA, dac AB
                   dac AB ─────►┐   +xA, forward                          │
                                ▼                                         │
-                          vco_pair B ──clk_bp, clk_bn──► counters ──► xB ─┴──► dac BA
+                          vco_pair B ──phi1, phi2 (±)──► counters ──► xB ─┴──► dac BA
 
  bias with trim[3:0] feeds every analog block; octave[1:0] sets the prescalers ahead of the counters
 ```
@@ -39,7 +39,7 @@ current by (20 + code)/28, so code 8 is nominal and the range is −29% to +25%.
 | trim0..trim3 | input | analog | bias trim code, trim3 the most significant bit |
 | oct0, oct1 | input | logic | octave setting: D = 1, 2, 4, 8 for codes 0 to 3 |
 | rst_n | input | logic | asynchronous clear, released in each ring's clock domain |
-| clk_ap, clk_an, clk_bp, clk_bn | output | analog | restored ring clocks |
+| clk_ap, clk_an, clk_bp, clk_bn | output | analog | first clock phase (phi1) of each ring, for observing its edges |
 | a0..a5, b0..b5 | output | logic | clamped states xA and xB, two's complement −32 to 31 |
 
 The energy readout (clk, energy[19:0], frame_valid) is part of the plan but is not built yet.
@@ -51,11 +51,11 @@ The energy readout (clk, energy[19:0], frame_valid) is part of the plan but is n
 | `cells/bias.spice` | ring-tracking self-biased reference (pfet replica of the ring's rail across 5.5 MΩ of high-resistance poly), start-up, trim segments, six outputs |
 | `cells/transconductor.spice` | degenerated low-Vt pfet pair, trimmed output mirrors, output limited by its 120 nA tail |
 | `cells/vco.spice` | five-stage current-starved ring between vdda and its summing node, 40 um² starving nfet |
-| `cells/restorer.spice` | window level restorer, no static current, full-swing clock |
+| `cells/restorer.spice` | window level restorer, no static current, two non-overlapping full-swing clock phases |
 | `cells/vco_pair.spice` | the two rings of one integrator with their restorers |
 | `cells/dac.spice` | 6-bit current-steering DAC, unit iref/8 |
 | `cells/channel.spice` | top level; instantiates the counter logic |
-| `rtl/*.sv` | prescalers, 8-bit Gray counters, difference modulo 256 and clamp |
+| `rtl/*.sv` | prescalers, 8-bit Gray counters of two-phase latches, difference modulo 256 and clamp |
 
 `make logic` synthesises the RTL with Yosys to sky130_fd_sc_hd cells and writes the gate netlist
 that the channel simulates on the kit's cell SPICE (`build/logic/counter_logic.spice`).
@@ -75,16 +75,19 @@ figures at the code the trim search picks.
 | Rings oscillating, 30 mismatch samples, 27 C | ≥ 4 | | 4 in every sample | | schematic, CI run of `signoff run` |
 | Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 2.31% | | schematic, same run |
 | Bias start-up settling, code 8 | ≤ 500 us | 37 us | 39.7 us | 38.0 us | schematic, `signoff sim ... startup` |
-| Centre frequency, Q, selectivity | see specification | not met | not met | not met | schematic, whole channel; the counters race through coarse time steps in ngspice (design notes) |
-| Analog power, 1.8 V, code 15 | ≤ 8 uW | not yet measured by the power bench | | | |
+| Centre frequency, Q, selectivity | see specification | not met | not met | not met | schematic, whole channel; the counter latches flip state between ngspice time points (design notes) |
+| Analog power, 1.8 V, code 15 | ≤ 8 uW | 5.50 uW | | | schematic, `signoff sim ... power --corner tt` with the latch counters |
 
 The rest-frequency and mismatch figures come from a CI run of `signoff run` in a clean clone
-(mismatch fixture of 25 us then; it is 20 us now). The gain and start-up figures come from
+(mismatch fixture of 25 us then; it is 14 us now). The gain and start-up figures come from
 `signoff sim` runs made while designing, before every deck gained 1 fF of estimated wiring on each
 node, and the start-up figure at tt from a hand run of the deck that `signoff sim` wrote. Each CI
-run writes the current figures to `build/signoff/bandpass/spec/table.md`. A 20 us timing run of the whole
-channel at tt, 1.6 V and code 15 drew 3.58 uW from the analog supply and 5.25 uW from the logic
-supply, with the counters miscounting as described in the design notes; that run is not the power bench.
+run writes the current figures to `build/signoff/bandpass/spec/table.md`. The power figure comes
+from a `signoff sim` run of the power bench with the two-phase latch counters (the same run drew
+10.2 uW from the logic supply); it is above the plan's budget of 5.4 uW and inside the 8 uW limit.
+The rest-frequency and mismatch figures predate the latch counters and the second clock phase,
+whose buffer adds load to the restorer; a `signoff sim ... vco --corner tt` run with them gave
+1.0103 MHz for the lowest ring.
 
 Open items, including every row not yet met and every part not yet built, are listed in
 `signoff/pending`, which CI prints.
