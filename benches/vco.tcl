@@ -59,12 +59,12 @@ proc window_figure {window name} {
 
 switch $mode {
     rest {
-        # rest frequency at the corner and at tt, all DACs at code 0, over 12 ring periods
-        set corner [lindex [run_fixture rest {{0 0 0 0}} {{8e-6 20e-6}} 20e-6 0] 0]
+        # rest frequency at the corner and at tt, all DACs at code 0, over 8 ring periods
+        set corner [lindex [run_fixture rest {{0 0 0 0}} {{6e-6 14e-6}} 14e-6 0] 0]
         if {[spice::env SIGNOFF_CORNER] eq "tt"} {
             set typical $corner
         } else {
-            set typical [lindex [run_fixture rest_tt {{0 0 0 0}} {{8e-6 20e-6}} 20e-6 1] 0]
+            set typical [lindex [run_fixture rest_tt {{0 0 0 0}} {{6e-6 14e-6}} 14e-6 1] 0]
         }
         set lowest 1e30
         set worst_ratio 1.0
@@ -89,14 +89,14 @@ switch $mode {
     }
     gain {
         # ten-code steps of DACs BA and AB, about 10% of the ring current, at the corner and at tt,
-        # each measured over 7 ring periods after 5 us of settling
-        set segments {{0 0 10 10} {12e-6 0 -10 -10}}
-        set windows {{5e-6 12e-6} {17e-6 24e-6}}
-        set corner [run_fixture gain $segments $windows 24e-6 0]
+        # each measured over 5 ring periods after 4 us of settling
+        set segments {{0 0 10 10} {9e-6 0 -10 -10}}
+        set windows {{4e-6 9e-6} {13e-6 18e-6}}
+        set corner [run_fixture gain $segments $windows 18e-6 0]
         if {[spice::env SIGNOFF_CORNER] eq "tt"} {
             set typical $corner
         } else {
-            set typical [run_fixture gain_tt $segments $windows 24e-6 1]
+            set typical [run_fixture gain_tt $segments $windows 18e-6 1]
         }
         # ring -> the ammeter of the DAC output that feeds it
         set feeds {ap ba_n an ba_p bp ab_p bn ab_n}
@@ -126,7 +126,7 @@ switch $mode {
         spice::report ratio_to_typical $worst_ratio
     }
     mismatch {
-        set corner [lindex [run_fixture mismatch {{0 0 0 0}} {{6e-6 14e-6}} 14e-6 0] 0]
+        set corner [lindex [run_fixture mismatch {{0 0 0 0}} {{4e-6 10e-6}} 10e-6 0] 0]
         set vdd [spice::env SIGNOFF_VDD]
         set oscillating 0
         foreach ring $rings {

@@ -232,15 +232,19 @@ Where the time goes
    29 s in the ``power`` run at 1.8 V and code 15, where the rings run faster.
 
 Records now
-   The VCO fixture measures rest frequency over 8 to 20 us, gain over two 7 us windows, and
-   mismatch over 6 to 14 us; a search run is four 6 us segments; the ring-down records 0.3 ms
-   after the step (1.2 periods, so that the fit's first guess sees three crossings of the mean)
-   and the tones 0.28 ms, fitted from 60 us after they start, with the filter's own mode fitted
-   beside them (a synthetic record of that length in the tests gives both amplitudes to 1%); the
-   ``power`` run averages 45 to 75 us. The two channel benches start first. At the rates above
-   the tone run takes about 90 minutes and the ring-down at fast about 180, over the 60-minute CI
-   budget and, at fast, over the bench's 90-minute time-out, which keeps CI inside its 120 minutes.
-   The budget of 30 CPU minutes for a 0.6 ms ring-down is missed by a factor of about five.
+   The VCO fixture measures rest frequency over 6 to 14 us, gain over two 5 us windows, and
+   mismatch over 4 to 10 us (the rings run from about 1 us); a search run is four 5 us segments;
+   the ring-down records 0.25 ms after a step at 12 us (one period of the centre; the fit's first
+   guess needs two crossings of the mean), and the tones run from 12 to 240 us and are fitted from
+   60 us after they start, with the filter's own mode fitted beside them (a synthetic record of
+   that length in the tests gives both amplitudes to 1%); the ``power`` run averages 45 to 75 us.
+   signoff starts the runs in the order of the specification's rows, so the channel benches
+   start only after the VCO fixtures and the 30 mismatch samples have had cores, some 15 to 20
+   minutes into the run. At the rates above the tone run then takes about 75 minutes, the
+   ring-down at tt about 80 and at fast about 145; the channel benches have 85 minutes each,
+   which keeps CI inside its 120 minutes and leaves the ring-down at fast to time out. The
+   60-minute CI budget is missed, and so is the budget of 30 CPU minutes for a 0.6 ms ring-down,
+   by a factor of about five.
 
 Counter logic alone
    The flip-flop gate netlist alone, driven by four clocks near 1 MHz, cost 2.6 to 3.3 s of CPU a

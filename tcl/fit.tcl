@@ -210,8 +210,8 @@ proc fit::crossing_frequency {times y} {
         }
         set previous $value
     }
-    if {[llength $crossings] < 3} {
-        error "record has fewer than three crossings of its mean"
+    if {[llength $crossings] < 2} {
+        error "record has fewer than two crossings of its mean"
     }
     return [expr {([llength $crossings] - 1) / (2.0 * ([lindex $crossings end] - [lindex $crossings 0]))}]
 }
