@@ -7,9 +7,9 @@ foreach part {measure fixture channel} {
 # 120 mV keeps both states inside +-20 counts at the worst corner.
 set step_v 0.12
 set step_at 12e-6
-# one period of the centre, which gives the fit's first guess two crossings of the mean; with
-# Q = 3 the envelope falls to about 0.35 over it
-set record 250e-6
+# 0.88 periods of the centre, which still give the fit's first guess two crossings of the mean;
+# with Q = 3 the envelope falls to about 0.4 over it
+set record 220e-6
 
 set search [channel::search]
 set code [dict get $search code]

@@ -10,9 +10,9 @@ set far 40000.0
 # half of the 100 mV full scale each, split between the two inputs
 set amplitude 0.025
 set start 12e-6
-set stop 240e-6
+set stop 220e-6
 # The filter's own transient is fitted with the tones, so the fit may begin 60 us after them;
-# 166 us holds 0.66 periods of the centre and 6.6 of the far tone.
+# 146 us holds 0.58 periods of the centre and 5.8 of the far tone.
 set fit_from [expr {$start + 60e-6}]
 
 set search [channel::search]

@@ -126,7 +126,7 @@ switch $mode {
         spice::report ratio_to_typical $worst_ratio
     }
     mismatch {
-        set corner [lindex [run_fixture mismatch {{0 0 0 0}} {{4e-6 10e-6}} 10e-6 0] 0]
+        set corner [lindex [run_fixture mismatch {{0 0 0 0}} {{3e-6 8e-6}} 8e-6 0] 0]
         set vdd [spice::env SIGNOFF_VDD]
         set oscillating 0
         foreach ring $rings {

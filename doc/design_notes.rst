@@ -233,15 +233,16 @@ Where the time goes
 
 Records now
    The VCO fixture measures rest frequency over 6 to 14 us, gain over two 5 us windows, and
-   mismatch over 4 to 10 us (the rings run from about 1 us); a search run is four 5 us segments;
-   the ring-down records 0.25 ms after a step at 12 us (one period of the centre; the fit's first
-   guess needs two crossings of the mean), and the tones run from 12 to 240 us and are fitted from
-   60 us after they start, with the filter's own mode fitted beside them (a synthetic record of
-   that length in the tests gives both amplitudes to 1%); the ``power`` run averages 45 to 75 us.
-   signoff starts the runs in the order of the specification's rows, so the channel benches
-   start only after the VCO fixtures and the 30 mismatch samples have had cores, some 15 to 20
-   minutes into the run. At the rates above the tone run then takes about 75 minutes, the
-   ring-down at tt about 80 and at fast about 145; the channel benches have 85 minutes each,
+   mismatch over 3 to 8 us (the rings run from about 1 us); a search run is four 5 us segments;
+   the ring-down records 0.22 ms after a step at 12 us (0.88 periods of the centre; the fit's
+   first guess needs two crossings of the mean), and the tones run from 12 to 220 us and are
+   fitted from 60 us after they start, with the filter's own mode fitted beside them (synthetic
+   records of these lengths in the tests give centre and Q to 0.2% and 1%, and both tone
+   amplitudes to 1%); the ``power`` run averages 45 to 75 us. signoff starts the runs in the
+   order of the specification's rows, so the channel benches start only after the VCO fixtures
+   and the 30 mismatch samples have had cores, about 25 minutes into a CI run that began with
+   15 us mismatch records. At the rates above the tone run then takes about 70 minutes, the
+   ring-down at tt about 72 and at fast about 130; the channel benches have 75 minutes each,
    which keeps CI inside its 120 minutes and leaves the ring-down at fast to time out. The
    60-minute CI budget is missed, and so is the budget of 30 CPU minutes for a 0.6 ms ring-down,
    by a factor of about five.

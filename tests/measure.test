@@ -117,8 +117,8 @@ test ringdown-2 {a lower, broader ring-down with ripple} -body {
     list [near [dict get $result centre_hz] 3800 0.005] [near [dict get $result q] 2.2 0.03]
 } -result {1 1}
 
-test ringdown-5 {the bench's record of one period, starting 2 us after the step} -body {
-    lassign [ringdown_record 4100 3.4 15 0.3 0.0 248] times values
+test ringdown-5 {the bench's record of 0.88 periods, starting 2 us after the step} -body {
+    lassign [ringdown_record 4100 3.4 15 0.3 0.0 218] times values
     set result [fit::ringdown [lrange $times 2 end] [lrange $values 2 end]]
     list [near [dict get $result centre_hz] 4100 0.002] [near [dict get $result q] 3.4 0.01]
 } -result {1 1}
@@ -165,10 +165,10 @@ test tones-2 {amplitudes follow their frequencies in either order} -body {
     list [near $first 7 0.01] [near $second 0.5 0.01]
 } -result {1 1}
 
-test tones-4 {the bench's 166 us window, with a strong mode near the centre} -body {
+test tones-4 {the bench's 146 us window, with a strong mode near the centre} -body {
     set times {}
     set values {}
-    for {set i 0} {$i <= 166} {incr i} {
+    for {set i 0} {$i <= 146} {incr i} {
         set t [expr {72e-6 + $i * 1e-6}]
         lappend times $t
         lappend values [expr {1.5 + 200.0 * $t + 10 * sin(2.0 * $pi * 4000 * $t + 0.3)
