@@ -210,6 +210,14 @@ Whole channel, 20 us at tt
    about 9 s of CPU a simulated microsecond. A first run with a 2 ns step ceiling took 21 s a
    microsecond.
 
+Search windows too short for a slow ring
+   With four 5 us search segments measured after 2 us of settling, the ring-down's trim search
+   failed at slow and at fast in a CI run: a window of 3 us held fewer than the three rising edges
+   of a ring near 0.8 MHz that the frequency measurement needs, so a ring read 0 Hz, and the step
+   gain came out negative (slow) or the first pick went to code 0 (fast). Segments of 7 us,
+   measured over their last 5 us, gave code 8 at fast (predicted 3.94 kHz, Q 2.94) and codes 13
+   and then 14 at slow in ``channel::search`` runs on the same corner netlists.
+
 Long records cut to fit CI
    With three sign-off corners of ring-down, one tone run and 30 mismatch samples, the plan's
    records (0.6 ms of ring-down, 1.0 ms of tones) would have taken CI past 100 minutes with the
@@ -233,16 +241,17 @@ Where the time goes
 
 Records now
    The VCO fixture measures rest frequency over 6 to 14 us, gain over two 5 us windows, and
-   mismatch over 3 to 8 us (the rings run from about 1 us); a search run is four 5 us segments;
+   mismatch over 3 to 8 us (the rings run from about 1 us); a search run is four 7 us segments,
+   each measured over its last 5 us;
    the ring-down records 0.22 ms after a step at 12 us (0.88 periods of the centre; the fit's
    first guess needs two crossings of the mean), and the tones run from 12 to 220 us and are
    fitted from 60 us after they start, with the filter's own mode fitted beside them (synthetic
    records of these lengths in the tests give centre and Q to 0.2% and 1%, and both tone
    amplitudes to 1%); the ``power`` run averages 45 to 75 us. signoff starts the runs in the
    order of the specification's rows, so the channel benches start only after the VCO fixtures
-   and the 30 mismatch samples have had cores, about 25 minutes into a CI run that began with
-   15 us mismatch records. At the rates above the tone run then takes about 70 minutes, the
-   ring-down at tt about 72 and at fast about 130; the channel benches have 75 minutes each,
+   and the 30 mismatch samples have had cores: 20 minutes into the clean-clone CI run of these
+   lengths, seven runs at a time. At the rates above the tone run then takes about 70 minutes, the
+   ring-down at tt about 70 and at fast about 130; the channel benches have 80 minutes each,
    which keeps CI inside its 120 minutes and leaves the ring-down at fast to time out. The
    60-minute CI budget is missed, and so is the budget of 30 CPU minutes for a 0.6 ms ring-down,
    by a factor of about five.

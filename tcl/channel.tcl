@@ -1,9 +1,10 @@
 # Trim search over block runs, and whole-channel runs, for the ring-down and tone benches
 
 namespace eval channel {
-    # code steps of the search and their windows: 3 ring periods measured after 2 us of settling
+    # code steps of the search and their windows: 5 us measured after 2 us of settling, at least
+    # three rising edges of a ring at 0.75 MHz (fixture::frequencies needs three)
     variable step 8
-    variable segment 5e-6
+    variable segment 7e-6
     variable settle 2e-6
     # reset release of the whole channel
     variable release 5e-6
