@@ -34,8 +34,9 @@ Xab vdda 0 iab 0 0 0 0 0 0 sbp sbn dac
 .control
 set num_threads=1
 * The transient runs first: a transient after the operating point would start from it even
-* with uic.
-tran 0.1u 1m uic
+* with uic. The run ends at 600 us, past the 500 us limit; a bias that is not within 5% of its
+* live current by then reads as never settled.
+tran 0.1u 600u uic
 op
 let ilive = -i(vddb)
 set live = "$&ilive"

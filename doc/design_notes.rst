@@ -251,7 +251,7 @@ Records now
    order of the specification's rows, so the channel benches start only after the VCO fixtures
    and the 30 mismatch samples have had cores: 20 minutes into the clean-clone CI run of these
    lengths, seven runs at a time. At the rates above the tone run then takes about 70 minutes, the
-   ring-down at tt about 70 and at fast about 130; the channel benches have 80 minutes each,
+   ring-down at tt about 70 and at fast about 130; the channel benches have 75 minutes each,
    which keeps CI inside its 120 minutes and leaves the ring-down at fast to time out. The
    60-minute CI budget is missed, and so is the budget of 30 CPU minutes for a 0.6 ms ring-down,
    by a factor of about five.
