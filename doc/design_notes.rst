@@ -107,6 +107,13 @@ Start-up device removed
    (348 nA), the transient stayed dead (0.47 nA at 1 ms), and the deck printed a settling time of
    1000 us, which fails the 500 us limit. The planted fault that does this in CI is not built yet.
 
+Start-up run too long for CI
+   The ``startup`` deck ran 1 ms of the bias with both pairs as loads, whose rings run all the
+   while, at reltol 1e-4. In a clean-clone CI run with seven runs at once, each corner had used
+   over 50 CPU minutes when the run was stopped, near the bench's 60-minute time-out. The run now
+   ends at 600 us, past the 500 us limit; a bias that is not within 5% of its live current by
+   then still reads as never settled.
+
 Power deck ran its transient twice
    A ``.tran`` line in the netlist and a ``run`` command in the control block each started the
    analysis. The deck now has no control block.
@@ -193,6 +200,13 @@ Latches flip between time points (open)
    both phases read 0.00 V. No latch was open; in a step of 17 ns that ended just before phi2
    rose, the Newton iteration settled both bistable latches in their other state. The truncation
    error at trtol 20 did not reject the step.
+
+   Tighter settings did not help, which points at the Newton iteration rather than the step
+   size: on the same 30 us fixture run, trtol 7 took 2.7 times the CPU time and left 65% and 55%
+   of the samples off (codes jumping by 15 to 35 counts, as when a high Gray bit flips), and
+   vntol 1e-4 left 30% and 50% off. A run at reltol 1e-4, which had cured the flip-flops in the
+   logic-alone replay, was stopped unfinished to give CI the machine. The ring-down and tone
+   benches therefore still fail their code check, and their rows stay open.
 
 Trapezoidal ringing on the start-up sense node
    With trapezoidal integration the supply current alternated by ±17% while the node voltages were
