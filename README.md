@@ -63,31 +63,27 @@ that the channel simulates on the kit's cell SPICE (`build/logic/counter_logic.s
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice on the
-sky130A models by the named `signoff sim` run, with the corners of the specification: tt (1.6 V,
+sky130A models by the named run, with the corners of the specification: tt (1.6 V,
 27 C), slow (ss, 1.4 V, 0 C) and fast (ff, 1.8 V, 70 C). VCO figures are at trim code 8; filter
 figures at the code the trim search picks.
 
 | Row | Limit | tt | slow | fast | Netlist, run |
 |---|---|---|---|---|---|
-| VCO rest frequency, lowest ring, code 8 | ≥ 0.7 MHz | 1.009 MHz | 0.872 MHz | 0.987 MHz | schematic, CI run of `signoff run` |
-| Rest frequency over tt (plan: 0.83 to 1.33) | | 1 | 0.857 | 0.976 | schematic, same run |
-| VCO gain over its tt value, worst ring | 0.75 to 1.25 | 1 (3.23 to 3.27 kHz/nA) | 0.909 | 0.940 | schematic, `signoff sim ... vco_gain` |
-| Rings oscillating, 30 mismatch samples, 27 C | ≥ 4 | | 4 in every sample | | schematic, CI run of `signoff run` |
-| Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 2.31% | | schematic, same run |
-| Bias start-up settling, code 8 | ≤ 500 us | 37 us | 39.7 us | 38.0 us | schematic, `signoff sim ... startup` |
+| VCO rest frequency, lowest ring, code 8 | ≥ 0.7 MHz | 1.011 MHz | 0.873 MHz | 0.988 MHz | schematic, CI run of `signoff run` |
+| Rest frequency over tt (plan: 0.83 to 1.33) | | 1 | 0.857 | 0.977 | schematic, same run |
+| VCO gain over its tt value, worst ring | 0.75 to 1.25 | 1 (3.15 to 3.29 kHz/nA) | 0.898 | 0.939 | schematic, same run |
+| Rings oscillating, 30 mismatch samples, 27 C | ≥ 4 | | 4 in every sample | | schematic, same run |
+| Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 2.86% | | schematic, same run |
+| Bias start-up settling, code 8 | ≤ 500 us | 37.2 us | 39.6 us | see `table.md` | schematic, same run |
 | Centre frequency, Q, selectivity | see specification | not met | not met | not met | schematic, whole channel; the counter latches flip state between ngspice time points (design notes) |
-| Analog power, 1.8 V, code 15 | ≤ 8 uW | 5.50 uW | | | schematic, `signoff sim ... power --corner tt` with the latch counters |
+| Analog power, 1.8 V, code 15 | ≤ 8 uW | 5.50 uW | | | schematic, same run |
 
-The rest-frequency and mismatch figures come from a CI run of `signoff run` in a clean clone
-(mismatch fixture of 25 us then; it is 14 us now). The gain and start-up figures come from
-`signoff sim` runs made while designing, before every deck gained 1 fF of estimated wiring on each
-node, and the start-up figure at tt from a hand run of the deck that `signoff sim` wrote. Each CI
-run writes the current figures to `build/signoff/bandpass/spec/table.md`. The power figure comes
-from a `signoff sim` run of the power bench with the two-phase latch counters (the same run drew
-10.2 uW from the logic supply); it is above the plan's budget of 5.4 uW and inside the 8 uW limit.
-The rest-frequency and mismatch figures predate the latch counters and the second clock phase,
-whose buffer adds load to the restorer; a `signoff sim ... vco --corner tt` run with them gave
-1.0103 MHz for the lowest ring.
+Every figure in the table comes from one CI run of `signoff run` in a clean clone, with the
+two-phase latch counters and the record lengths now in the benches (mismatch over 3 to 8 us,
+start-up run of 600 us). The start-up figure at fast was still running when this table was
+written. Each CI run writes the current figures to `build/signoff/bandpass/spec/table.md`. The
+same power run drew 10.2 uW from the logic supply; the analog figure is above the plan's budget
+of 5.4 uW and inside the 8 uW limit.
 
 Open items, including every row not yet met and every part not yet built, are listed in
 `signoff/pending`, which CI prints.
