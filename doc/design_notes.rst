@@ -187,7 +187,7 @@ Two-phase latch counters
    high for about 380 ns and phi2 for about 190 ns of each 1 us period, with 230 ns and 190 ns
    between them. Every bit of the prescalers, the Gray counters and the synchronisers is a master
    latch open on phi1 and a slave latch open on phi2, so no state can run through both latches at
-   any time point. The logic grew from 3,369 to 3,977 transistors (64 kit latches without and 68
+   any time point. The logic grew from 3,369 to about 4,000 transistors (64 kit latches without and 68
    with reset, against 68 flip-flops).
 
    With the same fixture and settings as above, the codes now follow the rings' phase difference
@@ -206,7 +206,10 @@ Latches flip between time points (open)
    of the samples off (codes jumping by 15 to 35 counts, as when a high Gray bit flips), and
    vntol 1e-4 left 30% and 50% off. A run at reltol 1e-4, which had cured the flip-flops in the
    logic-alone replay, was stopped unfinished to give CI the machine. The ring-down and tone
-   benches therefore still fail their code check, and their rows stay open.
+   benches therefore still fail their code check, and their rows stay open: in the clean-clone CI
+   run the tone run at tt (code 8) ended with pair A's state at the clamp and 90% and 95% of the
+   samples off, so its printed selectivity is no figure, and the three ring-down runs reached
+   their 75-minute time-outs.
 
 Trapezoidal ringing on the start-up sense node
    With trapezoidal integration the supply current alternated by ±17% while the node voltages were
