@@ -74,14 +74,13 @@ figures at the code the trim search picks.
 | VCO gain over its tt value, worst ring | 0.75 to 1.25 | 1 (3.15 to 3.29 kHz/nA) | 0.898 | 0.939 | schematic, same run |
 | Rings oscillating, 30 mismatch samples, 27 C | ≥ 4 | | 4 in every sample | | schematic, same run |
 | Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 2.86% | | schematic, same run |
-| Bias start-up settling, code 8 | ≤ 500 us | 37.2 us | 39.6 us | see `table.md` | schematic, same run |
+| Bias start-up settling, code 8 | ≤ 500 us | 37.2 us | 39.6 us | 36.3 us | schematic, same run |
 | Centre frequency, Q, selectivity | see specification | not met | not met | not met | schematic, whole channel; the counter latches flip state between ngspice time points (design notes) |
 | Analog power, 1.8 V, code 15 | ≤ 8 uW | 5.50 uW | | | schematic, same run |
 
 Every figure in the table comes from one CI run of `signoff run` in a clean clone, with the
 two-phase latch counters and the record lengths now in the benches (mismatch over 3 to 8 us,
-start-up run of 600 us). The start-up figure at fast was still running when this table was
-written. Each CI run writes the current figures to `build/signoff/bandpass/spec/table.md`. The
+start-up run of 600 us); that run took 96 minutes and ended SIGNOFF OPEN. Each CI run writes the current figures to `build/signoff/bandpass/spec/table.md`. The
 same power run drew 10.2 uW from the logic supply; the analog figure is above the plan's budget
 of 5.4 uW and inside the 8 uW limit.
 
