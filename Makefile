@@ -2,13 +2,17 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/bandpass.toml
-# Each whole-channel ngspice run holds about 2.7 GB, so seven at once stay inside 24 GB.
-JOBS ?= 7
+# A whole-channel run with the logic co-simulated holds about 330 MB, so every core can take one.
+JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
 
-LOGIC := build/logic/counter_logic.spice
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set)
+endif
 
 include logic/logic.mk
+
+LOGIC := $(COSIM_FILES) build/logic/counter_core.vvp
 
 .PHONY: all logic benches test check lock ringdown tones ringdown-fast-neighbours tones-fast clean
 

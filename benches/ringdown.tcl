@@ -7,9 +7,8 @@ foreach part {measure fixture channel} {
 # 120 mV keeps both states inside +-20 counts at the worst corner.
 set step_v 0.12
 set step_at 12e-6
-# 0.88 periods of the centre, which still give the fit's first guess two crossings of the mean;
-# with Q = 3 the envelope falls to about 0.4 over it
-set record 220e-6
+# 2.4 periods of the centre, over which a Q of 3 rings down to a tenth
+set record 600e-6
 
 set search [channel::search]
 set code [dict get $search code]
@@ -30,7 +29,14 @@ set prediction [dict get $predicted centre_hz]
 spice::report trim_code_first [dict get $search first_code]
 spice::report trim_code $code
 spice::report predicted_khz [expr {$prediction / 1e3}]
-spice::report predicted_q [dict get $predicted q]
+# Q predicted with the loop delay that this run shows: one code latency of each pair
+lassign $codes code_times code_a code_b
+set delay [expr {[channel::latency $code_times $code_a [dict get $edges ap] [dict get $edges an]] +
+                 [channel::latency $code_times $code_b [dict get $edges bp] [dict get $edges bn]]}]
+set delayed [trim::predict {*}[dict get $predicted gains] $delay]
+spice::report loop_delay_ns [expr {$delay * 1e9}]
+spice::report predicted_q [dict get $delayed q]
+spice::report predicted_q_without_delay [dict get $predicted q]
 spice::report prediction_error_pct [expr {100.0 * abs($prediction - $centre) / $centre}]
 spice::report fit_rms_counts [dict get $result rms]
 spice::report amplitude_counts [dict get $result amplitude]

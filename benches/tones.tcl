@@ -4,16 +4,15 @@ foreach part {measure fixture channel} {
     source [file join $here .. tcl $part.tcl]
 }
 
-set pi [expr {acos(-1.0)}]
 set centre 4000.0
 set far 40000.0
 # half of the 100 mV full scale each, split between the two inputs
 set amplitude 0.025
+# The filter's own mode decays with 2Q/w0, about 240 us, so the tones run for 0.75 ms, three of
+# those, before a fit window of two centre periods.
 set start 12e-6
-set stop 220e-6
-# The filter's own transient is fitted with the tones, so the fit may begin 60 us after them;
-# 146 us holds 0.58 periods of the centre and 5.8 of the far tone.
-set fit_from [expr {$start + 60e-6}]
+set fit_from [expr {$start + 750e-6}]
+set stop [expr {$fit_from + 2.0 / $centre + 2e-6}]
 
 set search [channel::search]
 set code [dict get $search code]
@@ -25,9 +24,7 @@ lassign [channel::run tones $code \
     edges codes
 
 lassign [channel::states $edges $fit_from [expr {$stop - 2e-6}] 1e-6] times xa xb
-set omega [expr {2.0 * $pi * [dict get $predicted centre_hz]}]
-set mode [list [expr {$omega / (2.0 * [dict get $predicted q])}] $omega]
-set result [fit::tones $times $xa [list $centre $far] $mode]
+set result [fit::tones $times $xa [list $centre $far] 1]
 lassign [dict get $result amplitudes] near_amplitude far_amplitude
 if {$far_amplitude <= 0} {
     error "no 40 kHz component found"
@@ -37,6 +34,8 @@ spice::report trim_code $code
 spice::report predicted_khz [expr {[dict get $predicted centre_hz] / 1e3}]
 spice::report centre_amplitude_counts $near_amplitude
 spice::report far_amplitude_counts $far_amplitude
+spice::report free_mode_counts [dict get $result mode_amplitude]
+spice::report free_mode_q [expr {[lindex [dict get $result mode] 1] / (2.0 * [lindex [dict get $result mode] 0])}]
 spice::report fit_rms_counts [dict get $result rms]
 set clamped [channel::check_range $xa $xb]
 set counted [channel::check_codes $codes $times $xa $xb]

@@ -1,5 +1,5 @@
-* restorer: two non-overlapping full-swing clock phases from the five phases of one ring
-.subckt restorer vdda vssa ph0 ph1 ph2 ph3 ph4 phi1 phi2
+* restorer: a full-swing clock from the five phases of one ring
+.subckt restorer vdda vssa ph0 ph1 ph2 ph3 ph4 clk
 
 * The ring swings only between s and vdda, so its phases can switch pfets from vdda and nothing
 * else. Each window node a<k> is pulled up while two phases two stages apart are both low (3 of
@@ -36,34 +36,16 @@ XPa8 m8 ph1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=
 XPb8 a8 ph3 m8 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN8 a8 a2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* The counters latch each bit twice a period: masters while phi1 is high, slaves while phi2 is
-* high. phi1 is window 0 (stage delays 0 to 4 of the ten) and phi2 is window 6 without window 8
-* (delays 6 to 8), so two stage delays, about 200 ns at 1 MHz, separate them on either side.
-
-* phi1 buffer
-* a0 rises only as fast as the ring falls, so the first inverter is 0.5 um long to keep its
-* crowbar current small. The second one drives about 40 fF of latch enable pins in 1 to 2 ns.
+* clock buffer
+* a0 is high over stage delays 0 to 4 of the ten, so the clock is near 40% high. a0 rises only
+* as fast as the ring falls, so the first inverter is 0.5 um long to keep its crowbar current
+* small. The second one drives the kit clock buffer at the logic's edge, about 5 fF with wire.
 XPi b a0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNi b a0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPo phi1 b vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XNo phi1 b vssa vssa sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
-
-* phi2: NOR of not-a6 and a8
-* Its inputs move as slowly as the windows, so the inverter, the NOR and the first buffer stage
-* are 0.5 um long like the first phi1 inverter; the output stage matches phi1's.
-XPj c a6 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNj c a6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPr1 r c vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPr2 d a8 r vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNr1 d c vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNr2 d a8 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPe e d vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNe e d vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPq phi2 e vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XNq phi2 e vssa vssa sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+XPo clk b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNo clk b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads
 Cw_a0 a0 vssa 1f
-Cw_phi1 phi1 vssa 5f
-Cw_phi2 phi2 vssa 5f
+Cw_clk clk vssa 5f
 .ends restorer

@@ -1,6 +1,6 @@
 * vco_pair: the + and - rings of one integrator with their restorers
-* phi1p, phi2p: the two clock phases of the + ring; phi1n, phi2n: those of the - ring
-.subckt vco_pair vdda vssa ibias sp sn phi1p phi2p phi1n phi2n
+* clkp, clkn: the restored clocks of the + and - rings
+.subckt vco_pair vdda vssa ibias sp sn clkp clkn
 
 * bias diode
 * A quarter of one starving device (one of its four 1/10 fingers), so each ring's own sink is
@@ -12,8 +12,8 @@ Xvp vdda vssa ibias sp php0 php1 php2 php3 php4 vco
 Xvn vdda vssa ibias sn phn0 phn1 phn2 phn3 phn4 vco
 
 * restorers
-Xrp vdda vssa php0 php1 php2 php3 php4 phi1p phi2p restorer
-Xrn vdda vssa phn0 phn1 phn2 phn3 phn4 phi1n phi2n restorer
+Xrp vdda vssa php0 php1 php2 php3 php4 clkp restorer
+Xrn vdda vssa phn0 phn1 phn2 phn3 phn4 clkn restorer
 
 * estimated wire loads
 Cw_ibias ibias vssa 10f

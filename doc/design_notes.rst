@@ -40,6 +40,9 @@ Rest frequency over the corners
    (``--corner fast --at vdd=1.4 --at vddd=1.4``) it gives 0.997 MHz (0.972). Every ratio lies in the
    0.83 to 1.33 window of the plan, slow with the least margin. The ``vco_gain`` bench gives
    K_v = 3.23 to 3.27 kHz/nA at tt and a worst ratio to tt of 0.909 at slow and 0.940 at fast.
+   With the flip-flop counters and 20 us windows the same bench gives 1.010 MHz at tt and
+   0.871 MHz at slow (0.857), and at the other crossing, ss, 1.8 V and 0 C
+   (``--corner slow --at vdd=1.8 --at vddd=1.8``), 0.969 MHz with a worst ratio to tt of 0.960.
 
 Halves of a pair lock together (open)
    The two rings of a pair lock to one frequency when their currents differ by less than about
@@ -48,10 +51,24 @@ Halves of a pair lock together (open)
    ring removes the lock. The dead band is a fifteenth of one DAC unit, so it is left for the next
    revision, where a cascode on the starving devices is the candidate fix.
 
-Restorer power over budget (open)
-   The four restorers draw about 0.96 uA at tt, 1.8 V and code 15 in block runs at the earlier
+Restorer power over budget
+   The four restorers drew about 0.96 uA at tt, 1.8 V and code 15 in block runs at the earlier
    1.55 MHz sizing, against 0.7 uA in the plan, most of it the 59 fF clock load at the ring rate.
-   The 1.0 MHz sizing lowers this; the ``power`` bench holds the whole analog total to 8 uW.
+   Each restorer now drives one kit clock buffer (about 2 fF) through 5 fF of wire, and its
+   second phase is gone with the latch counters, so the ``power`` bench at tt, 1.8 V and code 15
+   gives 4.14 uW of analog power, against 5.50 uW with the latch counters and 5.4 uW in the plan.
+
+Restored clock edge into the logic
+   The ``vco`` bench prints the 20 to 80% rise and fall of every restored clock at the input of
+   its kit clock buffer. The rise is the slow one, because the restorer's first inverter is long:
+   0.79 ns at tt and 1.96 ns at slow, against the buffer's maximum input transition of 1.5 ns in
+   the tt Liberty and 10 ns in the ss 1.40 V one; 1.14 ns at ss, 1.8 V, 0 C. At the fixture's
+   trtol of 20 the solver steps across such an edge in about 12 ns, so the bench takes the edges
+   from a separate 5 us run at trtol 1, which reads 6% above a run with a 20 ps step ceiling
+   (0.76 against 0.71 ns at tt). The event-driven logic sees only the crossing of vddd/2, so this
+   row is where a slow restorer would show. The 2 ns step ceiling that once cured the flip-flop
+   miscounts in a replay is unrelated to these edges: the real edge is well under 2 ns, and the
+   miscounts came from time points that fell mid-edge (see below).
 
 Bias
 ----
@@ -133,7 +150,7 @@ Counters miscounted in the whole-channel run
    the counters count correctly under gear at reltol 1e-3 and trtol 20 in the logic-alone run.
    Every fixture and channel deck now uses that setting.
 
-Counters still miscount in the whole channel (open)
+Counters still miscount in the whole channel
    With 1 fF on every node, a 40 us run of the whole channel at tt (the ring-down deck, cut short)
    still shows the clamped codes a and b jumping between small values and ±31 within a few
    microseconds of the reset release, while the phase differences of the rings, taken from their
@@ -160,7 +177,7 @@ Counters still miscount in the whole channel (open)
    samples differ by over 1.5 counts from their median offset fails, so a run whose logic does not
    count can no longer give a centre, Q or selectivity by chance.
 
-Counters count on mid-level clock samples (open)
+Counters count on mid-level clock samples
    To find which edges miscount, the VCO fixture at tt (trim code 8, DAC codes 0, 6 and −6,
    counters released at 5 us, 12 us run) saved the eight Gray bits of every ring. Decoded and set
    beside the rising edges of the restored clocks, each ring counts once an edge at first, and
@@ -194,7 +211,7 @@ Two-phase latch counters
    to within a count or two over 30 us (5% and 10% of the samples off by more than 1.5 counts
    from the median offset, against 40% and 50% before), but not exactly.
 
-Latches flip between time points (open)
+Latches flip between time points
    With the Gray bits, masters and phases of ring A+ saved, one wrong count showed its cause: at
    one time point (11.09 us) the master went from 111 to 101 and the slave from 110 to 101 while
    both phases read 0.00 V. No latch was open; in a step of 17 ns that ended just before phi2
@@ -211,9 +228,80 @@ Latches flip between time points (open)
    samples off, so its printed selectivity is no figure, and the three ring-down runs reached
    their 75-minute time-outs.
 
+The counter notes above were closed by running the logic event-driven, not by any solver
+setting (see "Logic in the transistor runs").
+
 Trapezoidal ringing on the start-up sense node
    With trapezoidal integration the supply current alternated by ±17% while the node voltages were
    right. Every deck uses gear integration.
+
+Logic in the transistor runs
+----------------------------
+
+Counter logic co-simulated
+   Every transistor run now holds the logic as the Yosys gate netlist of ``counter_core``, run in
+   Icarus through XSPICE ``d_cosim`` on the kit's cell Verilog models, behind the kit cells that
+   face the analog pins: one ``clkbuf_1`` on each restorer clock, one ``buf_1`` on each DAC select
+   line and on each logic pin. Those 19 cells are in transistors from the kit's SPICE
+   (``counter_logic_pins``), and the bridges sit between them and the core, with the threshold
+   and levels at vddd. ``logic/cosim.tcl`` writes both subcircuits and the one-vector shim from
+   the Yosys JSON. A pulse-source test (``tests/cosim.test``) counts a = 9 and b = −9 at 19.9 us,
+   and in the whole channel the codes follow the rings' phase difference exactly: 0% of the
+   samples off in the tt ring-down and tone runs, against 5 to 95% with transistor latches.
+
+Transistor copies of the flip-flop clock pins cost ten times the fixture
+   Loading each clock buffer with transistor copies of the 17 flip-flop clock pins it would
+   reach (68 ``dfrtp_1`` with their inputs tied) took a 20 us VCO fixture from 7 s to 70 s of
+   CPU and from 270 MB to 1.3 GB. Each ring's clock therefore goes from its ``clkbuf_1`` at the
+   restorer into a ``clkbuf_2`` that roots the ring's clock tree inside ``counter_core``. The
+   interface buffer's real load is then one cell input and its wire, which the SPICE carries
+   as a transistor copy of that ``clkbuf_2`` and 3 fF, and the restorer always sees one buffer
+   input whatever the flow later builds behind it. The tree's own power is the flow's to report.
+
+Counter style
+   With the logic event-driven, the two-phase latches no longer buy anything, so the counters
+   are flip-flops on the restored clock's rising edge again. Against the latches they take half
+   the clock pins (17 against 34 a ring) and 68 ``dfrtp_1`` instead of 132 latches, and the
+   restorer loses its second phase (a NOR, three inverters and a 40 fF load), which with the
+   smaller load above took the analog power from 5.50 to 4.14 uW. The codes now move about
+   13 ns after the ring edge in the co-simulation (``loop_delay_ns`` in the ``ringdown`` bench,
+   both pairs together 26 ns), where the latches moved them 0.7 of a ring period later. The
+   floored counts add no delay of their own: the mean of a floored phase is the phase less half
+   a count at every instant. So ω0·τ is 7e-4, the predicted Q moves from 3.018 to 3.024, and the
+   ring-down at tt measured 3.07.
+
+Time reversals from the co-simulator
+   When ngspice rejects a step after the logic has run to its end, Icarus cannot step back, and
+   its shim prints "Error: time reversal" and waits for ngspice to catch up. In the 0.6 ms
+   ring-down at tt this happened 123 times, by at most 1.28 ns, and the codes stayed exact. Our
+   log scan (``spice::parse``) lets a reversal under 10 ns pass and fails anything larger; every
+   channel run also checks its codes against the rings. signoff voids a plain deck on any line
+   that starts with "Error:", so the power run, which needs the logic counting, is now a command
+   bench (``benches/power.tcl``). The start-up deck holds the logic in reset, where the core drives
+   every select line low and draws nothing, so it holds the pin cells alone with the core's
+   outputs at 0 V and needs no co-simulation.
+
+Start-up deck
+   The ``startup`` deck ran the bias and its loads for 600 us at reltol 1e-4 on Sparse 1.3. With
+   KLU, the default reltol and a run of 520 us it took 440 s of CPU at tt and settled in
+   37.1 us, where reltol 1e-4 had given 37.2 us.
+
+Filter on transistors
+---------------------
+
+First ring-downs and tones
+   With the logic co-simulated the whole channel works as a band-pass at every corner. ``signoff
+   sim ... ringdown`` gives 3.948 kHz and Q 3.07 at tt (code 8), 3.996 kHz and Q 3.05 at slow
+   (code 15) and 4.004 kHz and Q 3.06 at fast (code 9), all on the schematic. The search's
+   predicted centre lay within 0.7 to 1.4% of the fitted one. The ``tones`` bench at tt gives
+   9.69 counts at 4 kHz and 0.276 counts at 40 kHz, a selectivity of 30.9 dB.
+
+Trim at slow uses the last code
+   At slow the search picks code 13 from code 8 and then code 15, the top of the trim range, so
+   no code is left for a slower part. The rest-frequency ratio to tt at code 8 is 0.857, inside
+   the 0.83 to 1.33 of the plan, but the centre also falls with the ring gain there (worst gain
+   ratio 0.90), which the plan's budget did not count. This is left for the corner work on the
+   bias and the trim law.
 
 Run time
 --------
@@ -257,21 +345,34 @@ Where the time goes
    29 s in the ``power`` run at 1.8 V and code 15, where the rings run faster.
 
 Records now
-   The VCO fixture measures rest frequency over 6 to 14 us, gain over two 5 us windows, and
-   mismatch over 3 to 8 us (the rings run from about 1 us); a search run is four 7 us segments,
-   each measured over its last 5 us;
-   the ring-down records 0.22 ms after a step at 12 us (0.88 periods of the centre; the fit's
-   first guess needs two crossings of the mean), and the tones run from 12 to 220 us and are
-   fitted from 60 us after they start, with the filter's own mode fitted beside them (synthetic
-   records of these lengths in the tests give centre and Q to 0.2% and 1%, and both tone
-   amplitudes to 1%); the ``power`` run averages 45 to 75 us. signoff starts the runs in the
-   order of the specification's rows, so the channel benches start only after the VCO fixtures
-   and the 30 mismatch samples have had cores: 20 minutes into the clean-clone CI run of these
-   lengths, seven runs at a time. At the rates above the tone run then takes about 70 minutes, the
-   ring-down at tt about 70 and at fast about 130; the channel benches have 75 minutes each,
-   which keeps CI inside its 120 minutes and leaves the ring-down at fast to time out. The
-   60-minute CI budget is missed, and so is the budget of 30 CPU minutes for a 0.6 ms ring-down,
-   by a factor of about five.
+   The VCO fixture measures rest frequency over 6 to 26 us, gain over two 20 us windows, and
+   mismatch over 3 to 23 us, so that an edge placed 10 ns off moves a frequency by 0.05%; a search
+   run is four 7 us segments, each measured over its last 5 us. The ring-down records 0.6 ms
+   after a step at 12 us (2.4 periods of the centre), and the tones run from 12 us, are fitted over
+   two centre periods from 0.75 ms after they start, and end at 1.264 ms. The ``power`` run
+   averages 100 to 150 us.
+
+Channel run times with the logic co-simulated
+   Measured with ``/usr/bin/time -v`` on ``signoff sim`` of one bench at one corner, with up to
+   four other runs on the machine's eight cores. Each bench time holds its trim search.
+
+   ============================  ==========  =========  ==========================
+   Bench, corner                 CPU         Peak RSS   CPU a simulated us
+   ============================  ==========  =========  ==========================
+   ``ringdown``, tt              422 s       322 MB     0.67 s (612 us)
+   ``ringdown``, slow            455 s                  0.68 s
+   ``ringdown``, fast            507 s                  0.80 s
+   ``tones``, tt                 875 s       379 MB     0.68 s (1,264 us)
+   ``power``, tt, 1.8 V          119 s       299 MB     0.79 s (150 us)
+   ``startup``, tt               440 s                  0.85 s (520 us, bias only)
+   ``vco``, slow                 36 s        307 MB
+   ``vco_gain``, tt              23 s
+   ============================  ==========  =========  ==========================
+
+   The tone run fits the 1.2 s a microsecond that a 1.3 ms record needs for CI's 30 minutes, and a
+   0.6 ms ring-down takes 7 to 8.5 CPU minutes against its budget of 30. Against transistor
+   logic (16 s a microsecond and 2.7 GB) the co-simulation is 23 times faster and needs an eighth
+   of the memory.
 
 Counter logic alone
    The flip-flop gate netlist alone, driven by four clocks near 1 MHz, cost 2.6 to 3.3 s of CPU a

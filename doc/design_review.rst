@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and
-the plan. A second reading of the plan added the start-up case (S1). Each row below gives the failing
-case that was worked through, how serious it was, what we changed and which bench or run now covers it.
+the plan. A second reading of the plan added the start-up case (S1), and a review of the first cut
+added the F rows. Each row below gives the failing case that was worked through, how serious it
+was, what we changed and which bench or run now covers it. The F rows that are not here (F3, F4,
+F7, F8, F9) change the analog blocks and are still open.
 
 .. list-table::
    :header-rows: 1
@@ -78,3 +80,43 @@ case that was worked through, how serious it was, what we changed and which benc
        A dead bias reads as never settled.
      - ``startup`` bench at every corner; the planted fault that removes the start-up device is not
        built yet
+   * - F1
+     - The counter logic as about 4,000 kit transistors costs 97% of the channel's CPU time, and its
+       latches flip state between time points, so the codes leave the rings and no filter row can
+       be measured.
+     - blocking
+     - The gate netlist runs event-driven in Icarus through ``d_cosim``, behind the kit cells that
+       face the analog pins. The counters are flip-flops on one restored clock again, and the
+       restorer's second phase is gone.
+     - every ``ringdown`` and ``tones`` run checks its codes against the rings' phase difference
+       (0% of samples off at tt, slow and fast); ``tests/cosim.test`` counts pulse clocks in ngspice
+   * - F2
+     - The tone fit ends with the 4 kHz response at 58% of steady state and starts its free mode
+       from the predicted Q.
+     - serious
+     - The tones start 0.75 ms before a fit window of two centre periods, and the free mode is
+       searched over a grid of Q and frequency with no prediction in it; its amplitude is printed.
+     - ``tones`` bench at tt (free mode 0.47 counts against 9.7 at 4 kHz)
+   * - F5
+     - The codes lag the rings by about 0.7 of a period, which the trim search's Q leaves out.
+     - minor
+     - With the flip-flop counters the codes move about 13 ns after the ring edge. The ring-down
+       measures that latency in its own run and prints the Q predicted with ω0·τ beside the
+       measured one.
+     - ``ringdown`` bench at every corner (``loop_delay_ns``, ``predicted_q``, ``q``)
+   * - F6
+     - No single cell sits on a ring clock, so the restorer's load and edge are not the chip's.
+     - serious
+     - The RTL instantiates a kit ``clkbuf_1`` on each restorer clock, which drives the ``clkbuf_2``
+       at the root of that ring's clock tree, and a kit ``buf_1`` on each DAC select line and logic
+       pin. They stay transistors in every run, each clock buffer loaded by a transistor copy of
+       the root buffer and its wire.
+     - ``vco`` bench (restorer rise and fall at the buffer input against the buffer's maximum
+       input transition, every corner)
+   * - F10
+     - Settled tones need about 1.3 ms, and the start-up deck ran 600 us at a tight tolerance at
+       every corner, outside every budget.
+     - medium
+     - The channel runs at 0.7 s of CPU a simulated microsecond with the logic co-simulated; the
+       start-up deck holds the logic in reset as its pin cells alone and runs 520 us on KLU.
+     - run times in the design notes; CI wall time

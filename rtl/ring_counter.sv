@@ -1,55 +1,34 @@
-// Prescaled Gray counter of one ring half, clocked by two non-overlapping phases of that ring.
+// Prescaled Gray counter of one ring half, clocked by the rising edges of that ring's clock.
 //
-// Every state bit is a master latch, open while phi1 is high, and a slave latch, open while phi2 is
-// high. The restorer makes phi1 high over stage delays 0 to 4 of the ring's ten and phi2 over 6 to
-// 8, so the two are never high together and a bit's next state cannot run through both latches,
-// however slowly an edge moves. The state moves when phi2 opens the slaves, once per ring period.
-//
-// The reset and the octave pins are brought into the ring's domain through two latch pairs each.
-// A free-running 3-bit prescaler gives a count enable on every D-th period (D = 1, 2, 4, 8 for
-// oct = 0..3), and the 8-bit Gray count advances once per enable, so only one output bit moves
-// per count.
+// rst_n clears everything at once and is released through two flip-flops in the ring's own
+// domain, as are the octave pins. A free-running 3-bit prescaler gives a count enable on every
+// D-th edge (D = 1, 2, 4, 8 for oct = 0..3), and the 8-bit Gray count advances once per enable,
+// so only one output bit moves per count and the count can be sampled from another domain.
 module ring_counter (
-  input  logic       phi1,
-  input  logic       phi2,
+  input  logic       clock,
   input  logic       rst_n,
   input  logic [1:0] oct,
   output logic [7:0] gray
 );
 
   // reset release
-  // rst_n clears the slaves at once; the masters need no clear, because they only ever pass a
-  // slave's next state, which a cleared slave holds at its cleared value. The first stage's
-  // master would hold a constant 1, so its slave takes the constant directly.
-  logic reset_m;
-  logic reset_meta_n, reset_n;
+  logic reset_meta, reset_n;
 
-  always_latch if (phi1) reset_m <= reset_meta_n;
-
-  always_latch
-    if (!rst_n)    {reset_n, reset_meta_n} <= 2'b00;
-    else if (phi2) {reset_n, reset_meta_n} <= {reset_m, 1'b1};
+  always_ff @(posedge clock or negedge rst_n)
+    if (!rst_n) {reset_n, reset_meta} <= 2'b00;
+    else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
 
   // octave synchroniser
   // Cleared by rst_n itself rather than the released reset, so the octave is valid by the
-  // first counting period and a reset never counts its first prescaler period at D = 1.
-  logic [1:0] oct_meta_m, oct_sync_m;
+  // first counting edge.
   logic [1:0] oct_meta, oct_sync;
 
-  always_latch if (phi1) oct_meta_m <= oct;
-  always_latch if (phi1) oct_sync_m <= oct_meta;
-
-  always_latch
-    if (!rst_n) begin
-      oct_meta <= 2'b00;
-      oct_sync <= 2'b00;
-    end else if (phi2) begin
-      oct_meta <= oct_meta_m;
-      oct_sync <= oct_sync_m;
-    end
+  always_ff @(posedge clock or negedge rst_n)
+    if (!rst_n) {oct_sync, oct_meta} <= 4'b0000;
+    else        {oct_sync, oct_meta} <= {oct_meta, oct};
 
   // prescaler
-  logic [2:0] phase, phase_m;
+  logic [2:0] phase;
   logic [2:0] phase_mask;
   logic       enable;
 
@@ -63,11 +42,9 @@ module ring_counter (
 
   assign enable = &(phase | ~phase_mask);
 
-  always_latch if (phi1) phase_m <= phase + 3'd1;
-
-  always_latch
-    if (!reset_n)  phase <= 3'd0;
-    else if (phi2) phase <= phase_m;
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) phase <= 3'd0;
+    else          phase <= phase + 3'd1;
 
   // Gray counter
   // Gray bit i toggles when the binary count below it is all ones and binary bit i is zero,
@@ -78,9 +55,9 @@ module ring_counter (
       binary_of[i] = binary_of[i + 1] ^ code[i];
   endfunction
 
-  function automatic logic [7:0] toggle_of(logic [7:0] binary, logic advance);
+  function automatic logic [7:0] toggle_of(logic [7:0] binary);
     logic carry;
-    carry = advance;
+    carry = 1'b1;
     for (int i = 0; i < 7; i++) begin
       toggle_of[i] = carry & ~binary[i];
       carry        = carry & binary[i];
@@ -88,14 +65,8 @@ module ring_counter (
     toggle_of[7] = carry;
   endfunction
 
-  logic [7:0] gray_next, gray_m;
-
-  assign gray_next = gray ^ toggle_of(binary_of(gray), enable);
-
-  always_latch if (phi1) gray_m <= gray_next;
-
-  always_latch
-    if (!reset_n)  gray <= 8'd0;
-    else if (phi2) gray <= gray_m;
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n)    gray <= 8'd0;
+    else if (enable) gray <= gray ^ toggle_of(binary_of(gray));
 
 endmodule

@@ -24,7 +24,7 @@ proc channel::predict_at {code} {
     set wave [file join [spice::env SIGNOFF_DIR] search_$code.wave]
     set lines [spice::preamble]
     lappend lines {*}[fixture::vco $code $segments]
-    lappend lines [spice::options] ".control" "set num_threads=1" \
+    lappend lines [spice::options] {*}[spice::control] \
         "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "tran 20n $stop" \
         "wrdata $wave v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "quit" ".endc"
     spice::run search_$code $lines {}
@@ -73,7 +73,7 @@ proc channel::run {name code input_plus input_minus stop} {
     lappend lines {*}[fixture::channel $code $input_plus $input_minus $release]
     set bits [file join [spice::env SIGNOFF_DIR] $name.bits]
     set codes {v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)}
-    lappend lines [spice::options] ".control" "set num_threads=1" \
+    lappend lines [spice::options] {*}[spice::control] \
         "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn) $codes" "tran 20n $stop" \
         "wrdata $wave v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "wrdata $bits $codes" "quit" ".endc"
     spice::run $name $lines {}
@@ -139,6 +139,31 @@ proc channel::code_mismatch {code_times codes sample_times states} {
         }
     }
     return [expr {100.0 * $bad / [llength $differences]}]
+}
+
+# Median time from a rising edge of either ring of a pair to the change of the pair's code that
+# follows it, over every change of the code. The floored counts themselves add no delay, since
+# the mean of a floored phase is the phase less half a count at every instant.
+proc channel::latency {code_times codes plus_edges minus_edges} {
+    set edges [lsort -real [concat $plus_edges $minus_edges]]
+    if {[llength $edges] == 0} {
+        error "no ring edges"
+    }
+    set latencies {}
+    set previous [lindex $codes 0]
+    foreach t [lrange $code_times 1 end] code [lrange $codes 1 end] {
+        if {$code != $previous} {
+            set index [lsearch -sorted -real -bisect $edges $t]
+            if {$index >= 0} {
+                lappend latencies [expr {$t - [lindex $edges $index]}]
+            }
+        }
+        set previous $code
+    }
+    if {[llength $latencies] == 0} {
+        error "the code never changes after a ring edge"
+    }
+    lindex [lsort -real $latencies] [expr {[llength $latencies] / 2}]
 }
 
 # Print the code mismatch of both pairs and say whether the run counted.

@@ -2,6 +2,9 @@
 
 namespace eval fit {
     variable pi [expr {acos(-1.0)}]
+    # A mode above this Q is no mode of the filter, only a copy of a steady tone, and is
+    # rejected so that a fit cannot trade the two against each other.
+    variable q_limit 20.0
 }
 
 # Solve A x = b by Gaussian elimination with partial pivoting. A is a list of rows.
@@ -187,7 +190,8 @@ proc fit::combine {centroid point factor} {
 }
 
 proc fit::mode_residual {times y frequencies slope alpha omega} {
-    if {$alpha <= 0 || $omega <= 0} {
+    variable q_limit
+    if {$alpha <= 0 || $omega <= 0 || $omega > 2.0 * $q_limit * $alpha} {
         return 1e300
     }
     if {[catch {fit::linear [fit::basis $times $frequencies $slope [list $alpha $omega]] $y} result]} {
@@ -249,10 +253,13 @@ proc fit::ringdown {times y} {
                 rms [expr {sqrt($residual / [llength $y])}]]
 }
 
-# Tones: y = c + d t + sum over frequencies of (a cos + b sin), with one damped mode for the
-# filter's own start-up transient when mode_guess {alpha omega} is given.
-# Returns a dict with amplitudes (one per frequency), mode ({alpha omega} or {}) and rms.
-proc fit::tones {times y frequencies {mode_guess {}}} {
+# Tones: y = c + d t + sum over frequencies of (a cos + b sin), and with free set one damped
+# mode for the filter's own start-up transient. The mode is searched over a grid of Q and of
+# frequencies around the first tone, then refined, so nothing is taken from a prediction.
+# Returns a dict with amplitudes (one per frequency), mode ({alpha omega} or {}),
+# mode_amplitude (at the first sample) and rms.
+proc fit::tones {times y frequencies {free 0}} {
+    variable pi
     if {[llength $times] != [llength $y] || [llength $y] < 20} {
         error "tone record too short or uneven"
     }
@@ -260,9 +267,21 @@ proc fit::tones {times y frequencies {mode_guess {}}} {
         error "no tone frequency given"
     }
     set mode {}
-    if {[llength $mode_guess] == 2} {
-        lassign $mode_guess alpha omega
-        set mode [fit::simplex2 [list fit::mode_residual $times $y $frequencies 1] $mode_guess \
+    if {$free} {
+        set best_value 1e300
+        foreach factor {0.85 1.0 1.15} {
+            set omega [expr {2.0 * $pi * [lindex $frequencies 0] * $factor}]
+            foreach q {1 2 3 5 8} {
+                set alpha [expr {$omega / (2.0 * $q)}]
+                set value [fit::mode_residual $times $y $frequencies 1 $alpha $omega]
+                if {$value < $best_value} {
+                    set best_value $value
+                    set mode [list $alpha $omega]
+                }
+            }
+        }
+        lassign $mode alpha omega
+        set mode [fit::simplex2 [list fit::mode_residual $times $y $frequencies 1] $mode \
                       [list [expr {0.2 * $alpha}] [expr {0.05 * $omega}]] 120]
     }
     lassign [fit::linear [fit::basis $times $frequencies 1 $mode] $y] coefficients residual
@@ -274,5 +293,10 @@ proc fit::tones {times y frequencies {mode_guess {}}} {
         lappend amplitudes [expr {hypot($a, $b)}]
         incr index 2
     }
-    return [dict create amplitudes $amplitudes mode $mode rms [expr {sqrt($residual / [llength $y])}]]
+    set mode_amplitude 0.0
+    if {[llength $mode] == 2} {
+        set mode_amplitude [expr {hypot([lindex $coefficients $index], [lindex $coefficients $index+1])}]
+    }
+    return [dict create amplitudes $amplitudes mode $mode mode_amplitude $mode_amplitude \
+                rms [expr {sqrt($residual / [llength $y])}]]
 }

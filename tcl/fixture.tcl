@@ -86,14 +86,14 @@ proc fixture::vco {trim_code segments} {
     }
     lappend lines \
         "Xbias vdda 0 trim0 trim1 trim2 trim3 ipa ipb iab iba iaa igm bias" \
-        "Xpa vdda 0 ipa sap san clk_ap phi2_ap clk_an phi2_an vco_pair" \
-        "Xpb vdda 0 ipb sbp sbn clk_bp phi2_bp clk_bn phi2_bn vco_pair" \
+        "Xpa vdda 0 ipa sap san clk_ap clk_an vco_pair" \
+        "Xpb vdda 0 ipb sbp sbn clk_bp clk_bn vco_pair" \
         "Xgm vdda 0 inp inn sap san igm trim0 trim1 trim2 trim3 transconductor" \
         "Xaa vdda 0 iaa aa0 aa1 aa2 aa3 aa4 aa5 san sap dac" \
         "Xba vdda 0 iba ba0 ba1 ba2 ba3 ba4 ba5 ba_p ba_n dac" \
         "Xab vdda 0 iab ab0 ab1 ab2 ab3 ab4 ab5 ab_p ab_n dac" \
         "Vm_ba_p san ba_p 0" "Vm_ba_n sap ba_n 0" "Vm_ab_p sbp ab_p 0" "Vm_ab_n sbn ab_n 0" \
-        "Xlogic vddd vssd rst_n oct0 oct1 clk_ap phi2_ap clk_an phi2_an clk_bp phi2_bp clk_bn phi2_bn la0 la1 la2 la3 la4 la5 lb0 lb1 lb2 lb3 lb4 lb5 counter_logic" \
+        "Xlogic vddd vssd rst_n oct0 oct1 clk_ap clk_an clk_bp clk_bn la0 la1 la2 la3 la4 la5 lb0 lb1 lb2 lb3 lb4 lb5 counter_logic" \
         "Cw_sap sap 0 20f" "Cw_san san 0 20f" "Cw_sbp sbp 0 20f" "Cw_sbn sbn 0 20f"
     return $lines
 }

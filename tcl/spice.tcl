@@ -18,8 +18,9 @@ proc spice::env {name} {
 }
 
 # Header and netlist lines that open every deck of a command bench. The netlist holds the
-# bench's cells with the counter logic and its kit cells. With reference set, the
-# kit's tt section at 1.6 V and 27 C stands in for the corner's header.
+# bench's cells, the logic's pin cells among them, and the co-simulated logic around those comes
+# from the build. With reference set, the kit's tt section at 1.6 V and 27 C stands in for the
+# corner's header.
 proc spice::preamble {{reference 0}} {
     variable root
     set lines {}
@@ -31,15 +32,21 @@ proc spice::preamble {{reference 0}} {
         lappend lines ".include [spice::env SIGNOFF_HEADER]"
     }
     lappend lines ".include [spice::env SIGNOFF_NETLIST]"
+    lappend lines ".include [file join $root build logic counter_logic.spice]"
     return $lines
 }
 
 # Simulator options of every fixture and channel deck. The kit's cell netlists carry no junction
-# or wire capacitance, and without some capacitance on their internal nodes the kit flip-flops
-# miscount under gear integration, so every node gets 1 fF, our estimate of its wiring.
-# KLU factors the channel's matrix in a quarter of the time that Sparse 1.3 takes.
+# or wire capacitance, so every node gets 1 fF, our estimate of its wiring. KLU factors the
+# channel's matrix in a quarter of the time that Sparse 1.3 takes.
 proc spice::options {} {
     return ".options method=gear trtol=20 cshunt=1e-15 klu"
+}
+
+# First lines of every control block. The co-simulated logic makes ngspice drop trtol to 1,
+# which costs five times the run time, unless xtrtol restores it.
+proc spice::control {} {
+    return [list ".control" "set num_threads=1" "set xtrtol=20"]
 }
 
 # Write a deck, run ngspice on it and return the figures that it echoes as "FIG name value".
@@ -75,17 +82,30 @@ proc spice::slurp {path} {
 }
 
 # Figures echoed by a deck, after a scan for the failures that ngspice reports but survives.
+# When ngspice rejects a step, the co-simulated logic, which cannot step back, reports a time
+# reversal of up to about a nanosecond. Such a reversal cannot reorder the ring edges, which are
+# microseconds apart, and every channel run checks its codes against the rings anyway; a reversal
+# of 10 ns or more still fails.
 proc spice::parse {text source} {
+    set pattern {Error: time reversal \(([^>]+)->([^)]+)\) in Icarus Shim VPI!}
+    foreach {match later earlier} [regexp -all -inline $pattern $text] {
+        if {![spice::number $later] || ![spice::number $earlier] || $later - $earlier >= 10e-9} {
+            error "$source reports a failure: [string trim $match]"
+        }
+    }
+    regsub -all $pattern $text {} text
+    set lines [split $text \n]
     foreach pattern {
         {(?i)\merror\M} {(?i)timestep too small} {(?i)singular matrix}
         {(?i)simulation interrupted} {(?i)doanalyses}
     } {
-        if {[regexp -line $pattern $text line]} {
-            error "$source reports a failure: [string trim $line]"
+        set found [lsearch -inline -regexp $lines $pattern]
+        if {$found ne ""} {
+            error "$source reports a failure: [string trim $found]"
         }
     }
     set figures [dict create]
-    foreach line [split $text \n] {
+    foreach line $lines {
         if {[regexp {^FIG\s+(\S+)\s+(\S+)\s*$} $line -> name value]} {
             if {![spice::number $value]} {
                 error "$source: figure $name is not a number: $value"

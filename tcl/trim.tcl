@@ -24,16 +24,27 @@ proc trim::step_gain {plus_low plus_high minus_low minus_high code_low code_high
 
 # Centre and Q of the biquad
 #   dxA/dt = -2 dAA xA - 2 dBA xB,  dxB/dt = 2 dAB xA
-# where each d is a ring pair's frequency change per code of the DAC that feeds it.
-proc trim::predict {gain_ba gain_ab gain_aa} {
+# where each d is a ring pair's frequency change per code of the DAC that feeds it. A code lags
+# its pair's phase difference, and delay is the sum of both lags around the loop; it takes
+# w0 delay from 1/Q. q_ideal is the Q without it.
+proc trim::predict {gain_ba gain_ab gain_aa {delay 0.0}} {
     variable pi
     foreach gain [list $gain_ba $gain_ab $gain_aa] {
         if {![string is double -strict $gain] || $gain <= 0} {
             error "step gain must be positive: $gain"
         }
     }
+    if {![string is double -strict $delay] || $delay < 0} {
+        error "loop delay must not be negative: $delay"
+    }
     set product [expr {sqrt($gain_ba * $gain_ab)}]
-    return [dict create centre_hz [expr {$product / $pi}] q [expr {$product / $gain_aa}]]
+    set omega [expr {2.0 * $product}]
+    set damping [expr {1.0 / ($product / $gain_aa) - $omega * $delay}]
+    if {$damping <= 0} {
+        error "loop delay of $delay s leaves the filter undamped"
+    }
+    return [dict create centre_hz [expr {$product / $pi}] q [expr {1.0 / $damping}] \
+                q_ideal [expr {$product / $gain_aa}] delay $delay]
 }
 
 # Every bias current scales by (20 + code)/28 and the centre with it.

@@ -107,4 +107,26 @@ test mismatch-4 {no states fails} -body {
     channel::code_mismatch {0 1} {0 0} {} {}
 } -returnCodes error -match glob -result {*no states*}
 
+# code latency after ring edges
+test latency-1 {median time from the last ring edge of a pair to each change of its code} -body {
+    # edges of the plus ring every 1 us and of the minus ring every 1.1 us; the code moves
+    # 20 ns after five of them and 35 ns after a sixth
+    set plus {1e-6 2e-6 3e-6 4e-6}
+    set minus {1.5e-6 2.6e-6 3.7e-6}
+    set times {0 1.02e-6 1.3e-6 1.52e-6 2.02e-6 2.62e-6 3.035e-6 3.72e-6}
+    set codes {0 1 1 0 1 0 1 0}
+    format %.1f [expr {[channel::latency $times $codes $plus $minus] * 1e9}]
+} -result 20.0
+
+test latency-2 {a code that moves long after its edges reads a long latency, in either ring} -body {
+    set times {0 1.5e-6 2.5e-6 3.5e-6}
+    set codes {0 1 2 3}
+    list [format %.0f [expr {[channel::latency $times $codes {1e-6 2e-6 3e-6} {} ] * 1e9}]] \
+        [format %.0f [expr {[channel::latency $times $codes {} {1e-6 2e-6 3e-6}] * 1e9}]]
+} -result {500 500}
+
+test latency-3 {a code that never moves fails} -body {
+    channel::latency {0 1e-6 2e-6} {3 3 3} {0.5e-6 1.5e-6} {}
+} -returnCodes error -match glob -result {*never changes*}
+
 cleanupTests

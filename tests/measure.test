@@ -151,34 +151,54 @@ proc tone_record {a1 a2 transient} {
     list $times $values
 }
 
-test tones-1 {amplitudes of two tones with a decaying transient} -body {
+test tones-1 {amplitudes of two tones with a decaying transient, fitted free} -body {
     lassign [tone_record 10 0.3 4] times values
-    set result [fit::tones $times $values {4000 40000} [list 3500.0 [expr {2 * $pi * 3800}]]]
+    set result [fit::tones $times $values {4000 40000} 1]
     lassign [dict get $result amplitudes] first second
-    list [near $first 10 0.01] [near $second 0.3 0.02]
-} -result {1 1}
+    lassign [dict get $result mode] alpha omega
+    list [near $first 10 0.01] [near $second 0.3 0.02] [near $alpha 4000 0.05] \
+        [near $omega [expr {2 * $pi * 3900}] 0.02] [near [dict get $result mode_amplitude] 4 0.05]
+} -result {1 1 1 1 1}
 
 test tones-2 {amplitudes follow their frequencies in either order} -body {
     lassign [tone_record 0.5 7 0] times values
     set result [fit::tones $times $values {40000 4000}]
     lassign [dict get $result amplitudes] first second
-    list [near $first 7 0.01] [near $second 0.5 0.01]
-} -result {1 1}
+    list [near $first 7 0.01] [near $second 0.5 0.01] [dict get $result mode_amplitude]
+} -result {1 1 0.0}
 
-test tones-4 {the bench's 146 us window, with a strong mode near the centre} -body {
+test tones-4 {the bench's window of two centre periods from 0.75 ms, a mode off the centre} -body {
+    # Q 3.4 at 4.1 kHz has fallen to 0.6 counts by the window; the tones are 10 and 0.33 counts.
     set times {}
     set values {}
-    for {set i 0} {$i <= 146} {incr i} {
-        set t [expr {72e-6 + $i * 1e-6}]
+    set alpha [expr {2 * $pi * 4100 / 6.8}]
+    for {set i 0} {$i <= 500} {incr i} {
+        set t [expr {762e-6 + $i * 1e-6}]
         lappend times $t
         lappend values [expr {1.5 + 200.0 * $t + 10 * sin(2.0 * $pi * 4000 * $t + 0.3)
                               + 0.33 * cos(2.0 * $pi * 40000 * $t - 1.1)
-                              + 8 * exp(-4200.0 * $t) * cos(2.0 * $pi * 4050 * $t + 0.7)}]
+                              + 60 * exp(-$alpha * $t) * cos(2.0 * $pi * 4090 * $t + 0.7)}]
     }
-    set result [fit::tones $times $values {4000 40000} [list 3800.0 [expr {2 * $pi * 3950}]]]
+    set result [fit::tones $times $values {4000 40000} 1]
     lassign [dict get $result amplitudes] first second
-    list [near $first 10 0.01] [near $second 0.33 0.01]
-} -result {1 1}
+    list [near $first 10 0.01] [near $second 0.33 0.01] \
+        [near [dict get $result mode_amplitude] [expr {60 * exp(-$alpha * 762e-6)}] 0.1]
+} -result {1 1 1}
+
+test tones-5 {the tone amplitudes of the same window without a fitted mode are off} -body {
+    # Guards the mode: left out, its 0.6 counts land on the 4 kHz tone.
+    set times {}
+    set values {}
+    set alpha [expr {2 * $pi * 4100 / 6.8}]
+    for {set i 0} {$i <= 500} {incr i} {
+        set t [expr {762e-6 + $i * 1e-6}]
+        lappend times $t
+        lappend values [expr {10 * sin(2.0 * $pi * 4000 * $t + 0.3)
+                              + 60 * exp(-$alpha * $t) * cos(2.0 * $pi * 4090 * $t + 0.7)}]
+    }
+    set result [fit::tones $times $values {4000 40000}]
+    near [lindex [dict get $result amplitudes] 0] 10 0.01
+} -result 0
 
 test tones-3 {no frequency fails} -body {
     lassign [tone_record 1 1 0] times values
@@ -221,6 +241,19 @@ test trim-7 {a code out of range fails} -body {
     trim::bits 16
 } -returnCodes error -match glob -result {*out of range*}
 
+test trim-9 {a loop delay raises Q by w0 delay in 1/Q and leaves the centre} -body {
+    set gain [expr {$pi * 4000}]
+    set result [trim::predict $gain $gain [expr {$gain / 3.0}] 1e-6]
+    set expected [expr {1.0 / (1.0 / 3 - 2 * $pi * 4000 * 1e-6)}]
+    list [near [dict get $result q] $expected 1e-9] [near [dict get $result q_ideal] 3 1e-9] \
+        [near [dict get $result centre_hz] 4000 1e-9] [expr {$expected > 3.2 && $expected < 3.3}]
+} -result {1 1 1 1}
+
+test trim-10 {a negative loop delay fails} -body {
+    set gain [expr {$pi * 4000}]
+    trim::predict $gain $gain [expr {$gain / 3.0}] -1e-6
+} -returnCodes error -match glob -result {*negative*}
+
 test trim-8 {a non-positive gain fails} -body {
     trim::predict 1 0 1
 } -returnCodes error -match glob -result {*positive*}
@@ -255,6 +288,18 @@ test log-2 {an error in the log fails} -body {
 test log-3 {a figure that is not a number fails} -body {
     spice::parse "FIG rest nan\n" log
 } -returnCodes error -match glob -result {*not a number*}
+
+test log-5 {a co-simulator's time reversal under a nanosecond passes, even inside another line} -body {
+    spice::parse "FIG rest 2\nMessage: XSPICE time is behind Error: time reversal (0.000211348103->0.0002113470952) in Icarus Shim VPI!\nvtime:\n" log
+} -result {rest 2}
+
+test log-6 {a time reversal of 20 ns fails} -body {
+    spice::parse "FIG rest 2\nError: time reversal (0.00021136->0.00021134) in Icarus Shim VPI!\n" log
+} -returnCodes error -match glob -result {*time reversal*}
+
+test log-7 {another error beside a small reversal still fails} -body {
+    spice::parse "Error: time reversal (2.0e-6->1.9999e-6) in Icarus Shim VPI!\nError: unknown subckt\n" log
+} -returnCodes error -match glob -result {*unknown subckt*}
 
 test log-4 {a timestep failure fails} -body {
     spice::parse "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n" log

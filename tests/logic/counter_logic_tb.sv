@@ -1,36 +1,42 @@
-// Self-checking testbench of counter_logic against a latch-level model of its four ring counters
+// Self-checking testbench of counter_logic against a model of its four ring counters.
+// It runs on the RTL and, compiled with GATE_LEVEL, on the Yosys gate netlist.
 `timescale 1ns / 1ps
 
 module counter_logic_tb;
 
   logic       rst_n;
   logic [1:0] oct = 2'd0;
-  logic       phi1_ap, phi2_ap, phi1_an, phi2_an, phi1_bp, phi2_bp, phi1_bn, phi2_bn;
+  logic       clk_ap, clk_an, clk_bp, clk_bn;
   logic [5:0] a, b;
 
   counter_logic dut (.*);
 
   // ring clocks
-  // Unequal periods, so pair A counts up (A+ faster) and pair B counts down (B- faster). As the
-  // restorer makes them, phi1 is high over the first 0.4 of each period and phi2 over 0.6 to 0.8.
-  // Every phase edge falls on a multiple of 0.2 ns, and the bench moves rst_n and oct only on
-  // half nanoseconds, so no input change coincides with an edge.
-  localparam int PeriodAp = 10, PeriodAn = 13, PeriodBp = 17, PeriodBn = 11;
+  // Unequal periods, so pair A counts up (A+ faster) and pair B counts down (B- faster). Each
+  // clock is high over the first 0.4 of its period, as the restorer makes it. The gate netlist
+  // needs about 20 ns after an edge to settle, so outputs are compared only where no edge of any
+  // ring came within Settle before.
+  localparam int PeriodAp = 100, PeriodAn = 130, PeriodBp = 170, PeriodBn = 110;
+  localparam int Settle = 40;
+  localparam int Quiet = 6;
 
-  logic [1:0] phases [4];
+  logic    clocks [4];
+  realtime next_edge [4];
+  realtime last_edge = -1000.0;
 
   task automatic ring(int r, int start, int period);
+    next_edge[r] = start;
     #(start);
     forever begin
-      phases[r] = 2'b01; #(0.4 * period);
-      phases[r] = 2'b00; #(0.2 * period);
-      phases[r] = 2'b10; #(0.2 * period);
-      phases[r] = 2'b00; #(0.2 * period);
+      next_edge[r] = $realtime + period;
+      clocks[r] = 1'b1;
+      #(0.4 * period) clocks[r] = 1'b0;
+      #(0.6 * period);
     end
   endtask
 
   initial begin
-    for (int r = 0; r < 4; r++) phases[r] = 2'b00;
+    for (int r = 0; r < 4; r++) clocks[r] = 1'b0;
     fork
       ring(0, 3, PeriodAp);
       ring(1, 1, PeriodAn);
@@ -39,25 +45,31 @@ module counter_logic_tb;
     join_none
   end
 
-  assign {phi2_ap, phi1_ap} = phases[0];
-  assign {phi2_an, phi1_an} = phases[1];
-  assign {phi2_bp, phi1_bp} = phases[2];
-  assign {phi2_bn, phi1_bn} = phases[3];
+  assign clk_ap = clocks[0];
+  assign clk_an = clocks[1];
+  assign clk_bp = clocks[2];
+  assign clk_bn = clocks[3];
+
+  // Wait for a time at which no ring edge lies within Quiet on either side, so that a pin
+  // change is seen on the same side of every edge by the RTL and by the slower gate netlist.
+  task automatic quiet_point();
+    bit busy;
+    do begin
+      busy = ($realtime - last_edge) < Quiet;
+      for (int r = 0; r < 4; r++)
+        if (next_edge[r] - $realtime < Quiet) busy = 1;
+      if (busy) #1;
+    end while (busy);
+  endtask
 
   // reference model
-  // Per ring, the slave state (reset pipeline, octave pipeline, prescaler phase, 8-bit count)
-  // and what the masters hold when phi1 closes them; an unwrapped total for coverage. The
-  // slaves take the masters' values while phi2 is high, and rst_n clears them at once.
+  // Per ring: the reset pipeline, the octave pipeline, the prescaler phase and the 8-bit count,
+  // and an unwrapped total for coverage. Every flip-flop takes the values from before the edge.
   logic       meta [4], released [4];
   logic [1:0] octave_first [4], octave_second [4];
   int         phase [4];
   int         count [4];
   longint     total [4];
-  logic       meta_m [4], released_m [4];
-  logic [1:0] octave_first_m [4], octave_second_m [4];
-  int         phase_m [4];
-  int         count_m [4];
-  logic       counted_m [4];
 
   task automatic reference_clear();
     for (int r = 0; r < 4; r++) begin
@@ -71,31 +83,21 @@ module counter_logic_tb;
     end
   endtask
 
-  // phi1 closes: the masters keep the next state of the slaves as they stand.
-  task automatic reference_master(int r);
+  task automatic reference_edge(int r);
     int divide;
+    if (rst_n !== 1'b1) return;
     divide = 1 << octave_second[r];
-    meta_m[r] = 1'b1;
-    released_m[r] = meta[r];
-    octave_first_m[r] = oct;
-    octave_second_m[r] = octave_first[r];
-    phase_m[r] = (phase[r] + 1) % 8;
-    counted_m[r] = (phase[r] % divide == divide - 1);
-    count_m[r] = counted_m[r] ? (count[r] + 1) % 256 : count[r];
-  endtask
-
-  // phi2 opens, or rst_n rises while phi2 is high: the slaves take the masters.
-  task automatic reference_slave(int r);
-    if (!rst_n) return;
-    meta[r] = meta_m[r];
-    released[r] = released_m[r];
-    octave_first[r] = octave_first_m[r];
-    octave_second[r] = octave_second_m[r];
     if (released[r]) begin
-      phase[r] = phase_m[r];
-      count[r] = count_m[r];
-      if (counted_m[r]) total[r]++;
+      if (phase[r] % divide == divide - 1) begin
+        count[r] = (count[r] + 1) % 256;
+        total[r]++;
+      end
+      phase[r] = (phase[r] + 1) % 8;
     end
+    released[r] = meta[r];
+    meta[r] = 1'b1;
+    octave_second[r] = octave_first[r];
+    octave_first[r] = oct;
   endtask
 
   function automatic int clamp(int plus, int minus);
@@ -105,12 +107,6 @@ module counter_logic_tb;
     if (raw > 31) return 31;
     if (raw < -32) return -32;
     return raw;
-  endfunction
-
-  function automatic logic [7:0] gray_of(int value);
-    logic [7:0] binary;
-    binary = value[7:0];
-    return binary ^ (binary >> 1);
   endfunction
 
   // checks
@@ -131,15 +127,13 @@ module counter_logic_tb;
     else                                            check(what, got, expected);
   endtask
 
-  logic [7:0] gray_seen [4];
-  logic [7:0] gray_now  [4];
-
-  always_comb begin
-    gray_now[0] = dut.ring_ap.gray;
-    gray_now[1] = dut.ring_an.gray;
-    gray_now[2] = dut.ring_bp.gray;
-    gray_now[3] = dut.ring_bn.gray;
-  end
+`ifndef GATE_LEVEL
+  // Gray counts, which only the RTL names
+  function automatic logic [7:0] gray_of(int value);
+    logic [7:0] binary;
+    binary = value[7:0];
+    return binary ^ (binary >> 1);
+  endfunction
 
   function automatic int bits_changed(logic [7:0] previous, logic [7:0] current);
     bits_changed = 0;
@@ -147,14 +141,38 @@ module counter_logic_tb;
       if (previous[i] !== current[i]) bits_changed++;
   endfunction
 
+  logic [7:0] gray_seen [4];
+  logic [7:0] gray_now [4];
+
+  always_comb begin
+    gray_now[0] = dut.core.ring_ap.gray;
+    gray_now[1] = dut.core.ring_an.gray;
+    gray_now[2] = dut.core.ring_bp.gray;
+    gray_now[3] = dut.core.ring_bn.gray;
+  end
+
+  // Every count moves one Gray bit; a reset may move several.
+  task automatic gray_step(int r, logic [7:0] value);
+    if (value === gray_seen[r]) return;
+    if (rst_n === 1'b1)
+      check($sformatf("gray step of ring %0d (%b to %b)", r, gray_seen[r], value),
+            bits_changed(gray_seen[r], value) == 1, 1);
+    gray_seen[r] = value;
+  endtask
+
+  always @(dut.core.ring_ap.gray) gray_step(0, dut.core.ring_ap.gray);
+  always @(dut.core.ring_an.gray) gray_step(1, dut.core.ring_an.gray);
+  always @(dut.core.ring_bp.gray) gray_step(2, dut.core.ring_bp.gray);
+  always @(dut.core.ring_bn.gray) gray_step(3, dut.core.ring_bn.gray);
+`endif
+
   task automatic check_all(string when);
     check({when, " a"}, $signed(a), clamp(count[0], count[1]));
     check({when, " b"}, $signed(b), clamp(count[2], count[3]));
-    for (int r = 0; r < 4; r++) begin
+`ifndef GATE_LEVEL
+    for (int r = 0; r < 4; r++)
       check($sformatf("%s gray of ring %0d", when, r), gray_now[r], gray_of(count[r]));
-      check($sformatf("%s gray step of ring %0d (%b to %b)", when, r, gray_seen[r], gray_now[r]), bits_changed(gray_seen[r], gray_now[r]) <= 1, 1);
-      gray_seen[r] = gray_now[r];
-    end
+`endif
   endtask
 
   // coverage
@@ -173,31 +191,27 @@ module counter_logic_tb;
   endtask
 
   // edge handlers
-  // Outputs are compared a quarter nanosecond after every phi2 rise, once the model has moved,
-  // and again after every phi1 rise, where nothing may have moved.
-  always @(negedge phi1_ap) reference_master(0);
-  always @(negedge phi1_an) reference_master(1);
-  always @(negedge phi1_bp) reference_master(2);
-  always @(negedge phi1_bn) reference_master(3);
-  always @(posedge phi2_ap) begin reference_slave(0); #0.25 check_all("ap phi2"); note_coverage(); end
-  always @(posedge phi2_an) begin reference_slave(1); #0.25 check_all("an phi2"); note_coverage(); end
-  always @(posedge phi2_bp) begin reference_slave(2); #0.25 check_all("bp phi2"); note_coverage(); end
-  always @(posedge phi2_bn) begin reference_slave(3); #0.25 check_all("bn phi2"); note_coverage(); end
-  always @(posedge phi1_ap) #0.25 check_all("ap phi1");
-  always @(posedge phi1_bn) #0.25 check_all("bn phi1");
-  always @(posedge rst_n) begin
-    if (phi2_ap) reference_slave(0);
-    if (phi2_an) reference_slave(1);
-    if (phi2_bp) reference_slave(2);
-    if (phi2_bn) reference_slave(3);
-  end
+  // Just before a ring edge moves the model, the outputs must show the model as it stands,
+  // provided the last edge of any ring had time to settle.
+  task automatic on_edge(int r, string name);
+    if (rst_n === 1'b1 && $realtime - last_edge >= Settle) check_all(name);
+    reference_edge(r);
+    note_coverage();
+    last_edge = $realtime;
+  endtask
+
+  always @(posedge clk_ap) on_edge(0, "ap");
+  always @(posedge clk_an) on_edge(1, "an");
+  always @(posedge clk_bp) on_edge(2, "bp");
+  always @(posedge clk_bn) on_edge(3, "bn");
 
   // reset and octave sequence
-  // The octave setting takes effect a couple of edges after each change, and the
-  // model follows it, so a changed setting is checked while the rings keep running.
+  // The octave setting takes effect two edges after each change, and the model follows it, so
+  // a changed setting is checked while the rings keep running.
   task automatic run_octave(int setting, int length_ns, bit reset_first);
     longint start [4];
     int     expected;
+    quiet_point();
     oct = setting[1:0];
     if (reset_first) apply_reset();
     for (int r = 0; r < 4; r++) start[r] = total[r];
@@ -212,47 +226,52 @@ module counter_logic_tb;
   endtask
 
   task automatic apply_reset();
+    quiet_point();
     rst_n = 1'b0;
     reference_clear();
-    #0.25;
+    #(Settle);
     check("reset a", a, 0);
     check("reset b", b, 0);
+`ifndef GATE_LEVEL
     for (int r = 0; r < 4; r++) begin
       check($sformatf("reset gray of ring %0d", r), gray_now[r], 0);
       gray_seen[r] = 8'd0;
     end
-    #99.75;
+`endif
+    #(1000);
+    quiet_point();
     rst_n = 1'b1;
   endtask
 
   initial begin
     $timeformat(-9, 2, " ns", 0);
     reference_clear();
-    for (int r = 0; r < 4; r++) begin
-      gray_seen[r] = 8'd0;
-      seen_counter_wrap[r] = 1'b0;
-    end
+    for (int r = 0; r < 4; r++) seen_counter_wrap[r] = 1'b0;
     for (int p = 0; p < 2; p++) begin
       seen_high[p] = 1'b0;
       seen_low[p] = 1'b0;
       seen_wrap[p] = 1'b0;
     end
+`ifndef GATE_LEVEL
+    for (int r = 0; r < 4; r++) gray_seen[r] = 8'd0;
+`endif
 
     // start in reset
-    // rst_n goes from unknown to low before the first phase, which clears every slave latch.
+    // rst_n goes from unknown to low before the first edge, which clears every flip-flop.
     #0.5 rst_n = 1'b0;
-    #100;
+    #1000;
+    quiet_point();
     rst_n = 1'b1;
 
     // each octave while running, then each octave straight out of reset
     for (int setting = 0; setting < 4; setting++)
-      run_octave(setting, 10_000 << setting, 1'b0);
+      run_octave(setting, 200_000 << setting, 1'b0);
     for (int setting = 3; setting >= 0; setting--)
-      run_octave(setting, 10_000 << setting, 1'b1);
+      run_octave(setting, 200_000 << setting, 1'b1);
 
     // final reset and a short run out of it
     apply_reset();
-    #500;
+    #5000;
 
     // coverage
     for (int p = 0; p < 2; p++) begin

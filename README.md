@@ -12,10 +12,10 @@ and current DACs driven by those counts close the loop. The octave setting (1, 2
                   dac AA ─────►┤   −xA/3, damping
                   dac BA ─────►┤   −xB, loop
                                ▼
-                          vco_pair A ──phi1, phi2 (±)──► counters ──► xA ──┬──► dac AA, dac AB
-                  dac AB ─────►┐   +xA, forward                          │
-                               ▼                                         │
-                          vco_pair B ──phi1, phi2 (±)──► counters ──► xB ─┴──► dac BA
+                          vco_pair A ──clk (±)──► counters ──► xA ──┬──► dac AA, dac AB
+                  dac AB ─────►┐   +xA, forward             │
+                               ▼                            │
+                          vco_pair B ──clk (±)──► counters ──► xB ─┴──► dac BA
 
  bias with trim[3:0] feeds every analog block; octave[1:0] sets the prescalers ahead of the counters
 ```
@@ -39,7 +39,7 @@ current by (20 + code)/28, so code 8 is nominal and the range is −29% to +25%.
 | trim0..trim3 | input | analog | bias trim code, trim3 the most significant bit |
 | oct0, oct1 | input | logic | octave setting: D = 1, 2, 4, 8 for codes 0 to 3 |
 | rst_n | input | logic | asynchronous clear, released in each ring's clock domain |
-| clk_ap, clk_an, clk_bp, clk_bn | output | analog | first clock phase (phi1) of each ring, for observing its edges |
+| clk_ap, clk_an, clk_bp, clk_bn | output | analog | restored clock of each ring, for observing its edges |
 | a0..a5, b0..b5 | output | logic | clamped states xA and xB, two's complement −32 to 31 |
 
 The energy readout (clk, energy[19:0], frame_valid) is part of the plan but is not built yet.
@@ -51,14 +51,18 @@ The energy readout (clk, energy[19:0], frame_valid) is part of the plan but is n
 | `cells/bias.spice` | ring-tracking self-biased reference (pfet replica of the ring's rail across 5.5 MΩ of high-resistance poly), start-up, trim segments, six outputs |
 | `cells/transconductor.spice` | degenerated low-Vt pfet pair, trimmed output mirrors, output limited by its 120 nA tail |
 | `cells/vco.spice` | five-stage current-starved ring between vdda and its summing node, 40 um² starving nfet |
-| `cells/restorer.spice` | window level restorer, no static current, two non-overlapping full-swing clock phases |
+| `cells/restorer.spice` | window level restorer, no static current, one full-swing clock |
 | `cells/vco_pair.spice` | the two rings of one integrator with their restorers |
 | `cells/dac.spice` | 6-bit current-steering DAC, unit iref/8 |
 | `cells/channel.spice` | top level; instantiates the counter logic |
-| `rtl/*.sv` | prescalers, 8-bit Gray counters of two-phase latches, difference modulo 256 and clamp |
+| `rtl/counter_logic.sv` | the kit cells that face the analog blocks: a clock buffer on each restorer clock, a buffer on each DAC select line and logic pin |
+| `rtl/counter_core.sv`, `rtl/ring_counter.sv`, `rtl/pair_state.sv` | clock tree roots, prescalers, 8-bit Gray counters of flip-flops, difference modulo 256 and clamp |
 
-`make logic` synthesises the RTL with Yosys to sky130_fd_sc_hd cells and writes the gate netlist
-that the channel simulates on the kit's cell SPICE (`build/logic/counter_logic.spice`).
+`make logic` synthesises the RTL with Yosys to sky130_fd_sc_hd cells. In every transistor run the
+cells of `counter_logic` stay the kit's transistors (`build/logic/counter_pins.spice`), and
+`counter_core` runs event-driven in Icarus through ngspice's `d_cosim`, compiled with the kit's
+cell Verilog models (`build/logic/counter_logic.spice` and `counter_core.vvp`, written by
+`logic/cosim.tcl`).
 
 ## Results
 
@@ -89,19 +93,21 @@ Open items, including every row not yet met and every part not yet built, are li
 
 ## Building and testing
 
-The project needs ngspice, Yosys, Icarus Verilog, tclsh with tcltest, make and the sky130A PDK
-under `$PDK_ROOT`, and the sign-off tool `signoff`, which is not part of this repository.
+The project needs ngspice built with XSPICE and its Icarus co-simulation library (`ivlng`),
+Yosys, Icarus Verilog, tclsh with tcltest and tcllib's json, make and the sky130A PDK under
+`$PDK_ROOT`, and the sign-off tool `signoff`, which is not part of this repository.
 `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the logic netlist and runs the short typical benches (vco, startup, power) |
-| `make check` | the test command: unit tests of the measurement procedures, the RTL testbench, the netlist converter and equivalence tests, then `signoff run` on every configuration in `signoff/` |
+| `make check` | the test command: the logic testbench on the RTL and on the gate netlist, the Yosys equivalence proof, unit tests of the measurement procedures and of the co-simulation netlist writer (with a short ngspice count of pulse clocks), then `signoff run` on every configuration in `signoff/` |
 | `make ringdown`, `make tones`, `make tones-fast` | long single-corner runs |
 | `.ci/run` | what CI runs: tool check, `make logic`, `make check` |
 
-The benches are in `benches/`. Command benches (`vco.tcl`, `ringdown.tcl`, `tones.tcl`) write their
-own decks, run ngspice and measure with the procedures in `tcl/`: ring edge times, continuous
-phase difference, damped-sinusoid and tone fits, and the trim search. The design review and the
+The benches are in `benches/`. Command benches (`vco.tcl`, `ringdown.tcl`, `tones.tcl`,
+`power.tcl`) write their own decks, run ngspice and measure with the procedures in `tcl/`: ring
+edge times, continuous phase difference, damped-sinusoid and tone fits, the code latency, and the
+trim search. The start-up bench is a plain deck. The design review and the
 design notes are in `doc/`.
