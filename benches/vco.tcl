@@ -63,8 +63,8 @@ proc run_edges {} {
     set high [expr {0.8 * $vdd}]
     set lines [spice::preamble]
     lappend lines {*}[fixture::vco $trim_code {{0 0 0 0}}]
-    lappend lines ".options method=gear trtol=1 cshunt=1e-15 klu" ".control" "set num_threads=1" \
-        "set xtrtol=1" "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "tran 20n 5e-6"
+    lappend lines [spice::options 1] {*}[spice::control 1] \
+        "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "tran 20n 5e-6"
     set expected {}
     foreach ring $rings {
         lappend lines \

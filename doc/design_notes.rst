@@ -281,6 +281,13 @@ Time reversals from the co-simulator
    every select line low and draws nothing, so it holds the pin cells alone with the core's
    outputs at 0 V and needs no co-simulation.
 
+Pin cells as a cell of their own
+   A first start-up deck that instantiated the pin cells by their subcircuit name failed with
+   "unknown subckt", because signoff hands a deck only the listed cells it instantiates, and the
+   pin cells were then a subcircuit inside the ``counter_logic`` file. ``counter_logic_pins`` is
+   now a listed leaf cell in a file of its own, and every command bench includes the
+   ``counter_logic`` wrapper above it from the build, as it does the channel top.
+
 Start-up deck
    The ``startup`` deck ran the bias and its loads for 600 us at reltol 1e-4 on Sparse 1.3. With
    KLU, the default reltol and a run of 520 us it took 440 s of CPU at tt and settled in
@@ -373,6 +380,14 @@ Channel run times with the logic co-simulated
    0.6 ms ring-down takes 7 to 8.5 CPU minutes against its budget of 30. Against transistor
    logic (16 s a microsecond and 2.7 GB) the co-simulation is 23 times faster and needs an eighth
    of the memory.
+
+Clean-clone CI run
+   ``.ci/run`` in a fresh clone of commit 5696223, with an empty HOME and every core of the
+   machine for signoff, took 19 minutes (1,138 s from ``make logic`` to the verdict, 4,790 s of
+   CPU, peak 379 MB) and ended SIGNOFF OPEN with every built row met. Inside it the tone run took
+   17.4 minutes, the ring-downs 8 to 10, the start-up decks 6 to 11 (fast the longest) and the
+   power run 2. Each bench's time-out is about twice its time there: 35 minutes for the tones,
+   20 for a ring-down and for the start-up, 5 for the power run and 4 for a VCO fixture run.
 
 Counter logic alone
    The flip-flop gate netlist alone, driven by four clocks near 1 MHz, cost 2.6 to 3.3 s of CPU a

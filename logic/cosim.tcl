@@ -118,7 +118,8 @@ proc cosim::capacitance {farads} {
     format %.3gf [expr {$farads * 1e15}]
 }
 
-# The whole conversion; returns a dict of spice, shim and cells texts.
+# The whole conversion; returns a dict of the pins and logic subcircuits, the shim and the kit
+# cells used.
 proc cosim::convert {netlist_text kit vvp} {
     variable top
     variable core

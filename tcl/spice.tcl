@@ -39,14 +39,14 @@ proc spice::preamble {{reference 0}} {
 # Simulator options of every fixture and channel deck. The kit's cell netlists carry no junction
 # or wire capacitance, so every node gets 1 fF, our estimate of its wiring. KLU factors the
 # channel's matrix in a quarter of the time that Sparse 1.3 takes.
-proc spice::options {} {
-    return ".options method=gear trtol=20 cshunt=1e-15 klu"
+proc spice::options {{trtol 20}} {
+    return ".options method=gear trtol=$trtol cshunt=1e-15 klu"
 }
 
 # First lines of every control block. The co-simulated logic makes ngspice drop trtol to 1,
 # which costs five times the run time, unless xtrtol restores it.
-proc spice::control {} {
-    return [list ".control" "set num_threads=1" "set xtrtol=20"]
+proc spice::control {{trtol 20}} {
+    return [list ".control" "set num_threads=1" "set xtrtol=$trtol"]
 }
 
 # Write a deck, run ngspice on it and return the figures that it echoes as "FIG name value".

@@ -67,26 +67,31 @@ cell Verilog models (`build/logic/counter_logic.spice` and `counter_core.vvp`, w
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice on the
-sky130A models by the named run, with the corners of the specification: tt (1.6 V,
-27 C), slow (ss, 1.4 V, 0 C) and fast (ff, 1.8 V, 70 C). VCO figures are at trim code 8; filter
-figures at the code the trim search picks.
+sky130A models with the logic co-simulated in Icarus, at the corners of the specification: tt
+(1.6 V, 27 C), slow (ss, 1.4 V, 0 C) and fast (ff, 1.8 V, 70 C). VCO figures are at trim code 8;
+filter figures at the code the trim search picks. All of them come from one clean-clone CI run
+of `signoff run` on commit 5696223, which took 19 minutes and ended SIGNOFF OPEN with every built
+row met. Each CI run writes its figures to `build/signoff/bandpass/spec/table.md`.
 
-| Row | Limit | tt | slow | fast | Netlist, run |
-|---|---|---|---|---|---|
-| VCO rest frequency, lowest ring, code 8 | ≥ 0.7 MHz | 1.011 MHz | 0.873 MHz | 0.988 MHz | schematic, CI run of `signoff run` |
-| Rest frequency over tt (plan: 0.83 to 1.33) | | 1 | 0.857 | 0.977 | schematic, same run |
-| VCO gain over its tt value, worst ring | 0.75 to 1.25 | 1 (3.15 to 3.29 kHz/nA) | 0.898 | 0.939 | schematic, same run |
-| Rings oscillating, 30 mismatch samples, 27 C | ≥ 4 | | 4 in every sample | | schematic, same run |
-| Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 2.86% | | schematic, same run |
-| Bias start-up settling, code 8 | ≤ 500 us | 37.2 us | 39.6 us | 36.3 us | schematic, same run |
-| Centre frequency, Q, selectivity | see specification | not met | not met | not met | schematic, whole channel; the counter latches flip state between ngspice time points (design notes) |
-| Analog power, 1.8 V, code 15 | ≤ 8 uW | 5.50 uW | | | schematic, same run |
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| VCO rest frequency, lowest ring, code 8 | ≥ 0.7 MHz | 1.010 MHz | 0.871 MHz | 0.986 MHz |
+| Rest frequency over tt (plan: 0.83 to 1.33) | | 1 | 0.857 | 0.976 |
+| VCO gain over its tt value, worst ring | 0.75 to 1.25 | 1 (3.19 to 3.22 kHz/nA) | 0.913 | 0.957 |
+| Restored clock's slowest edge, 20 to 80% (kit buffer's limit) | | 0.79 ns (1.5) | 1.96 ns (10) | 0.42 ns (1.5) |
+| Rings oscillating, 30 mismatch samples, 27 C | ≥ 4 | | 4 in every sample | |
+| Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 2.27% | |
+| Trim code picked | | 8 | 15 | 9 |
+| Centre frequency, ring-down | 3.76 to 4.24 kHz | 3.948 kHz | 3.996 kHz | 4.003 kHz |
+| Q, ring-down | 2 to 4 | 3.07 | 3.05 | 3.06 |
+| Selectivity, 4 kHz over 40 kHz tone | ≥ 20 dB | 30.9 dB | | |
+| Bias start-up settling, code 8 | ≤ 500 us | 37.1 us | 39.7 us | 36.3 us |
+| Analog power, 1.8 V, code 15 | ≤ 8 uW | 4.14 uW | | |
 
-Every figure in the table comes from one CI run of `signoff run` in a clean clone, with the
-two-phase latch counters and the record lengths now in the benches (mismatch over 3 to 8 us,
-start-up run of 600 us); that run took 96 minutes and ended SIGNOFF OPEN. Each CI run writes the current figures to `build/signoff/bandpass/spec/table.md`. The
-same power run drew 10.2 uW from the logic supply; the analog figure is above the plan's budget
-of 5.4 uW and inside the 8 uW limit.
+At slow the search takes the last trim code, so no code is left in reserve there (design notes).
+The same power run drew 0.66 uW from vddd into the logic's pin cells; the rest of the logic runs
+event-driven and its power is not simulated. The model rows, the logic's own bench, reset test and
+flow are not built yet.
 
 Open items, including every row not yet met and every part not yet built, are listed in
 `signoff/pending`, which CI prints.
