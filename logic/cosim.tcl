@@ -263,7 +263,7 @@ proc cosim::convert {netlist_text kit vvp} {
             incr count
             set copy load_[cosim::node_name $instance]_$count
             set copy_nodes [dict create]
-            dict for {pin direction} [dict get [cosim::module_ports $design $core $sink_instance]] {
+            dict for {pin direction} [dict get $core_module cells $sink_instance port_directions] {
                 if {$pin eq $sink_pin} {
                     dict set copy_nodes $pin $net
                 } elseif {$direction eq "input"} {
@@ -329,11 +329,6 @@ proc cosim::convert {netlist_text kit vvp} {
 
     return [dict create pins $pins spice "[join $lines \n]\n" shim $shim \
                 cells [lsort [dict keys $used]]]
-}
-
-# Pin directions of one cell of a module.
-proc cosim::module_ports {design module instance} {
-    dict get [cosim::module $design $module] cells $instance port_directions
 }
 
 proc cosim::main {arguments} {

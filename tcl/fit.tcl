@@ -200,6 +200,26 @@ proc fit::mode_residual {times y frequencies slope alpha omega} {
     return [lindex $result 1]
 }
 
+# Damped mode {alpha omega} of least residual: a grid over the given angular frequencies and Qs,
+# then Nelder-Mead from the best point of the grid.
+proc fit::search_mode {times y frequencies slope omegas qs iterations} {
+    set best {}
+    set best_value 1e300
+    foreach omega $omegas {
+        foreach q $qs {
+            set alpha [expr {$omega / (2.0 * $q)}]
+            set value [fit::mode_residual $times $y $frequencies $slope $alpha $omega]
+            if {$value < $best_value} {
+                set best_value $value
+                set best [list $alpha $omega]
+            }
+        }
+    }
+    lassign $best alpha omega
+    fit::simplex2 [list fit::mode_residual $times $y $frequencies $slope] $best \
+        [list [expr {0.2 * $alpha}] [expr {0.05 * $omega}]] $iterations
+}
+
 # Starting frequency of a damped record from its crossings of the mean.
 proc fit::crossing_frequency {times y} {
     set mean [expr {[tcl::mathop::+ {*}$y] / [llength $y]}]
@@ -228,21 +248,9 @@ proc fit::ringdown {times y} {
     if {[llength $times] != [llength $y] || [llength $y] < 20} {
         error "ring-down record too short or uneven"
     }
+    # Q from 0.5 to 20 at the crossing frequency
     set guess [expr {2.0 * $pi * [fit::crossing_frequency $times $y]}]
-    set best {}
-    set best_value 1e300
-    # Coarse search over Q from 0.5 to 20 at the crossing frequency, then Nelder-Mead.
-    foreach q {0.5 1 2 3 5 8 20} {
-        set alpha [expr {$guess / (2.0 * $q)}]
-        set value [fit::mode_residual $times $y {} 0 $alpha $guess]
-        if {$value < $best_value} {
-            set best_value $value
-            set best [list $alpha $guess]
-        }
-    }
-    lassign $best alpha omega
-    set found [fit::simplex2 [list fit::mode_residual $times $y {} 0] $best \
-                   [list [expr {0.2 * $alpha}] [expr {0.05 * $omega}]] 200]
+    set found [fit::search_mode $times $y {} 0 [list $guess] {0.5 1 2 3 5 8 20} 200]
     lassign $found alpha omega
     lassign [fit::linear [fit::basis $times {} 0 $found] $y] coefficients residual
     lassign $coefficients offset a b
@@ -268,21 +276,8 @@ proc fit::tones {times y frequencies {free 0}} {
     }
     set mode {}
     if {$free} {
-        set best_value 1e300
-        foreach factor {0.85 1.0 1.15} {
-            set omega [expr {2.0 * $pi * [lindex $frequencies 0] * $factor}]
-            foreach q {1 2 3 5 8} {
-                set alpha [expr {$omega / (2.0 * $q)}]
-                set value [fit::mode_residual $times $y $frequencies 1 $alpha $omega]
-                if {$value < $best_value} {
-                    set best_value $value
-                    set mode [list $alpha $omega]
-                }
-            }
-        }
-        lassign $mode alpha omega
-        set mode [fit::simplex2 [list fit::mode_residual $times $y $frequencies 1] $mode \
-                      [list [expr {0.2 * $alpha}] [expr {0.05 * $omega}]] 120]
+        set omegas [lmap factor {0.85 1.0 1.15} {expr {2.0 * $pi * [lindex $frequencies 0] * $factor}}]
+        set mode [fit::search_mode $times $y $frequencies 1 $omegas {1 2 3 5 8} 120]
     }
     lassign [fit::linear [fit::basis $times $frequencies 1 $mode] $y] coefficients residual
     set amplitudes {}

@@ -38,13 +38,13 @@ proc trim::predict {gain_ba gain_ab gain_aa {delay 0.0}} {
         error "loop delay must not be negative: $delay"
     }
     set product [expr {sqrt($gain_ba * $gain_ab)}]
-    set omega [expr {2.0 * $product}]
-    set damping [expr {1.0 / ($product / $gain_aa) - $omega * $delay}]
+    set q_ideal [expr {$product / $gain_aa}]
+    set damping [expr {1.0 / $q_ideal - 2.0 * $product * $delay}]
     if {$damping <= 0} {
         error "loop delay of $delay s leaves the filter undamped"
     }
     return [dict create centre_hz [expr {$product / $pi}] q [expr {1.0 / $damping}] \
-                q_ideal [expr {$product / $gain_aa}] delay $delay]
+                q_ideal $q_ideal delay $delay]
 }
 
 # Every bias current scales by (20 + code)/28 and the centre with it.
