@@ -11,17 +11,18 @@ $(error PDK_ROOT is not set)
 endif
 
 include logic/logic.mk
+include layout/layout.mk
 
 LOGIC := $(COSIM_FILES) build/logic/counter_core.vvp
 
-.PHONY: all logic benches test check lock ringdown tones ringdown-fast-neighbours tones-fast clean
+.PHONY: all logic benches test check lock ringdown tones ringdown-fast-neighbours tones-fast long crossings pair-lock clean
 
 all: logic benches
 
 logic: $(LOGIC)
 
 # short typical benches, figures printed
-benches: $(LOGIC)
+benches: $(LOGIC) layout
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 	$(SIGNOFF) sim $(CONFIG) power --corner tt
@@ -29,7 +30,7 @@ benches: $(LOGIC)
 test: $(LOGIC) logic-test
 	tclsh tests/all.tcl
 
-check: test
+check: test layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \
@@ -48,6 +49,17 @@ tones:
 
 tones-fast:
 	$(SIGNOFF) sim $(CONFIG) tones --corner fast
+
+# runs too long for CI (long/long.toml): the lock run of pair A at tt, slow and fast, about 30
+# minutes on three cores, and the crossings of the corners with each block's shortest bench
+long: pair-lock crossings
+
+pair-lock: $(LOGIC) layout
+	$(SIGNOFF) sim -j $(JOBS) long/long.toml lock --corner tt,slow,fast --out build/signoff/long-lock
+
+crossings: $(LOGIC) layout
+	$(SIGNOFF) sim -j $(JOBS) long/long.toml vco startup \
+	  --corner ss_1v8_cold,ff_1v4_hot,ss_passives_low,ff_passives_high --out build/signoff/long-crossings
 
 clean:
 	rm -rf build spec

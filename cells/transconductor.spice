@@ -6,15 +6,18 @@
 * limit (the tail, 120 nA at code 8) both follow (20 + code)/28 exactly.
 XMbn ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbf pdio ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpd pdio pdio vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtp srcp pdio vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtn srcn pdio vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The tails feed the two summing nodes apart, so their mismatch is the halves' own. Units of
+* 2/16 (64 um2 a tail) keep it near 0.3% of the ring current.
+XMpd pdio pdio vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtp srcp pdio vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtn srcn pdio vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
 * Low-Vt pfets in their own wells keep the sources near 1.0 V at slow with the input at 0.6 V, so the
-* tails keep their headroom at 1.4 V. W*L = 8 um2 holds the offset near 2 mV.
-XMip dp inp srcp srcp sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMin dn inn srcn srcn sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tails keep their headroom at 1.4 V. W*L = 32 um2 holds the offset near 1 mV, since an offset
+* is a standing difference between the rings of pair A.
+XMip dp inp srcp srcp sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMin dn inn srcn srcn sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * degeneration
 * 2.1 Mohm of the bias resistor's poly, about the pair's own 2/gm, sets G_m near 0.5 uS. A full-scale

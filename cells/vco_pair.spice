@@ -2,21 +2,19 @@
 * clkp, clkn: the restored clocks of the + and - rings
 .subckt vco_pair vdda vssa ibias sp sn clkp clkn
 
-* bias diode
-* A quarter of one starving device (one of its four 1/10 fingers), so each ring's own sink is
-* 4 x ibias.
-XD ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reference stack
+* ibias enters the cascode's diode, which sits on a quarter of one starving device (one of its
+* four 2/20 fingers), so each ring's own sink is 4 x ibias. The cascode diode is twice the
+* rings' cascode at a quarter of their current, so the rings' cascodes need more gate drive and
+* hold the starving drains about 70 mV below vbn, in saturation.
+XCR ibias ibias vbn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XD vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * rings
-Xvp vdda vssa ibias sp php0 php1 php2 php3 php4 vco
-Xvn vdda vssa ibias sn phn0 phn1 phn2 phn3 phn4 vco
+Xvp vdda vssa vbn ibias sp php0 php1 php2 php3 php4 vco
+Xvn vdda vssa vbn ibias sn phn0 phn1 phn2 phn3 phn4 vco
 
 * restorers
 Xrp vdda vssa php0 php1 php2 php3 php4 clkp restorer
 Xrn vdda vssa phn0 phn1 phn2 phn3 phn4 clkn restorer
-
-* estimated wire loads
-Cw_ibias ibias vssa 10f
-Cw_sp sp vssa 10f
-Cw_sn sn vssa 10f
 .ends vco_pair

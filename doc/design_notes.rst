@@ -35,21 +35,68 @@ Window pfets oscillated on their own at fast
    Standard-Vt and high-Vt pfets did not switch at all at the 0.57 to 0.62 V rail.
 
 Rest frequency over the corners
-   The ``vco`` bench at trim code 8 gives a lowest ring of 1.021 MHz at tt, 0.882 MHz at slow
-   (ratio to tt 0.855) and 0.995 MHz at fast (0.974). At the crossing ff, 70 C and 1.4 V
-   (``--corner fast --at vdd=1.4 --at vddd=1.4``) it gives 0.997 MHz (0.972). Every ratio lies in the
-   0.83 to 1.33 window of the plan, slow with the least margin. The ``vco_gain`` bench gives
-   K_v = 3.23 to 3.27 kHz/nA at tt and a worst ratio to tt of 0.909 at slow and 0.940 at fast.
-   With the flip-flop counters and 20 us windows the same bench gives 1.010 MHz at tt and
-   0.871 MHz at slow (0.857), and at the other crossing, ss, 1.8 V and 0 C
-   (``--corner slow --at vdd=1.8 --at vddd=1.8``), 0.969 MHz with a worst ratio to tt of 0.960.
+   On the extracted pair, with the raised bias, the ``vco`` bench at trim code 8 gives a lowest
+   ring of 1.003 MHz at tt, 0.876 MHz at slow (ratio to tt 0.867) and 0.999 MHz at fast (0.996),
+   and the ``vco_gain`` bench a worst gain ratio of 0.907 at slow and 0.967 at fast (2.75 kHz/nA
+   at tt), all in ``signoff run`` of the commit that drew the pair.
 
-Halves of a pair lock together (open)
-   The two rings of a pair lock to one frequency when their currents differ by less than about
-   0.25 nA (pair block run at tt). The coupling path is the shared starving gate, fed by ripple
-   on each summing node through the starving devices' gate-drain capacitance. A separate diode per
-   ring removes the lock. The dead band is a fifteenth of one DAC unit, so it is left for the next
-   revision, where a cascode on the starving devices is the candidate fix.
+Crossings
+   ``make crossings`` ran the ``vco`` and ``startup`` benches once at four crossings of the
+   corners (extracted pair, 9 minutes on eight cores). Every ring oscillates and the bias starts
+   at each of them:
+
+   ================================  ===========  ===========  =============  ==============
+   Crossing                          Lowest ring  Ratio to tt  Start-up       Copy sink Vds
+   ================================  ===========  ===========  =============  ==============
+   ss, 1.8 V, 0 C                    0.938 MHz    0.936        42.6 us        0.52 V
+   ff, 1.4 V, 70 C                   1.025 MHz    1.022        45.0 us        0.59 V
+   ss, 1.4 V, 0 C, passives low      1.122 MHz    1.121        39.4 us        0.098 V
+   ff, 1.8 V, 70 C, passives high    0.777 MHz    0.775        52.2 us        1.01 V
+   ================================  ===========  ===========  =============  ==============
+
+   The resistor sets the bias current, so the passives move the rest frequency more than the
+   transistors do. With passives high at ff the ratio falls below the 0.83 of the plan's spread
+   budget. We ran the ``ringdown`` bench at both passive crossings
+   (``signoff sim long/long.toml ringdown --corner ff_passives_high,ss_passives_low``). With
+   passives high the search takes code 15, the last one, and the channel rings at 3.911 kHz with
+   a Q of 3.10; with passives low it takes code 5 and rings at 3.877 kHz with a Q of 3.07. Both
+   rows are met, but at ff with passives high no code is left in reserve. With passives low at ss
+   the copy sink is back at 98 mV, about 4 kT/q, and the cascodes keep 0.15 V at the DAC clamp.
+   The restored clock's slowest edge is 1.15 ns against 1.5 ns at ff, 1.4 V and 70 C.
+
+The pull between the halves was the solver's
+   The two rings of a pair seemed to lock to one frequency when their currents differed by less
+   than about 0.25 nA, and a shared starving gate fed by summing-node ripple looked like the path.
+   A cascode on the starving devices did not change it. We then ran pair A alone at tt with a
+   2 nA difference between its halves and read the beat's rate over one beat cycle, which swings
+   by twice the pulling strength. At reltol 1e-3 it swung by ±590 Hz with the cascode and ±420 Hz
+   without, at 1e-4 by ±120 Hz, and at 1e-5 by ±27 and ±20 Hz, about a hundredth of a nanoampere
+   in current. The pull was the integration error of the default tolerance, not the circuit. The
+   ``lock`` run (``make pair-lock``) steps pair A's difference through −0.5, −0.12, +0.12 and
+   +0.5 nA in the VCO fixture at reltol 1e-5 and prints the gain across zero over the gain of the
+   outer steps. On the schematic, with the DACs at code 0 (before the units were parked, see
+   below), it read 0.99 at tt, 0.98 at slow and 0.95 at fast, so no dead band is left. At the
+   default tolerance the same run had read 0.21 at tt. It takes about 25 CPU minutes a corner
+   (31 minutes of wall time for the three corners on three cores), so it stays outside CI. The
+   channel runs keep reltol 1e-3, where the solver's pull is about a thirtieth of a DAC unit.
+
+Cascode on the starving devices
+   Each ring's starving device now has a low-Vt cascode whose gate is the pair's ibias node. Its
+   diode sits on the starving diode, so the pair still takes a single current. The cascode was
+   meant for the lock above and stays because it holds the starving drains about 70 mV below the
+   starving gate while the summing node moves, so the DAC and transconductor currents reach the
+   ring rather than the sink's output conductance. At slow, 1.4 V and every DAC at +31, which
+   takes one ring to about 1.6 times its rest current, the ``vco`` bench prints at least 0.20 V
+   across each cascode (schematic).
+
+Pair mismatch set by the starving devices
+   With the sign-magnitude DACs the starving devices carry 190 of pair A's 250 nA and all of
+   pair B's, so their mismatch is the pair's. Four fingers of 1/10 (40 um²) gave 1.36% sigma a
+   pair and a worst of 3.21% in 30 samples (``mismatch`` bench at slow, schematic). Fingers of
+   2/20 brought pair B to 0.57%, but pair A stayed at 1.00%, because the transconductor's two
+   tails (2 units of 1/8 each) and its 8 um² input pair set 60 nA of each ring's current apart.
+   Tails of 2/16 units and a 32 um² input pair bring both pairs to 0.57% and the worst of 30
+   samples to 1.49%.
 
 Restorer power over budget
    The four restorers drew about 0.96 uA at tt, 1.8 V and code 15 in block runs at the earlier
@@ -100,10 +147,85 @@ The bias starts from leakage at tt and fast
    depend on its start-up circuit where it did not have to, so it was removed. A dead start-up is
    caught at slow, where leakage cannot start the loop within the run.
 
+Copy sink at the edge of saturation at slow
+   At ss, 1.4 V and 0 C the replica sits only 0.53 V above vssa, and the copy pfet took 0.39 V of
+   it, which left 93 mV across the copy sink, about 4 kT/q. Copy devices four times wider hold copy
+   at 0.19 V and give the sink 0.14 V. At fast the copy diode then runs at 31 mV, about one kT/q,
+   out of saturation, and rbottom sits 43 mV below the replica instead of 7 mV at tt, which lifts
+   the bias about 6%. That is within the trim, so we took the slow headroom. The ``vco`` bench
+   prints the bias loop's node voltages at every corner.
+
+Extracted rings ran 16% slow
+   The drawn pair adds about 10 fF to each ring phase (contacts, ring tracks and the branch to the
+   restorer), and the extracted ring rested at 0.85 MHz at tt against 1.0 MHz on the schematic,
+   0.72 MHz at slow against the 0.7 MHz row. Ten resistor strips instead of twelve raise every
+   bias current by about 20%, which brings the extracted ring back near 1.0 MHz and keeps the
+   loop's ω0 = 2·K_v·I_u, because the DAC units rise with it.
+
 Transconductor trimmed twice
    The transconductor's output mirrors carry the trim, and its tail came from a trimmed bias output,
    so G_m followed the square of the trim law (×0.51 at code 0). The bias now feeds the
    transconductor from the untrimmed replica.
+
+Feedback DACs
+-------------
+
+Standing halves set pair A's mismatch
+   The first DACs steered a constant total between their two outputs, so at code 0 each carried
+   half its full scale into both summing nodes. Pair A's rings then drew 220 of their 250 nA
+   through DAC and transconductor halves and only 30 nA through their starving devices, and the
+   small DAC units set the pair's mismatch (2.86% at slow in a schematic run). A DAC of that kind
+   cannot do better, since its standing halves must be at least its one-sided full scale. Each DAC
+   is now sign-magnitude: it sinks |x| units from one summing node and sources as many into the
+   other, from a pfet copy of its reference, and carries nothing at code 0. The bias feeds the
+   starving devices the rest current instead (57 and 75 units for pairs A and B).
+
+Stopped units added feedback at the ring rate
+   The first sign-magnitude DAC stopped a unit whose bit was clear, so its drain fell to the rail.
+   Each turn-on took about 0.6 fF times 0.6 V a unit back from the summing node. The state dithers
+   by one count on every ring edge, so this charge came a million times a second and always in the
+   direction of the DAC's own current. In the first channel ring-down at tt (schematic) DAC AB
+   delivered 20.8 nA where its code called for 13.3 nA, and the filter rang at 6.8 kHz with a Q of
+   2.0 against a prediction of 4.08 kHz and 2.8. The VCO fixture, whose codes hold still, showed a
+   linear DAC. A unit whose bit is clear now stays on and parks both its sink and its source on
+   one summing node, where they cancel, so its drain only moves by the millivolts between the two
+   summing nodes. The same ring-down then gave 3.87 kHz and Q 3.01 against 3.97 kHz and 3.13
+   predicted. The parked units cost 31 units of current a DAC, about 0.6 uW in all at 1.8 V.
+
+State range of a sign-magnitude code
+   Five magnitude lines and a sign cannot show −32, so the pair state is now clamped to −31…31.
+   The transconductor's limit of about 24 units stays inside it. A state that dithers between −1
+   and 0 flips two lines (b0 and the sign) instead of six.
+
+Layout of the VCO pair
+----------------------
+
+Devices drawn without contacts
+   With ``units microns`` set, Magic's device generators measured their box wrongly and drew
+   devices without contacts ("Mcon width must be at least 0.17um"). The script switches to
+   internal units around each generator call.
+
+Gate risers stopped short
+   The stack gate risers started 0.005 um above their gate contacts, which left the gates open and
+   made a metal-1 spacing error. They now start 0.3 um below the pfet row.
+
+Pair bench fed from a resistor to vdda
+   The pair's own bench first took its reference from a resistor from vdda to a pfet diode. At
+   slow, (vdda − Vsg)/R fell to 43 nA and the ring to 0.66 MHz, so the row failed on the bench and
+   not on the pair. A follower now holds the resistor at one nfet's gate-source voltage, which
+   stays within 10% over the corners, as the ring-tracking bias does.
+
+Layout picture
+   Magic's ``plot pnm`` without a display drew only the contact layers, both from the GDS and from
+   the cell as drawn, so the picture in ``doc/`` comes from KLayout's Python module
+   (``make layout-picture``, ``layout/picture.py``), the one script of the project that is not Tcl.
+
+Extracted phases
+   Each ring phase carries 11.2 to 13.4 fF of wiring in the extraction (``signoff run
+   signoff/vco_pair.toml``), of which about 4 fF is the devices' own contacts, 4 fF the ring's
+   tracks and 4 fF the branch to the restorer. Three re-routings of the tracks moved the ring by
+   less than 1%, so the bias was raised instead (see above). The larger starving fingers added
+   wiring only to the bias nets (vbn 25.7 to 40.8 fF) and left every phase unchanged.
 
 Benches
 -------
@@ -303,12 +425,11 @@ First ring-downs and tones
    predicted centre lay within 0.7 to 1.4% of the fitted one. The ``tones`` bench at tt gives
    9.69 counts at 4 kHz and 0.276 counts at 40 kHz, a selectivity of 30.9 dB.
 
-Trim at slow uses the last code
-   At slow the search picks code 13 from code 8 and then code 15, the top of the trim range, so
-   no code is left for a slower part. The rest-frequency ratio to tt at code 8 is 0.857, inside
-   the 0.83 to 1.33 of the plan, but the centre also falls with the ring gain there (worst gain
-   ratio 0.90), which the plan's budget did not count. This is left for the corner work on the
-   bias and the trim law.
+Trim at slow used the last code
+   With the first cut the search picked code 15 at slow, the top of the trim range, because the
+   centre also falls with the ring gain there (worst gain ratio 0.90), which the plan's budget did
+   not count. With the raised bias and the extracted pair it picks codes 7, 13 and 6 at tt, slow and
+   fast, and code 15 only at the crossing of ff with high passives (see Crossings).
 
 Run time
 --------

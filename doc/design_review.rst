@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and
 the plan. A second reading of the plan added the start-up case (S1), and a review of the first cut
 added the F rows. Each row below gives the failing case that was worked through, how serious it
-was, what we changed and which bench or run now covers it. The F rows that are not here (F3, F4,
-F7, F8, F9) change the analog blocks and are still open.
+was, what we changed and which bench or run now covers it. Two more rows come from our own runs:
+the lock of a pair's halves (L1) and the crossings of the corners (X1). F9, logic power from the
+flow's report, is still open.
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +79,8 @@ F7, F8, F9) change the analog blocks and are still open.
      - The ``startup`` deck solves the live operating point first and reports a settling time only
        when the end-of-run current lies within 5% of that live current, at the same corner and code.
        A dead bias reads as never settled.
-     - ``startup`` bench at every corner; the planted fault that removes the start-up device is not
-       built yet
+     - ``startup`` bench at every corner; the planted fault that removes the start-up device
+       (settles at tt and fast from leakage, never at slow)
    * - F1
      - The counter logic as about 4,000 kit transistors costs 97% of the channel's CPU time, and its
        latches flip state between time points, so the codes leave the rings and no filter row can
@@ -113,6 +114,51 @@ F7, F8, F9) change the analog blocks and are still open.
        the root buffer and its wire.
      - ``vco`` bench (restorer rise and fall at the buffer input against the buffer's maximum
        input transition, every corner)
+   * - F3
+     - Pair A's rings drew 220 of their 250 nA through DAC and transconductor halves, so small DAC
+       units set the pair's mismatch (2.86% at slow on the schematic).
+     - serious
+     - Sign-magnitude DACs carry no net current at code 0, and the starving devices take the rest
+       current (F7). Starving fingers of 2/20 (160 um² a ring), transconductor tails of 2/16 units
+       and a 32 um² input pair set the rest.
+     - ``mismatch`` bench, 30 samples at slow (pair sigma 0.78% for A and 0.57% for B, worst 1.78%)
+   * - F4
+     - The bias copy sink had 93 mV across it at ss, 1.4 V and 0 C, about 4 kT/q.
+     - serious
+     - Copy pfets four times wider give the sink 0.13 V at slow. At fast the copy diode then runs
+       at about one kT/q, which lifts the bias about 6%, inside the trim.
+     - ``vco`` bench at every corner and at the crossings (bias node voltages and copy headroom)
+   * - F7
+     - A constant-total DAC needs standing halves of at least its one-sided full scale, which leaves
+       at most 83 of 250 nA to a starving device.
+     - serious
+     - Each DAC sinks |x| units from one summing node and sources as many into the other. A unit
+       whose bit is clear stays on and parks its sink and its source on one summing node, because
+       stopping it rectified its drain charge into 60% more feedback at the ring rate. The state is
+       clamped to −31…31, and a dither between −1 and 0 flips two lines.
+     - ``vco`` bench at slow with every DAC at +31 (cascode at least 0.19 V across); the
+       ``ringdown`` bench at every corner (predicted against measured centre)
+   * - F8
+     - At 1.08% sigma a pair, 3% fails somewhere among 60 pairs about one time in four.
+     - serious
+     - Sized for at most 0.96% a pair with the transconductor halves counted (see F3).
+     - ``mismatch`` bench, worst pair 1.78% against 3%
+   * - L1
+     - The halves of a pair seemed to lock within 0.25 nA of each other, which would swallow small
+       inputs.
+     - serious
+     - The pull was the solver's error at reltol 1e-3 (±590 Hz of beat), not the circuit (±27 Hz at
+       1e-5). A cascode on each starving device holds its drain while the summing node moves.
+     - ``make pair-lock``: gain across zero over gain of the outer steps 0.99, 0.98 and 0.95 at tt,
+       slow and fast (schematic); recorded in the design notes
+   * - X1
+     - The corners pair process with supply and temperature one way only, and passives with
+       process one way only.
+     - medium
+     - The ``vco`` and ``startup`` benches ran once at ss with 1.8 V and 0 C, ff with 1.4 V and
+       70 C, ss with low passives and ff with high passives.
+     - ``make crossings`` and the ring-down at the two passive crossings (met, but code 15 is
+       picked at ff with passives high); figures in the design notes
    * - F10
      - Settled tones need about 1.3 ms, and the start-up deck ran 600 us at a tight tolerance at
        every corner, outside every budget.

@@ -1,4 +1,6 @@
-// State of one ring pair: the difference of its two Gray counts modulo 256, clamped to -32..31.
+// State of one ring pair: the difference of its two Gray counts modulo 256, clamped to -31..31,
+// as the sign-magnitude code of the DACs: state[4:0] = |x|, state[5] = 1 for x < 0. A state
+// that dithers between -1 and 0 flips two lines, and x = 0 never reads as negative.
 module pair_state (
   input  logic [7:0] gray_p,
   input  logic [7:0] gray_n,
@@ -12,12 +14,14 @@ module pair_state (
   endfunction
 
   logic [7:0] raw;
-  logic       in_range;
+  logic [7:0] magnitude;
+  logic       negative;
 
-  assign raw = binary_of(gray_p) - binary_of(gray_n);
+  assign raw      = binary_of(gray_p) - binary_of(gray_n);
+  assign negative = raw[7];
+  assign magnitude = negative ? -raw : raw;
 
-  // clamp
-  assign in_range = (raw[7:5] == 3'b000) || (raw[7:5] == 3'b111);
-  assign state    = in_range ? raw[5:0] : (raw[7] ? 6'b100000 : 6'b011111);
+  // clamp the magnitude to 31
+  assign state = {negative, (magnitude[7:5] == 3'b000) ? magnitude[4:0] : 5'b11111};
 
 endmodule

@@ -101,7 +101,7 @@ proc channel::codes {path vdd} {
                 set weight [expr {2 * $weight}]
             }
             if {$b5 > $threshold} {
-                incr code -32
+                set code [expr {-$code}]
             }
             lappend codes $code
         }
@@ -111,7 +111,7 @@ proc channel::codes {path vdd} {
 }
 
 # Share of sample times at which a pair's code differs from its continuous state, clamped to
-# -32..31, by more than 1.5 counts beyond their median difference. The counters hold the state to
+# -31..31, by more than 1.5 counts beyond their median difference. The counters hold the state to
 # within one count of a fixed offset, so a larger share means the logic is not counting the rings.
 proc channel::code_mismatch {code_times codes sample_times states} {
     if {[llength $sample_times] != [llength $states] || [llength $states] == 0} {
@@ -127,7 +127,7 @@ proc channel::code_mismatch {code_times codes sample_times states} {
         while {$index < $last && [lindex $code_times [expr {$index + 1}]] <= $t} {
             incr index
         }
-        set clamped [expr {min(31.0, max(-32.0, $x))}]
+        set clamped [expr {min(31.0, max(-31.0, $x))}]
         lappend differences [expr {[lindex $codes $index] - $clamped}]
     }
     set sorted [lsort -real $differences]

@@ -26,12 +26,14 @@ proc fixture::drive {name node value {series 0}} {
     return $lines
 }
 
-# Six DAC bits of a two's complement code.
+# Six DAC bits of a sign-magnitude code: |code| on the first five, the sign on the last.
 proc fixture::code_bits {code} {
-    if {![string is integer -strict $code] || $code < -32 || $code > 31} {
+    if {![string is integer -strict $code] || $code < -31 || $code > 31} {
         error "code out of range: $code"
     }
-    lmap bit {0 1 2 3 4 5} {expr {(($code & 63) >> $bit) & 1}}
+    set magnitude [expr {abs($code)}]
+    set bits [lmap bit {0 1 2 3 4} {expr {($magnitude >> $bit) & 1}}]
+    lappend bits [expr {$code < 0}]
 }
 
 # PWL text of a pin that follows a list of {start level} steps, with real edges. Levels are
@@ -133,4 +135,17 @@ proc fixture::frequencies {edges start stop} {
         }
     }
     return $result
+}
+
+# Name of a node inside a ring of a VCO pair instance, for probes: xpa.xvp.m on the schematic,
+# xpa.xvp_m once the pair is extracted, whose netlist is flat.
+proc fixture::pair_node {netlist pair ring node} {
+    set text [spice::slurp $netlist]
+    if {[regexp -nocase {\.subckt\s+vco_pair\s} $text]} {
+        if {[regexp -nocase "\\m${ring}_${node}\\M" $text]} {
+            return $pair.${ring}_$node
+        }
+        return $pair.$ring.$node
+    }
+    error "$netlist holds no vco_pair"
 }

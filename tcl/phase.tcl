@@ -84,3 +84,14 @@ proc phase::frequency {edges {after 0.0}} {
     }
     return [expr {([llength $kept] - 1) / ([lindex $kept end] - [lindex $kept 0])}]
 }
+
+# Beat frequency of two rings (plus minus minus, Hz) between two times: the least-squares slope
+# of their phase difference on a 50 ns grid, which resolves a few hertz over tens of
+# microseconds, where counting edges cannot.
+proc phase::beat {edges_plus edges_minus start stop} {
+    set times [phase::grid $start $stop 50e-9]
+    set difference [phase::difference $edges_plus $edges_minus $times]
+    set ones [lmap t $times {expr {1.0}}]
+    lassign [fit::linear [list $ones $times] $difference] coefficients
+    return [lindex $coefficients 1]
+}

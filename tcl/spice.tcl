@@ -39,8 +39,8 @@ proc spice::preamble {{reference 0}} {
 # Simulator options of every fixture and channel deck. The kit's cell netlists carry no junction
 # or wire capacitance, so every node gets 1 fF, our estimate of its wiring. KLU factors the
 # channel's matrix in a quarter of the time that Sparse 1.3 takes.
-proc spice::options {{trtol 20}} {
-    return ".options method=gear trtol=$trtol cshunt=1e-15 klu"
+proc spice::options {{trtol 20} {extra {}}} {
+    return [string trimright ".options method=gear trtol=$trtol cshunt=1e-15 klu $extra"]
 }
 
 # First lines of every control block. The co-simulated logic makes ngspice drop trtol to 1,

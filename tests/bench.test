@@ -7,18 +7,32 @@ source [file join $here .. tcl fixture.tcl]
 source [file join $here .. tcl channel.tcl]
 
 # code bits
-test bits-1 {two's complement bits, least significant first} -body {
+test bits-1 {sign-magnitude bits, least significant first, sign last} -body {
     list [fixture::code_bits 0] [fixture::code_bits 8] [fixture::code_bits -8] \
-        [fixture::code_bits 31] [fixture::code_bits -32]
-} -result {{0 0 0 0 0 0} {0 0 0 1 0 0} {0 0 0 1 1 1} {1 1 1 1 1 0} {0 0 0 0 0 1}}
+        [fixture::code_bits 31] [fixture::code_bits -31] [fixture::code_bits -1]
+} -result {{0 0 0 0 0 0} {0 0 0 1 0 0} {0 0 0 1 0 1} {1 1 1 1 1 0} {1 1 1 1 1 1} {1 0 0 0 0 1}}
 
-test bits-2 {a code past the clamp fails} -body {
-    fixture::code_bits 32
-} -returnCodes error -match glob -result {*out of range*}
+test bits-2 {a code past the clamp fails, at either end} -body {
+    list [catch {fixture::code_bits 32}] [catch {fixture::code_bits -32}]
+} -result {1 1}
 
 test bits-3 {a code that is not a number fails} -body {
     fixture::code_bits eight
 } -returnCodes error -match glob -result {*out of range*}
+
+# probe names inside the pair
+test pair-node-1 {a ring node on the schematic and in the extracted pair} -body {
+    list [fixture::pair_node [file join $here cases pair_schematic.spice] xpa xvp m] \
+        [fixture::pair_node [file join $here cases pair_extracted.spice] xpb xvn m]
+} -result {xpa.xvp.m xpb.xvn_m}
+
+test pair-node-2 {a netlist without the pair fails} -body {
+    fixture::pair_node [file join $here cases codes_good.txt] xpa xvp m
+} -returnCodes error -match glob -result {*no vco_pair*}
+
+test pair-node-3 {a missing netlist fails} -body {
+    fixture::pair_node [file join $here cases no_such_netlist.spice] xpa xvp m
+} -returnCodes error -match glob -result {*no such file*}
 
 # stepped sources
 test steps-1 {steps become a PWL with real edges} -body {
@@ -74,10 +88,10 @@ test states-1 {a faster plus ring gives a growing positive state from zero at re
 } -result {1 1 1 3.440}
 
 # counter codes against the rings' phase difference
-test codes-1 {codes read from the bit waveforms, two's complement} -body {
+test codes-1 {codes read from the bit waveforms, sign-magnitude} -body {
     lassign [channel::codes [file join $here cases codes_good.txt] 1.6] times a b
     list $a $b
-} -result {{5 6 -32} {-3 -3 31}}
+} -result {{5 6 -31} {-3 -3 31}}
 
 test codes-2 {a missing bit file fails} -body {
     channel::codes [file join $here cases no_such_file.txt] 1.6
@@ -94,7 +108,7 @@ test mismatch-2 {codes that jump to the clamp are counted, whichever end} -body 
     set times {0 1 2 3 4 5 6 7}
     set states {0.2 1.4 2.6 3.1 2.2 0.9 -0.7 -2.3}
     set high {0 1 31 31 2 0 -1 -3}
-    set low {0 1 2 3 -32 -32 -1 -3}
+    set low {0 1 2 3 -31 -31 -1 -3}
     list [channel::code_mismatch $times $high $times $states] \
         [channel::code_mismatch $times $low $times $states]
 } -result {25.0 25.0}

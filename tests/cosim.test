@@ -107,8 +107,8 @@ Xlogic vddd 0 rst 0 0 cap can cbp cbn a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 counte
 set num_threads=1
 set xtrtol=20
 tran 10n 20u
-let a = (a0 + 2*a1 + 4*a2 + 8*a3 + 16*a4 - 32*a5)/1.8
-let b = (b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 - 32*b5)/1.8
+let a = (a0 + 2*a1 + 4*a2 + 8*a3 + 16*a4)/1.8 * (1 - 2*a5/1.8)
+let b = (b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4)/1.8 * (1 - 2*b5/1.8)
 meas tran a_10 find a at=10u
 meas tran a_end find a at=19.9u
 meas tran b_end find b at=19.9u

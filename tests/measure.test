@@ -88,6 +88,18 @@ test phase-6 {too few edges fail} -body {
     phase::frequency {0 1e-6} 0
 } -returnCodes error -match glob -result {*fewer than three*}
 
+test phase-7 {beat of two edge trains, in both orders} -body {
+    set fast [lmap i [phase::grid 0 80 1] {expr {$i / 1.0003e6}}]
+    set slow [lmap i [phase::grid 0 80 1] {expr {$i / 1.0e6 + 0.3e-6}}]
+    list [near [phase::beat $fast $slow 5e-6 75e-6] 300.0 2.0] \
+        [near [phase::beat $slow $fast 5e-6 75e-6] -300.0 2.0]
+} -result {1 1}
+
+test phase-8 {a beat window past the last edge fails} -body {
+    set edges [lmap i [phase::grid 0 10 1] {expr {$i * 1e-6}}]
+    phase::beat $edges $edges 1e-6 20e-6
+} -returnCodes error -match glob -result {*outside the edges*}
+
 # ring-down fit
 proc ringdown_record {centre q amplitude offset {ripple 0.0} {length 600}} {
     set omega0 [expr {2.0 * $::pi * $centre}]

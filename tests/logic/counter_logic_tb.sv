@@ -105,8 +105,14 @@ module counter_logic_tb;
     raw = (plus - minus + 256) % 256;
     if (raw >= 128) raw -= 256;
     if (raw > 31) return 31;
-    if (raw < -32) return -32;
+    if (raw < -31) return -31;
     return raw;
+  endfunction
+
+  // value of a sign-magnitude code; a negative zero is an error of its own
+  function automatic int value_of(logic [5:0] code);
+    if (code === 6'b100000) return 999;
+    return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
   endfunction
 
   // checks
@@ -167,8 +173,8 @@ module counter_logic_tb;
 `endif
 
   task automatic check_all(string when);
-    check({when, " a"}, $signed(a), clamp(count[0], count[1]));
-    check({when, " b"}, $signed(b), clamp(count[2], count[3]));
+    check({when, " a"}, value_of(a), clamp(count[0], count[1]));
+    check({when, " b"}, value_of(b), clamp(count[2], count[3]));
 `ifndef GATE_LEVEL
     for (int r = 0; r < 4; r++)
       check($sformatf("%s gray of ring %0d", when, r), gray_now[r], gray_of(count[r]));
@@ -183,7 +189,7 @@ module counter_logic_tb;
     for (int p = 0; p < 2; p++) begin
       difference = total[2 * p] - total[2 * p + 1];
       if (clamp(count[2 * p], count[2 * p + 1]) == 31)  seen_high[p] = 1'b1;
-      if (clamp(count[2 * p], count[2 * p + 1]) == -32) seen_low[p]  = 1'b1;
+      if (clamp(count[2 * p], count[2 * p + 1]) == -31) seen_low[p]  = 1'b1;
       if (difference > 127 || difference < -128)        seen_wrap[p] = 1'b1;
     end
     for (int r = 0; r < 4; r++)

@@ -25,8 +25,8 @@ The loop is
     dxA/dt = K_v·(G_m·v_in − 2·I_AA·xA − 2·I_u·xB)
     dxB/dt = K_v·2·I_u·xA
 
-so ω0 = 2·K_v·I_u and Q = I_u/I_AA = 3. With the ring gain K_v near 3.3 kHz/nA at a rest current of
-250 nA, the DAC unit is I_u = 3.75 nA and the damping unit I_AA = 1.25 nA. The trim scales every bias
+so ω0 = 2·K_v·I_u and Q = I_u/I_AA = 3. With the extracted ring's gain K_v near 2.8 kHz/nA at a rest
+current of about 300 nA, the DAC unit is I_u = 4.5 nA and the damping unit I_AA = 1.5 nA at code 8. The trim scales every bias
 current by (20 + code)/28, so code 8 is nominal and the range is −29% to +25%.
 
 ## Pins of the transistor-level channel
@@ -40,7 +40,7 @@ current by (20 + code)/28, so code 8 is nominal and the range is −29% to +25%.
 | oct0, oct1 | input | logic | octave setting: D = 1, 2, 4, 8 for codes 0 to 3 |
 | rst_n | input | logic | asynchronous clear, released in each ring's clock domain |
 | clk_ap, clk_an, clk_bp, clk_bn | output | analog | restored clock of each ring, for observing its edges |
-| a0..a5, b0..b5 | output | logic | clamped states xA and xB, two's complement −32 to 31 |
+| a0..a5, b0..b5 | output | logic | clamped states xA and xB, −31 to 31, sign-magnitude (magnitude on 0..4, sign on 5) |
 
 The energy readout (clk, energy[19:0], frame_valid) is part of the plan but is not built yet.
 
@@ -48,12 +48,12 @@ The energy readout (clk, energy[19:0], frame_valid) is part of the plan but is n
 
 | File | Block |
 |---|---|
-| `cells/bias.spice` | ring-tracking self-biased reference (pfet replica of the ring's rail across 5.5 MΩ of high-resistance poly), start-up, trim segments, six outputs |
+| `cells/bias.spice` | ring-tracking self-biased reference (pfet replica of the ring's rail across 4.6 MΩ of high-resistance poly), start-up, trim segments, six outputs |
 | `cells/transconductor.spice` | degenerated low-Vt pfet pair, trimmed output mirrors, output limited by its 120 nA tail |
-| `cells/vco.spice` | five-stage current-starved ring between vdda and its summing node, 40 um² starving nfet |
+| `cells/vco.spice` | five-stage current-starved ring between vdda and its summing node, 160 um² starving nfet under a low-Vt cascode |
 | `cells/restorer.spice` | window level restorer, no static current, one full-swing clock |
-| `cells/vco_pair.spice` | the two rings of one integrator with their restorers |
-| `cells/dac.spice` | 6-bit current-steering DAC, unit iref/8 |
+| `cells/vco_pair.spice` | the two rings of one integrator with their restorers and the shared starving diode; drawn by `layout/vco_pair.tcl` |
+| `cells/dac.spice` | 6-bit sign-magnitude DAC, unit iref/8, units of clear bits parked on a summing node |
 | `cells/channel.spice` | top level; instantiates the counter logic |
 | `rtl/counter_logic.sv` | the kit cells that face the analog blocks: a clock buffer on each restorer clock, a buffer on each DAC select line and logic pin |
 | `rtl/counter_core.sv`, `rtl/ring_counter.sv`, `rtl/pair_state.sv` | clock tree roots, prescalers, 8-bit Gray counters of flip-flops, difference modulo 256 and clamp |
@@ -66,32 +66,43 @@ cell Verilog models (`build/logic/counter_logic.spice` and `counter_core.vvp`, w
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice on the
-sky130A models with the logic co-simulated in Icarus, at the corners of the specification: tt
-(1.6 V, 27 C), slow (ss, 1.4 V, 0 C) and fast (ff, 1.8 V, 70 C). VCO figures are at trim code 8;
-filter figures at the code the trim search picks. All of them come from one clean-clone CI run
-of `signoff run` on commit 5696223, which took 19 minutes and ended SIGNOFF OPEN with every built
-row met. Each CI run writes its figures to `build/signoff/bandpass/spec/table.md`.
+The VCO pair is drawn (`layout/vco_pair.tcl`, picture in `doc/vco_pair_layout.png`), and every
+bench below runs on its extracted netlist. The bias, transconductor, DACs and the logic's pin
+cells are schematics with estimated wire loads, and the counter logic runs event-driven in Icarus.
+The corners are those of the specification: tt (1.6 V, 27 C), slow (ss, 1.4 V, 0 C) and fast (ff,
+1.8 V, 70 C). VCO figures are at trim code 8, filter figures at the code the trim search picks.
+The figures come from `signoff run -j 8 signoff/bandpass.toml` on the work tree of the commit that
+drew the pair, which took 28 minutes and ended SIGNOFF OPEN with every built row met; CI writes the
+same table to `build/signoff/bandpass/spec/table.md`. The margin is the distance to the nearer
+limit at the worst corner.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| VCO rest frequency, lowest ring, code 8 | ≥ 0.7 MHz | 1.010 MHz | 0.871 MHz | 0.986 MHz |
-| Rest frequency over tt (plan: 0.83 to 1.33) | | 1 | 0.857 | 0.976 |
-| VCO gain over its tt value, worst ring | 0.75 to 1.25 | 1 (3.19 to 3.22 kHz/nA) | 0.913 | 0.957 |
-| Restored clock's slowest edge, 20 to 80% (kit buffer's limit) | | 0.79 ns (1.5) | 1.96 ns (10) | 0.42 ns (1.5) |
-| Rings oscillating, 30 mismatch samples, 27 C | ≥ 4 | | 4 in every sample | |
-| Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 2.27% | |
-| Trim code picked | | 8 | 15 | 9 |
-| Centre frequency, ring-down | 3.76 to 4.24 kHz | 3.948 kHz | 3.996 kHz | 4.003 kHz |
-| Q, ring-down | 2 to 4 | 3.07 | 3.05 | 3.06 |
-| Selectivity, 4 kHz over 40 kHz tone | ≥ 20 dB | 30.9 dB | | |
-| Bias start-up settling, code 8 | ≤ 500 us | 37.1 us | 39.7 us | 36.3 us |
-| Analog power, 1.8 V, code 15 | ≤ 8 uW | 4.14 uW | | |
+| Row | Limit | tt | slow | fast | Margin |
+|---|---|---|---|---|---|
+| VCO rest frequency, lowest ring, code 8 | ≥ 0.7 MHz | 1.003 MHz | 0.876 MHz | 0.999 MHz | 25% |
+| Rest frequency over tt (plan: 0.83 to 1.33) | | 1 | 0.867 | 0.996 | |
+| VCO gain over its tt value, worst ring | 0.75 to 1.25 | 1 (2.75 kHz/nA) | 0.907 | 0.967 | 0.157 |
+| Restored clock's slowest edge, 20 to 80% (kit buffer's limit) | | 1.36 ns (1.5) | 3.65 ns (10) | 0.60 ns (1.5) | 0.14 ns at tt |
+| Rings oscillating, 30 mismatch samples, 27 C | ≥ 4 | | 4 in every sample | | met |
+| Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 1.78% | | 1.22 points |
+| Trim code picked | | 7 | 13 | 6 | |
+| Centre frequency, ring-down | 3.76 to 4.24 kHz | 3.950 kHz | 3.808 kHz | 3.930 kHz | 1.3% at slow |
+| Q, ring-down | 2 to 4 | 2.99 | 3.08 | 3.08 | 0.92 |
+| Selectivity, 4 kHz over 40 kHz tone | ≥ 20 dB | 30.6 dB | | | 10.6 dB |
+| Bias start-up settling, code 8 | ≤ 500 us | 43.6 us | 47.5 us | 42.4 us | 452 us |
+| Analog power, 1.8 V, code 15 | ≤ 8 uW | 6.28 uW | | | 1.72 uW |
 
-At slow the search takes the last trim code, so no code is left in reserve there (design notes).
-The same power run drew 0.66 uW from vddd into the logic's pin cells; the rest of the logic runs
-event-driven and its power is not simulated. The model rows, the logic's own bench, reset test and
-flow are not built yet.
+The pair alone (`signoff/vco_pair.toml`, kind analog: DRC, LVS, extraction and one row) rests at
+1.000, 0.846 and 1.027 MHz at tt, slow and fast, fed from a kit mirror with the current pair B
+takes from the bias. At slow the ring-down reads 4.4% below the trim search's prediction, the
+largest error of the three corners, so its centre has the least margin. The restored clock's
+rise at tt comes within 0.14 ns of the kit buffer's maximum input transition on the extracted
+core (0.79 ns on the schematic). The same power run drew 0.49 uW from vddd into the logic's pin
+cells; the rest of the logic runs event-driven and its power is not simulated. The model rows,
+the logic's own bench, reset test and flow are not built yet.
+
+Runs too long for CI are `make pair-lock` (pair A's halves across zero current difference at
+reltol 1e-5) and `make crossings` (the corners crossed with supply, temperature and passives);
+their results are in the design notes.
 
 Open items, including every row not yet met and every part not yet built, are listed in
 `signoff/pending`, which CI prints.
@@ -99,7 +110,7 @@ Open items, including every row not yet met and every part not yet built, are li
 ## Building and testing
 
 The project needs ngspice built with XSPICE and its Icarus co-simulation library (`ivlng`),
-Yosys, Icarus Verilog, tclsh with tcltest and tcllib's json, make and the sky130A PDK under
+Yosys, Icarus Verilog, Magic, tclsh with tcltest and tcllib's json, make and the sky130A PDK under
 `$PDK_ROOT`, and the sign-off tool `signoff`, which is not part of this repository.
 `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
@@ -107,8 +118,10 @@ means that everything that failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make` | builds the logic netlist and runs the short typical benches (vco, startup, power) |
-| `make check` | the test command: the logic testbench on the RTL and on the gate netlist, the Yosys equivalence proof, unit tests of the measurement procedures and of the co-simulation netlist writer (with a short ngspice count of pulse clocks), then `signoff run` on every configuration in `signoff/` |
+| `make check` | the test command: the logic testbench on the RTL and on the gate netlist, the Yosys equivalence proof, unit tests of the measurement procedures and of the co-simulation netlist writer (with a short ngspice count of pulse clocks), then `make layout` and `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the VCO pair with Magic into `build/layout/vco_pair.gds` |
 | `make ringdown`, `make tones`, `make tones-fast` | long single-corner runs |
+| `make pair-lock`, `make crossings` | the runs too long for CI, from `long/long.toml` |
 | `.ci/run` | what CI runs: tool check, `make logic`, `make check` |
 
 The benches are in `benches/`. Command benches (`vco.tcl`, `ringdown.tcl`, `tones.tcl`,
