@@ -15,13 +15,16 @@ set summing {ap sap an san bp sbp bn sbn}
 
 # Inner nodes whose mean voltage the rest run prints: the bias loop, and each pair's starving
 # gate, cascode gate and starving drains.
-set probes {
-    bias_replica xbias.replica bias_copy xbias.copy bias_copymid xbias.copymid
-    bias_rbottom xbias.rbottom bias_core xbias.core bias_master xbias.master
-    pa_vcas ipa pa_vbn xpa.vbn pb_vcas ipb pb_vbn xpb.vbn
-}
-foreach {ring pair half} {ap xpa xvp an xpa xvn bp xpb xvp bn xpb xvn} {
-    lappend probes ${ring}_drain [fixture::pair_node [spice::env SIGNOFF_NETLIST] $pair $half m]
+proc rest_probes {} {
+    set probes {
+        bias_replica xbias.replica bias_copy xbias.copy bias_copymid xbias.copymid
+        bias_rbottom xbias.rbottom bias_core xbias.core bias_master xbias.master
+        pa_vcas ipa pa_vbn xpa.vbn pb_vcas ipb pb_vbn xpb.vbn
+    }
+    foreach {ring pair half} {ap xpa xvp an xpa xvn bp xpb xvp bn xpb xvn} {
+        lappend probes ${ring}_drain [fixture::pair_node [spice::env SIGNOFF_NETLIST] $pair $half m]
+    }
+    return $probes
 }
 
 # One fixture run: the frequency of each ring in each window, the DAC currents, the summing node
@@ -117,10 +120,11 @@ proc buffer_max_transition {} {
 
 # Lock run: pair A's halves get a small current difference from two poly resistors of about
 # 9 Mohm, fed from vdd - 0.6 V (near the summing nodes) plus and minus half an offset, stepped
-# through -4, -1, +1 and +4 mV (about -0.45, -0.11, +0.11 and +0.45 nA). Two rings that pull each other into lock show no beat at the
-# small steps. The run needs reltol 1e-5: at the default 1e-3 the solver's own error pulls the
-# two rings by about 500 Hz, which reads as a lock band of 0.3 nA. Returns the injected difference (A, into sap minus into san) and the beat of ring
-# ap over ring an (Hz) in each window.
+# through -4, -1, +1 and +4 mV (about -0.45, -0.11, +0.11 and +0.45 nA). Two rings that pull
+# each other into lock show no beat at the small steps. The run needs reltol 1e-5: at the default
+# 1e-3 the solver's own error pulls the two rings by about 500 Hz, which reads as a lock band of
+# 0.3 nA. Returns the injected difference (A, into sap minus into san) and the beat of ring ap
+# over ring an (Hz) in each window.
 proc run_lock {} {
     global trim_code
     set wave [file join [spice::env SIGNOFF_DIR] lock.wave]
@@ -176,6 +180,7 @@ switch $mode {
         # rest frequency at the corner and at tt, all DACs at code 0, over 20 us, over which an
         # edge placed 10 ns off moves a frequency by 0.05%; then every DAC at +31, which takes
         # the minus ring of pair A to about 1.6 times its rest current and its plus ring to 0.4
+        set probes [rest_probes]
         set runs [run_fixture rest {{0 0 0 0} {26e-6 31 31 31}} {{6e-6 26e-6} {30e-6 46e-6}} \
                       46e-6 0 $probes]
         lassign $runs corner clamp
@@ -196,7 +201,7 @@ switch $mode {
             [expr {[window_figure $corner bias_rbottom] - [window_figure $corner bias_core]}]
         set least_cascode 1e30
         set least_starving 1e30
-        foreach ring $rings pair {pa pa pb pb} {
+        foreach ring $rings {
             set drain [window_figure $clamp ${ring}_drain]
             set cascode [expr {[window_figure $clamp s_$ring] - $drain}]
             spice::report clamp_freq_${ring}_mhz [expr {[dict get $clamp frequencies $ring] / 1e6}]

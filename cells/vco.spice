@@ -5,8 +5,7 @@
 * ring stages
 * The gates are the node capacitance. 24 um2 of gate a stage, with the restorer's two window
 * gates on each phase and the drawn wiring, gives about 1.0 MHz and 2.8 kHz/nA at 300 nA. LVT
-* devices keep the rail near 0.6 V,
-* so s stays well above the sinks' saturation voltage at 1.4 V. The nfet is the wider one
+* devices keep the rail near 0.6 V, so s stays well above the sinks' saturation voltage at 1.4 V. The nfet is the wider one
 * because its body sits at vssa, and its falling edges are the ones that open the restorer.
 XP0 ph1 ph0 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN0 ph1 ph0 s vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

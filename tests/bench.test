@@ -13,8 +13,9 @@ test bits-1 {sign-magnitude bits, least significant first, sign last} -body {
 } -result {{0 0 0 0 0 0} {0 0 0 1 0 0} {0 0 0 1 0 1} {1 1 1 1 1 0} {1 1 1 1 1 1} {1 0 0 0 0 1}}
 
 test bits-2 {a code past the clamp fails, at either end} -body {
-    list [catch {fixture::code_bits 32}] [catch {fixture::code_bits -32}]
-} -result {1 1}
+    list [catch {fixture::code_bits 32} high] [string match {*out of range*} $high] \
+        [catch {fixture::code_bits -32} low] [string match {*out of range*} $low]
+} -result {1 1 1 1}
 
 test bits-3 {a code that is not a number fails} -body {
     fixture::code_bits eight
