@@ -215,6 +215,12 @@ Pair bench fed from a resistor to vdda
    not on the pair. A follower now holds the resistor at one nfet's gate-source voltage, which
    stays within 10% over the corners, as the ring-tracking bias does.
 
+Probes lost in the extracted pair
+   Once the pair had its layout, the ``vco`` bench stopped with ``no such vector as
+   'v(xpa.xvp.m)'``, because the extracted pair is flat and names that node ``xpa.xvp_m``, and a
+   command bench writes its own decks, which signoff does not rename. The bench now asks
+   ``fixture::pair_node`` for the name, which reads the netlist that the run was given.
+
 Layout picture
    Magic's ``plot pnm`` without a display drew only the contact layers, both from the GDS and from
    the cell as drawn, so the picture in ``doc/`` comes from KLayout's Python module
