@@ -14,6 +14,8 @@ namespace eval cosim {
     variable core counter_core
     variable kit_prefix sky130_fd_sc_hd__
     variable clock_buffer {^sky130_fd_sc_hd__clkbuf_}
+    # ports that only the energy readout reads; they stay out of every transistor run
+    variable readout {gray_ap gray_an}
     variable supplies {VPWR vddd VPB vddd VGND vssd VNB vssd}
     # estimated wire: a clock net's base and each pin it reaches; any other pin net
     variable clock_wire 2e-15
@@ -69,10 +71,13 @@ proc cosim::module {design name} {
 }
 
 # Names of a module's port bits, in port order: a vector port gives name0, name1, ...
-# Returns a list of {name direction bit}.
-proc cosim::port_bits {module} {
+# Returns a list of {name direction bit}, without the ports named in skip.
+proc cosim::port_bits {module {skip {}}} {
     set result {}
     dict for {port data} [dict get $module ports] {
+        if {$port in $skip} {
+            continue
+        }
         set bits [dict get $data bits]
         set direction [dict get $data direction]
         if {[llength $bits] == 1} {
@@ -128,6 +133,7 @@ proc cosim::convert {netlist_text kit vvp} {
     variable clock_wire
     variable clock_wire_per_pin
     variable pin_wire
+    variable readout
 
     if {[catch {json::json2dict $netlist_text} design]} {
         cosim::fail "netlist is not JSON: $design"
@@ -137,7 +143,7 @@ proc cosim::convert {netlist_text kit vvp} {
 
     # node names of the top module's bits
     set subckt_ports {vddd vssd}
-    foreach entry [cosim::port_bits $top_module] {
+    foreach entry [cosim::port_bits $top_module $readout] {
         lassign $entry name direction bit
         dict set node $bit $name
         lappend subckt_ports $name
@@ -176,7 +182,7 @@ proc cosim::convert {netlist_text kit vvp} {
     # core ports, in the core's own order
     set inputs {}
     set outputs {}
-    foreach entry [cosim::port_bits $core_module] {
+    foreach entry [cosim::port_bits $core_module $readout] {
         lassign $entry name direction
         set bits [dict get $core_instance connections $name]
         if {[llength $bits] != 1} {
@@ -195,7 +201,7 @@ proc cosim::convert {netlist_text kit vvp} {
 
     # pins that each core input reaches inside the core: port -> list of {instance type pin}
     set core_ports [dict create]
-    foreach entry [cosim::port_bits $core_module] {
+    foreach entry [cosim::port_bits $core_module $readout] {
         lassign $entry name direction bit
         dict set core_ports $bit $name
         dict set fanout $name {}
@@ -313,6 +319,11 @@ proc cosim::convert {netlist_text kit vvp} {
     foreach {port net} $outputs {
         lappend connections ".$port\(out\[$index\])"
         incr index -1
+    }
+    foreach port $readout {
+        if {[dict exists $core_module ports $port]} {
+            lappend connections ".$port\(\)"
+        }
     }
     set shim [join [list \
         "// One input and one output vector around $core, for d_cosim with Icarus." \

@@ -9,7 +9,9 @@ module counter_core (
   input  logic clk_bp,
   input  logic clk_bn,
   output logic a0, a1, a2, a3, a4, a5,
-  output logic b0, b1, b2, b3, b4, b5
+  output logic b0, b1, b2, b3, b4, b5,
+  output logic [7:0] gray_ap,
+  output logic [7:0] gray_an
 );
 
   // clock tree roots
@@ -24,7 +26,7 @@ module counter_core (
 
   // counters
   logic [1:0] oct;
-  logic [7:0] gray_ap, gray_an, gray_bp, gray_bn;
+  logic [7:0] gray_bp, gray_bn;
 
   assign oct = {oct1, oct0};
 

@@ -1,6 +1,7 @@
-// Channel logic with the kit cells that face the analog blocks: one clock buffer on each
+// Counter logic with the kit cells that face the analog blocks: one clock buffer on each
 // restorer output, one buffer on each DAC select line and one on each logic pin. The transistor
-// benches keep these cells in transistors and run counter_core event-driven behind them.
+// benches keep these cells in transistors and run counter_core event-driven behind them. Pair A's
+// Gray counts leave without pin cells for the energy readout, which stays out of those benches.
 module counter_logic (
   input  logic       rst_n,
   input  logic [1:0] oct,
@@ -9,7 +10,9 @@ module counter_logic (
   input  logic       clk_bp,
   input  logic       clk_bn,
   output logic [5:0] a,
-  output logic [5:0] b
+  output logic [5:0] b,
+  output logic [7:0] gray_ap,
+  output logic [7:0] gray_an
 );
 
   // logic pins
@@ -34,7 +37,8 @@ module counter_logic (
     .rst_n(rst_n_pin), .oct0(oct0_pin), .oct1(oct1_pin),
     .clk_ap(clk_ap_pin), .clk_an(clk_an_pin), .clk_bp(clk_bp_pin), .clk_bn(clk_bn_pin),
     .a0(a_core[0]), .a1(a_core[1]), .a2(a_core[2]), .a3(a_core[3]), .a4(a_core[4]), .a5(a_core[5]),
-    .b0(b_core[0]), .b1(b_core[1]), .b2(b_core[2]), .b3(b_core[3]), .b4(b_core[4]), .b5(b_core[5])
+    .b0(b_core[0]), .b1(b_core[1]), .b2(b_core[2]), .b3(b_core[3]), .b4(b_core[4]), .b5(b_core[5]),
+    .gray_ap, .gray_an
   );
 
   // DAC select lines

@@ -49,6 +49,23 @@ test convert-6 {subcircuit ports, the compiled file and the kit cells used} -bod
         [dict get $result cells]
 } -result {{{.subckt counter_logic_pins vddd vssd rst_n clk_ap a0 a1 rst_n_pin clk_ap_pin a_core0 a_core1} {.subckt counter_logic vddd vssd rst_n clk_ap a0 a1} {Xpins vddd vssd rst_n clk_ap a0 a1 rst_n_pin clk_ap_pin a_core0 a_core1 counter_logic_pins}} 1 {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__dfrtp_1}}
 
+# readout ports
+proc with_readout {} {
+    cosim::convert [read_case cosim_readout.json] $::kit /somewhere/counter_core.vvp
+}
+
+test readout-1 {ports that only the energy readout reads leave the pins, logic and cell list unchanged} -body {
+    set plain [small]
+    set readout [with_readout]
+    list [expr {[dict get $readout pins] eq [dict get $plain pins]}] \
+        [expr {[dict get $readout spice] eq [dict get $plain spice]}] \
+        [expr {[dict get $readout cells] eq [dict get $plain cells]}]
+} -result {1 1 1}
+
+test readout-2 {the shim leaves a readout port of the core open and keeps its vector widths} -body {
+    lines_matching [dict get [with_readout] shim] {^\s+\.|wire}
+} -result {{  input  wire [1:0] in,} {  output wire [1:0] out} {    .rst_n(in[1]),} {    .clk_ap(in[0]),} {    .a0(out[1]),} {    .a1(out[0]),} {    .gray_ap()}}
+
 # broken netlists
 test broken-1 {a netlist that is not JSON fails} -body {
     cosim::convert "\{\"modules\": " $kit x.vvp

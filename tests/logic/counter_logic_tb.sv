@@ -8,6 +8,7 @@ module counter_logic_tb;
   logic [1:0] oct = 2'd0;
   logic       clk_ap, clk_an, clk_bp, clk_bn;
   logic [5:0] a, b;
+  logic [7:0] gray_ap, gray_an;
 
   counter_logic dut (.*);
 
@@ -133,14 +134,14 @@ module counter_logic_tb;
     else                                            check(what, got, expected);
   endtask
 
-`ifndef GATE_LEVEL
-  // Gray counts, which only the RTL names
   function automatic logic [7:0] gray_of(int value);
     logic [7:0] binary;
     binary = value[7:0];
     return binary ^ (binary >> 1);
   endfunction
 
+`ifndef GATE_LEVEL
+  // Gray counts inside the core, which only the RTL names
   function automatic int bits_changed(logic [7:0] previous, logic [7:0] current);
     bits_changed = 0;
     for (int i = 0; i < 8; i++)
@@ -175,6 +176,8 @@ module counter_logic_tb;
   task automatic check_all(string when);
     check({when, " a"}, value_of(a), clamp(count[0], count[1]));
     check({when, " b"}, value_of(b), clamp(count[2], count[3]));
+    check({when, " gray_ap"}, gray_ap, gray_of(count[0]));
+    check({when, " gray_an"}, gray_an, gray_of(count[1]));
 `ifndef GATE_LEVEL
     for (int r = 0; r < 4; r++)
       check($sformatf("%s gray of ring %0d", when, r), gray_now[r], gray_of(count[r]));
