@@ -1,13 +1,15 @@
-# counter_logic gate netlist, its co-simulation files and its tests, for inclusion in the top
-# Makefile (paths from the repository root)
+# channel_logic gate netlist, the co-simulation files of counter_logic and its tests, for
+# inclusion in the top Makefile (paths from the repository root)
 
-LOGIC_RTL := rtl/ring_counter.sv rtl/pair_state.sv rtl/counter_core.sv rtl/counter_logic.sv
+LOGIC_RTL := rtl/ring_counter.sv rtl/pair_state.sv rtl/counter_core.sv rtl/counter_logic.sv \
+    rtl/energy_readout.sv rtl/channel_logic.sv
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 # The kit's models need FUNCTIONAL and a unit delay; their power pins stay out, as in the netlist.
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY=\#1
 
-build/logic/counter_logic.v build/logic/counter_logic.json &: $(LOGIC_RTL) logic/synth.tcl
+build/logic/channel_logic.v build/logic/counter_logic.v build/logic/counter_logic.json &: \
+    $(LOGIC_RTL) logic/synth.tcl
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c logic/synth.tcl
 
