@@ -1,6 +1,6 @@
-# Ring-down of the whole channel after an input step, octave setting 1, searched trim code
+# Ring-down of the whole channel after an input step, octave setting 1, at the model's trim code
 set here [file dirname [info script]]
-foreach part {measure fixture channel} {
+foreach part {measure fixture channel model} {
     source [file join $here .. tcl $part.tcl]
 }
 
@@ -10,9 +10,8 @@ set step_at 12e-6
 # 2.4 periods of the centre, over which a Q of 3 rings down to a tenth
 set record 600e-6
 
-set search [channel::search]
-set code [dict get $search code]
-set predicted [dict get $search predicted]
+set picked [model::pick [model::compile]]
+set code [dict get $picked code]
 
 set rise [expr {$step_at + 1e-6}]
 set high [expr {0.6 + $step_v / 2}]
@@ -24,20 +23,18 @@ lassign [channel::run ringdown $code [list "pwl(0 0.6 $step_at 0.6 $rise $high)"
 lassign [channel::states $edges [expr {$step_at + 2e-6}] [expr {$stop - 2e-6}] 1e-6] times xa xb
 set result [fit::ringdown $times $xa]
 set centre [dict get $result centre_hz]
-set prediction [dict get $predicted centre_hz]
+set model_centre [dict get $picked centre_hz]
 
-spice::report trim_code_first [dict get $search first_code]
+spice::report trim_code_first [dict get $picked first_code]
 spice::report trim_code $code
-spice::report predicted_khz [expr {$prediction / 1e3}]
-# Q predicted with the loop delay that this run shows: one code latency of each pair
+spice::report model_khz [expr {$model_centre / 1e3}]
+spice::report model_q [dict get $picked q]
+# the loop delay of this run, one code latency of each pair, which the model leaves out
 lassign $codes code_times code_a code_b
 set delay [expr {[channel::latency $code_times $code_a [dict get $edges ap] [dict get $edges an]] +
                  [channel::latency $code_times $code_b [dict get $edges bp] [dict get $edges bn]]}]
-set delayed [trim::predict {*}[dict get $predicted gains] $delay]
 spice::report loop_delay_ns [expr {$delay * 1e9}]
-spice::report predicted_q [dict get $delayed q]
-spice::report predicted_q_without_delay [dict get $predicted q]
-spice::report prediction_error_pct [expr {100.0 * abs($prediction - $centre) / $centre}]
+spice::report model_error_pct [expr {100.0 * abs($model_centre - $centre) / $centre}]
 spice::report fit_rms_counts [dict get $result rms]
 spice::report amplitude_counts [dict get $result amplitude]
 set clamped [channel::check_range $xa $xb]

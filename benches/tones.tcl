@@ -1,6 +1,6 @@
 # Selectivity of the whole channel: 4 kHz and 40 kHz at half scale each, octave setting 1
 set here [file dirname [info script]]
-foreach part {measure fixture channel} {
+foreach part {measure fixture channel model} {
     source [file join $here .. tcl $part.tcl]
 }
 
@@ -14,9 +14,8 @@ set start 12e-6
 set fit_from [expr {$start + 750e-6}]
 set stop [expr {$fit_from + 2.0 / $centre + 2e-6}]
 
-set search [channel::search]
-set code [dict get $search code]
-set predicted [dict get $search predicted]
+set picked [model::pick [model::compile]]
+set code [dict get $picked code]
 
 lassign [channel::run tones $code \
                [list "sin(0.6 $amplitude $centre $start)" "sin(0 $amplitude $far $start)"] \
@@ -31,7 +30,7 @@ if {$far_amplitude <= 0} {
 }
 
 spice::report trim_code $code
-spice::report predicted_khz [expr {[dict get $predicted centre_hz] / 1e3}]
+spice::report model_khz [expr {[dict get $picked centre_hz] / 1e3}]
 spice::report centre_amplitude_counts $near_amplitude
 spice::report far_amplitude_counts $far_amplitude
 spice::report free_mode_counts [dict get $result mode_amplitude]

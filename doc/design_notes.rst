@@ -437,6 +437,32 @@ Trim at slow used the last code
    not count. With the raised bias and the extracted pair it picks codes 7, 13 and 6 at tt, slow and
    fast, and code 15 only at the crossing of ff with high passives (see Crossings).
 
+Real-number model
+-----------------
+
+Fixed-step rings were too slow
+   The first ring model advanced its phase every 20 ns. Icarus managed about 360,000 steps a
+   second, so a ring alone cost 2.8 s of CPU for 20 ms, and the four rings with the logic would
+   have taken minutes for every octave-8 tone. The ring now brings its phase up to date only when
+   its current changes and at each half cycle, and waits for the next half cycle in between, so
+   an edge falls exactly where the integral of f(I) crosses it. The same 20 ms took 0.19 s, and
+   a 600 us ring-down of the whole model with the channel logic takes 0.25 s.
+
+Half cycles left a hair short of their target
+   The first event-driven ring hung: a wait rounded to the 1 ps time precision left the phase
+   just below the half cycle, the next wait rounded to zero, and the loop never left that time.
+   A half cycle now ends when its timer runs out, whatever the rounding left.
+
+Energy words arrive after the frame
+   The first selectivity run stopped 0.1 ms after the second frame and found one energy word.
+   The readout latches E about 17 clk cycles (0.52 ms) after a frame's last sample, counted
+   from the release of reset, so the runs now end 1.5 ms after their last frame.
+
+Model and loop equations on linear tables
+   With linear tables (2.75 kHz/nA rings, DAC units of 4.5 and 1.5 nA) the loop equations give
+   3.939 kHz and Q 3. The model's own ring-down, with the channel logic's RTL counting, gave
+   3.9390 kHz and Q 2.9999 (tests/model.test keeps both within 0.5% and 3%).
+
 Run time
 --------
 

@@ -1,10 +1,7 @@
 // One ring of a VCO pair as a phase accumulator. The phase advances at the ring's frequency,
 // taken from its f(I) table at the current that the DACs and the transconductor add to the
 // ring's rest current, and the clock rises each time the phase passes a whole cycle.
-//
-// The table file holds "current_A frequency_Hz" lines with the current rising, and is named at
-// run time by the plusarg +ring_NAME=path. Between points the frequency is interpolated and
-// beyond the ends it is extrapolated from the end segments; it never goes below zero.
+// The table (current in A, frequency in Hz) is named by the plusarg +ring_NAME=path.
 `timescale 1ns / 1ps
 
 module ring #(
@@ -17,20 +14,11 @@ module ring #(
   output int   edges
 );
 
-  localparam int MAX_POINTS = 64;
-
-  real table_current [MAX_POINTS];
-  real table_hz      [MAX_POINTS];
-  int  points;
+  curve table_hz ();
 
   function automatic real frequency(real i);
-    int k;
     real f;
-    k = 0;
-    while (k < points - 2 && i > table_current[k + 1])
-      k++;
-    f = table_hz[k] + (table_hz[k + 1] - table_hz[k]) * (i - table_current[k]) /
-        (table_current[k + 1] - table_current[k]);
+    f = table_hz.value(i, 0);
     return (f > 0.0) ? f : 0.0;
   endfunction
 
@@ -53,40 +41,13 @@ module ring #(
     updated = $realtime;
   endtask
 
-  // table
   initial begin
-    string path;
-    int file, found;
-    real i, f;
     phase = START_PHASE;
     edges = 0;
     clock = (START_PHASE < 0.5);
     rate = 0.0;
     updated = 0.0;
-    points = 0;
-    if (!$value$plusargs({"ring_", NAME, "=%s"}, path))
-      $fatal(1, "ring %s: no +ring_%s=table plusarg", NAME, NAME);
-    file = $fopen(path, "r");
-    if (file == 0)
-      $fatal(1, "ring %s: cannot read %s", NAME, path);
-    while (!$feof(file)) begin
-      found = $fscanf(file, "%f %f\n", i, f);
-      if (found == 2) begin
-        if (points == MAX_POINTS)
-          $fatal(1, "ring %s: more than %0d points in %s", NAME, MAX_POINTS, path);
-        if (points > 0 && i <= table_current[points - 1])
-          $fatal(1, "ring %s: currents in %s must rise", NAME, path);
-        table_current[points] = i;
-        table_hz[points] = f;
-        points++;
-      end else if (found != -1) begin
-        $fatal(1, "ring %s: unreadable line in %s", NAME, path);
-      end
-    end
-    $fclose(file);
-    if (points < 2)
-      $fatal(1, "ring %s: %s holds fewer than two points", NAME, path);
-    #0;
+    table_hz.load({"ring_", NAME});
     advance();
     rate = frequency(current);
     -> retime;
@@ -98,15 +59,20 @@ module ring #(
     -> retime;
   end
 
+  // A half cycle ends when its timer runs out, so rounding of the delay to the time
+  // precision never leaves the phase just short of its target.
+  bit timed_out;
+
   always begin : half_cycles
     target = (phase < 0.5) ? 0.5 : 1.0;
     wait_ns = (rate > 0.0) ? (target - phase) / rate * 1e9 : 1e6;
+    timed_out = 1'b0;
     fork : timer
-      begin #(wait_ns); disable timer; end
+      begin #(wait_ns); timed_out = (rate > 0.0); disable timer; end
       begin @(retime); disable timer; end
     join
     advance();
-    if (phase >= target - 1e-9) begin
+    if (timed_out || phase >= target) begin
       if (target == 1.0) begin
         phase = 0.0;
         edges = edges + 1;

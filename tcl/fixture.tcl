@@ -66,14 +66,49 @@ proc fixture::common {trim_code} {
     return $lines
 }
 
+# Summing nodes that the outputs of the DACs and the transconductor reach in the channel's
+# netlist, as a dict {aa {san sap} ba {...} ab {...} gm {...}} of {outp outn} for each.
+proc fixture::wiring {{path {}}} {
+    if {$path eq ""} {
+        set path [file join $spice::root cells channel.spice]
+    }
+    set text [regsub -all {\n\+} [spice::slurp $path] " "]
+    set result [dict create]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set instance [string tolower [lindex $fields 0]]
+        if {$instance in {xaa xba xab} && [lindex $fields end] eq "dac"} {
+            dict set result [string range $instance 1 end] [lrange $fields end-2 end-1]
+        } elseif {$instance eq "xgm" && [lindex $fields end] eq "transconductor"} {
+            dict set result gm [lrange $fields 5 6]
+        }
+    }
+    foreach block {aa ba ab gm} {
+        if {![dict exists $result $block]} {
+            error "$path: no instance X$block"
+        }
+    }
+    return $result
+}
+
 # The VCO fixture: bias, both pairs, the three DACs with codes from sources, the transconductor
 # with its inputs at 0.6 V, and the counter logic as the clock load. segments is a list of
-# {start aa ba ab}: from each start time the three DACs hold those codes. The outputs of DACs
-# BA and AB reach the summing nodes through 0 V sources that serve as ammeters
-# (i(vm_ba_p) is the current that DAC BA's outp sinks from the minus ring of pair A).
+# {start aa ba ab ?vin?}: from each start time the three DACs hold those codes and, where vin is
+# given, the inputs sit at 0.6 V +- vin/2. The DACs and the transconductor reach the summing
+# nodes as the channel's netlist wires them, each output through a 0 V source that serves as
+# an ammeter, i(vm_X_p) and i(vm_X_n) for outp and outn (i(vm_ba_p) is the current that DAC
+# BA's outp sinks from the minus ring of pair A), and so does each DAC reference (i(vm_ref_X)).
 proc fixture::vco {trim_code segments} {
+    set wiring [fixture::wiring]
     set lines [fixture::common $trim_code]
-    lappend lines {*}[fixture::drive inp inp 0.6] {*}[fixture::drive inn inn 0.6]
+    foreach input {inp inn} sign {1 -1} {
+        set steps {}
+        foreach segment $segments {
+            set vin [expr {[llength $segment] > 4 ? [lindex $segment 4] : 0.0}]
+            lappend steps [list [lindex $segment 0] [expr {0.6 + $sign * $vin / 2.0}]]
+        }
+        lappend lines {*}[fixture::drive $input $input [fixture::steps $steps]]
+    }
     lappend lines {*}[fixture::drive rst rst_n 0] {*}[fixture::drive oct0 oct0 0] \
         {*}[fixture::drive oct1 oct1 0]
     foreach dac {aa ba ab} column {1 2 3} {
@@ -90,13 +125,17 @@ proc fixture::vco {trim_code segments} {
         "Xbias vdda 0 trim0 trim1 trim2 trim3 ipa ipb iab iba iaa igm bias" \
         "Xpa vdda 0 ipa sap san clk_ap clk_an vco_pair" \
         "Xpb vdda 0 ipb sbp sbn clk_bp clk_bn vco_pair" \
-        "Xgm vdda 0 inp inn sap san igm trim0 trim1 trim2 trim3 transconductor" \
-        "Xaa vdda 0 iaa aa0 aa1 aa2 aa3 aa4 aa5 san sap dac" \
-        "Xba vdda 0 iba ba0 ba1 ba2 ba3 ba4 ba5 ba_p ba_n dac" \
-        "Xab vdda 0 iab ab0 ab1 ab2 ab3 ab4 ab5 ab_p ab_n dac" \
-        "Vm_ba_p san ba_p 0" "Vm_ba_n sap ba_n 0" "Vm_ab_p sbp ab_p 0" "Vm_ab_n sbn ab_n 0" \
+        "Xgm vdda 0 inp inn gm_p gm_n igm trim0 trim1 trim2 trim3 transconductor" \
+        "Xaa vdda 0 ref_aa aa0 aa1 aa2 aa3 aa4 aa5 aa_p aa_n dac" \
+        "Xba vdda 0 ref_ba ba0 ba1 ba2 ba3 ba4 ba5 ba_p ba_n dac" \
+        "Xab vdda 0 ref_ab ab0 ab1 ab2 ab3 ab4 ab5 ab_p ab_n dac" \
+        "Vm_ref_aa iaa ref_aa 0" "Vm_ref_ba iba ref_ba 0" "Vm_ref_ab iab ref_ab 0" \
         "Xlogic vddd vssd rst_n oct0 oct1 clk_ap clk_an clk_bp clk_bn la0 la1 la2 la3 la4 la5 lb0 lb1 lb2 lb3 lb4 lb5 counter_logic" \
         "Cw_sap sap 0 20f" "Cw_san san 0 20f" "Cw_sbp sbp 0 20f" "Cw_sbn sbn 0 20f"
+    dict for {block nodes} $wiring {
+        lassign $nodes outp outn
+        lappend lines "Vm_${block}_p $outp ${block}_p 0" "Vm_${block}_n $outn ${block}_n 0"
+    }
     return $lines
 }
 
