@@ -463,6 +463,23 @@ Model and loop equations on linear tables
    3.939 kHz and Q 3. The model's own ring-down, with the channel logic's RTL counting, gave
    3.9390 kHz and Q 2.9999 (tests/model.test keeps both within 0.5% and 3%).
 
+The trim search's centre read 4.4% high at slow
+   The search that picked the trim code before the model predicted the centre from ring
+   frequencies at DAC codes of +-8 with the counters held in reset. At slow (code 13) it predicted
+   3.975 kHz where the ring-down read 3.808 kHz. The model takes its ring tables over the whole
+   current range of each ring, its DAC and transconductor tables from the meters on each summing
+   node, and runs the channel logic's RTL; at slow it picks code 14 and predicts 3.926 kHz, and
+   the ring-down there read 3.903 kHz, 0.58% apart (``signoff sim ... ringdown --corner slow``,
+   extracted pair, schematic blocks, 905 s of CPU).
+
+The solver's tolerance lowers the ring-down's centre
+   The same slow ring-down at code 13 with reltol 1e-4 instead of ngspice's 1e-3 gave 3.869 kHz
+   and Q 3.01 against 3.808 kHz and Q 3.08, 1.6% higher, and took 1,824 s of CPU against about
+   450 s. The channel benches stay at 1e-3 to fit CI, so their centres read about 1.6% low at slow,
+   which counts against the model agreement and the centre's lower limit but not in their favour.
+   It is the pull between the halves of a pair that the lock runs showed (see "The pull between
+   the halves was the solver's").
+
 Run time
 --------
 
