@@ -476,9 +476,8 @@ The solver's tolerance lowers the ring-down's centre
    The same slow ring-down at code 13 with reltol 1e-4 instead of ngspice's 1e-3 gave 3.869 kHz
    and Q 3.01 against 3.808 kHz and Q 3.08, 1.6% higher, and took 1,824 s of CPU against about
    450 s. The channel benches stay at 1e-3 to fit CI, so their centres read about 1.6% low at slow,
-   which counts against the model agreement and the centre's lower limit but not in their favour.
-   It is the pull between the halves of a pair that the lock runs showed (see "The pull between
-   the halves was the solver's").
+   and the datasheet says so beside them. This is the pull between the halves of a pair that the
+   lock runs showed (see "The pull between the halves was the solver's").
 
 Run time
 --------
