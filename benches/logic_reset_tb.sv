@@ -1,4 +1,4 @@
-// Reset test of channel_logic from power-up: unknown output bits while and after rst_n is asserted
+// Reset test of channel_logic: unknown output bits from power-up, during reset and after release
 `timescale 1ns / 1ps
 
 module channel_reset_tb;

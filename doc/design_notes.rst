@@ -421,6 +421,45 @@ Start-up deck
    KLU, the default reltol and a run of 520 us it took 440 s of CPU at tt and settled in
    37.1 us, where reltol 1e-4 had given 37.2 us.
 
+Channel logic in Icarus
+-----------------------
+
+Energy squarer
+   The first energy readout squared the running frame sum with a combinational array and
+   latched E on the frame's last edge. Yosys made 1,550 cells of the readout (12,406 um² for the
+   whole channel logic), and the array's inputs changed with every sample, so it toggled 32,768
+   times a second against a result needed once a frame. The readout now squares \|Σx\| by shift
+   and add with one 14-bit adder over the 14 cycles after the frame: 944 cells, 162 of them
+   flip-flops, and 11,052 um² for the channel logic (``make logic``, Liberty areas at tt). The
+   energy word comes 15 clk cycles after the frame's last sample.
+
+Ring model stalled on a rounded wait
+   The first logic bench run stopped advancing and grew to 24 GB before the machine killed it. A
+   lone ring with its current stepped by 1 pA every 5 us stalled the same way at 10.9 us. The
+   ring model waits for its next half cycle with a delay rounded to the picosecond. When that
+   rounds down, the phase falls short of its target by less than a picosecond's worth, the next
+   wait rounds to zero, and the model loops at one instant without end. The model is unchanged, and the testbench works round it: each ring's current changes only at the ring's
+   own rising edge, and to a value whose half period is a whole number of picoseconds, so every
+   wait is exact. Every simulation of the bench also runs under a 15-minute time limit.
+
+Compound assignment in Icarus
+   In Icarus Verilog 13, ``sums[k] += x`` with a negative ``int`` x and a ``longint`` array
+   element added x as an unsigned 32-bit number, and every energy word failed against candidates
+   near −10^13. The testbench writes such sums out as ``sums[k] = sums[k] + x``.
+
+Gray samples near a count step
+   The reference cannot know on which side of a count step the readout took a sample that lies
+   within 1 ns of the step (in the RTL the counts move in the same time step as the ring edge).
+   The testbench keeps both states for such a sample, and each frame's candidates are every sum
+   of Σx and Σx² that some choice of them gives. The energy word must equal one of them. In the
+   bench run of the README, 8 of about 9,700 samples were such, and no frame had more than 8
+   candidates.
+
+Logic bench run
+   ``signoff sim signoff/bandpass.toml logic --corner tt`` took 95 s of CPU, and the bench itself
+   peaked at 69 MB. Of that, about 90 s went into the 297 ms of simulated time of the self-checking bench (the four rings
+   near 1 MHz and 2.25 million checks), and the rest into synthesis and the two reset runs.
+
 Filter on transistors
 ---------------------
 

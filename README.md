@@ -42,7 +42,9 @@ current by (20 + code)/28, so code 8 is nominal and the range is −29% to +25%.
 | clk_ap, clk_an, clk_bp, clk_bn | output | analog | restored clock of each ring, for observing its edges |
 | a0..a5, b0..b5 | output | logic | clamped states xA and xB, −31 to 31, sign-magnitude (magnitude on 0..4, sign on 5) |
 
-The energy readout (clk, energy[19:0], frame_valid) is part of the plan but is not built yet.
+The energy readout (clk, energy[19:0], frame_valid) is part of `channel_logic` and runs in Icarus
+only. The transistor-level channel holds the counter logic without it, so these pins are not on
+the channel's subcircuit.
 
 ## Blocks
 
@@ -57,12 +59,53 @@ The energy readout (clk, energy[19:0], frame_valid) is part of the plan but is n
 | `cells/channel.spice` | top level; instantiates the counter logic |
 | `rtl/counter_logic.sv` | the kit cells that face the analog blocks: a clock buffer on each restorer clock, a buffer on each DAC select line and logic pin |
 | `rtl/counter_core.sv`, `rtl/ring_counter.sv`, `rtl/pair_state.sv` | clock tree roots, prescalers, 8-bit Gray counters of flip-flops, difference modulo 256 and clamp |
+| `rtl/channel_logic.sv` | the whole channel logic: `counter_logic` and the energy readout of pair A |
+| `rtl/energy_readout.sv` | Gray count synchronisers on clk, frame sums of x and x², shift-and-add squarer, energy word |
 
-`make logic` synthesises the RTL with Yosys to sky130_fd_sc_hd cells. In every transistor run the
-cells of `counter_logic` stay the kit's transistors (`build/logic/counter_pins.spice`), and
-`counter_core` runs event-driven in Icarus through ngspice's `d_cosim`, compiled with the kit's
-cell Verilog models (`build/logic/counter_logic.spice` and `counter_core.vvp`, written by
-`logic/cosim.tcl`).
+`make logic` synthesises `channel_logic` with Yosys to sky130_fd_sc_hd cells
+(`build/logic/channel_logic.v`), with `counter_logic` and `counter_core` kept as modules of their
+own. In every transistor run the cells of `counter_logic` stay the kit's transistors
+(`build/logic/counter_pins.spice`), and `counter_core` runs event-driven in Icarus through
+ngspice's `d_cosim`, compiled with the kit's cell Verilog models (`build/logic/counter_logic.spice`
+and `counter_core.vvp`, written by `logic/cosim.tcl`). Pair A's Gray counts leave `counter_core`
+and `counter_logic` as ports for the energy readout, and `logic/cosim.tcl` leaves them out of the
+subcircuits and of the co-simulation shim, so the transistor runs never see the readout.
+
+## Energy readout
+
+The energy readout gives one word a frame for the voice-activity decision. It samples pair A's
+two Gray counts on clk (32.768 kHz) through two flip-flops each. Only one Gray bit moves per
+count, so a count caught while it changes reads as the old or the new count. From the two
+samples it forms the clamped state xA as the DACs see it, −31 to 31. Over a frame of 512 samples
+(15.6 ms) it sums x and x², and after the frame's last sample it latches
+
+    E = Σx² − floor((Σx)²/512)
+
+which is the sum of squared deviations from the frame's mean. The offset of mismatched ring
+halves therefore stays out of the energy. For example, a state held at +12 gives E = 0, and a
+sine of 12 counts amplitude about any offset gives about 512·12²/2 = 36,900.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | frame clock, 32.768 kHz |
+| rst_n | input | asynchronous clear of every register, released on the second clk edge after it rises |
+| gray_p[7:0], gray_n[7:0] | input | pair A's Gray counts (`gray_ap`, `gray_an` of `counter_logic`) |
+| energy[19:0] | output | E of the last whole frame, held until the next |
+| frame_valid | output | high for one clk cycle when energy takes a new word, once every 512 cycles |
+
+| Register | Bits | Function |
+|---|---|---|
+| reset_meta, reset_n | 2 | reset release in the clk domain |
+| p_meta, p_sync, n_meta, n_sync | 32 | Gray count synchronisers, cleared by rst_n itself |
+| position | 9 | sample within the frame |
+| sum, square_sum | 15, 19 | Σx (signed, at most ±15,872) and Σx² (at most 492,032) |
+| step, multiplicand, high, low, square_sum_held | 4, 14, 14, 14, 19 | squarer: \|Σx\| times itself, one bit a cycle, and the frame's Σx² |
+| energy, frame_valid | 20, 1 | outputs |
+
+The samples taken from the first clk edge after rst_n rises open the first frame, whose sums start
+on the third edge. The squarer works for 14 cycles after a frame's last sample, and energy and
+frame_valid change on the 15th edge after it. E never exceeds 512·31² = 492,032, so energy[19]
+is always 0.
 
 ## Results
 
@@ -97,8 +140,18 @@ takes from the bias. At slow the ring-down reads 4.4% below the trim search's pr
 largest error of the three corners, so its centre has the least margin. The restored clock's
 rise at tt comes within 0.14 ns of the kit buffer's maximum input transition on the extracted
 core (0.79 ns on the schematic). The same power run drew 0.49 uW from vddd into the logic's pin
-cells; the rest of the logic runs event-driven and its power is not simulated. The model rows,
-the logic's own bench, reset test and flow are not built yet.
+cells; the rest of the logic runs event-driven and its power is not simulated. The model rows
+and the flow are not built yet.
+
+The logic rows come from `signoff sim signoff/bandpass.toml logic --corner tt` on the work tree of
+the commit that added the logic bench, which took 95 s of CPU. The bench runs the RTL in Icarus,
+and the reset test runs the RTL and the Yosys gate netlist.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Logic bench failures | 0 | 0 |
+| Logic bench checks | ≥ 1000 | 2,252,750 |
+| Unknown output bits after reset, RTL and gate netlist | 0 | 0 and 0 |
 
 Runs too long for CI are `make pair-lock` (pair A's halves across zero current difference at
 reltol 1e-5) and `make crossings` (the corners crossed with supply, temperature and passives);
@@ -127,5 +180,9 @@ means that everything that failed is on the pending list.
 The benches are in `benches/`. Command benches (`vco.tcl`, `ringdown.tcl`, `tones.tcl`,
 `power.tcl`) write their own decks, run ngspice and measure with the procedures in `tcl/`: ring
 edge times, continuous phase difference, damped-sinusoid and tone fits, the code latency, and the
-trim search. The start-up bench is a plain deck. The design review and the
+trim search. The start-up bench is a plain deck. The logic bench (`logic.tcl`) compiles
+`channel_logic` with `logic_tb.sv` and four rings of the model (`model/ring.sv`, on the table
+`tests/cases/ring_linear.txt`) and checks every code, frame_valid and energy word against
+reference counts kept in the testbench. It then runs the reset test (`logic_reset_tb.sv`) on the
+RTL and on a gate netlist that it synthesises into its run folder. The design review and the
 design notes are in `doc/`.
