@@ -81,9 +81,10 @@ samples it forms the clamped state xA as the DACs see it, −31 to 31. Over a fr
 
     E = Σx² − floor((Σx)²/512)
 
-which is the sum of squared deviations from the frame's mean. The offset of mismatched ring
-halves therefore stays out of the energy. For example, a state held at +12 gives E = 0, and a
-sine of 12 counts amplitude about any offset gives about 512·12²/2 = 36,900.
+which is the sum of squared deviations from the frame's mean, rounded up to a whole number. The
+offset of mismatched ring halves therefore stays out of the energy. For example, a state held at
++12 gives E = 0, and a sine of 12 counts amplitude about any offset that keeps it inside the clamp
+gives about 512·12²/2 = 36,900.
 
 | Port | Direction | Function |
 |---|---|---|
