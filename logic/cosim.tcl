@@ -336,6 +336,14 @@ proc cosim::convert {netlist_text kit vvp} {
         "  $core core (" \
         "    [join $connections ",\n    "]" \
         "  );" "" \
+        "  // +activity<path> records every input change for the flow's power estimate" \
+        "  integer activity = 0;" \
+        "  reg \[8*1024-1:0\] activity_path;" "" \
+        "  initial if (\$value\$plusargs(\"activity%s\", activity_path)) begin" \
+        "    activity = \$fopen(activity_path, \"w\");" \
+        "    \$fwrite(activity, \"inputs [dict keys $inputs]\\n\");" \
+        "  end" "" \
+        "  always @(in) if (activity != 0) \$fwrite(activity, \"%0.3f %b\\n\", \$realtime, in);" "" \
         "endmodule" ""] \n]
 
     return [dict create pins $pins spice "[join $lines \n]\n" shim $shim \

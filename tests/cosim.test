@@ -66,6 +66,10 @@ test readout-2 {the shim leaves a readout port of the core open and keeps its ve
     lines_matching [dict get [with_readout] shim] {^\s+\.|wire}
 } -result {{  input  wire [1:0] in,} {  output wire [1:0] out} {    .rst_n(in[1]),} {    .clk_ap(in[0]),} {    .a0(out[1]),} {    .a1(out[0]),} {    .gray_ap()}}
 
+test record-1 {under +activity the shim records its inputs, named first bit first} -body {
+    lines_matching [dict get [small] shim] {activity}
+} -result {{  // +activity<path> records every input change for the flow's power estimate} {  integer activity = 0;} {  reg [8*1024-1:0] activity_path;} {  initial if ($value$plusargs("activity%s", activity_path)) begin} {    activity = $fopen(activity_path, "w");} {    $fwrite(activity, "inputs rst_n clk_ap\n");} {  always @(in) if (activity != 0) $fwrite(activity, "%0.3f %b\n", $realtime, in);}}
+
 # broken netlists
 test broken-1 {a netlist that is not JSON fails} -body {
     cosim::convert "\{\"modules\": " $kit x.vvp
