@@ -11,6 +11,7 @@ $(error PDK_ROOT is not set)
 endif
 
 include logic/logic.mk
+include logic/flow.mk
 include layout/layout.mk
 
 LOGIC := $(COSIM_FILES) build/logic/counter_core.vvp
