@@ -519,3 +519,55 @@ Clean-clone CI run
 Counter logic alone
    The flip-flop gate netlist alone, driven by four clocks near 1 MHz, cost 2.6 to 3.3 s of CPU a
    simulated microsecond at tt (3,369 transistors, 68 flip-flops).
+
+Channel logic through the flow
+------------------------------
+
+``logic/flow.tcl`` takes ``channel_logic`` through the stock OpenROAD flow on sky130hd and reads
+the routed design once at each of the kit's ``ss_n40C_1v40`` and ``ff_n40C_1v95`` Liberty corners
+with a 5% derate. The figures below come from ``make flow`` (``signoff sim ... flow --corner tt``)
+on the routed layout with its extracted parasitics.
+
+DAC select lines at the slow Liberty corner
+   The first run, on ``counter_logic`` alone, bounded the difference and clamp path at 20 ns from
+   either ring's edge. At ``ss_n40C_1v40`` with the derate the path to ``b[2]`` took 20.38 ns
+   (Gray to binary, subtract, negate, clamp and the line's ``buf_1`` into 15 fF), and the flow's
+   repair left it 0.38 ns short. The bound is now 50 ns, a tenth of the fastest ring's period,
+   which allows at most 1.3e-3 rad of loop delay a pair at 4 kHz. With the energy readout on pair
+   A's Gray counts the same path takes 26.7 ns, so the worst setup slack at slow is 23.3 ns.
+
+Synthesis without TMPDIR
+   Run from a shell without ``TMPDIR``, the flow's Yosys step took 13 minutes, 630 s of it system
+   time in ABC; with ``TMPDIR=/tmp`` it takes 2 s. The script sets it where it is missing.
+
+Clock activity in the power report
+   The first power estimate read 36.4 uW. OpenSTA gives a clock pin the rate of its SDC clock
+   (200 ns) rather than that of the dump (about 820 ns at code 15), so the clock pins counted four
+   times too often. The power session now sets each ring's clock to the mean period of the run,
+   and the same dump gave 12.6 uW.
+
+Clock tree buffers
+   The stock tree builder picked ``clkbuf_16`` and sized it down to ``clkbuf_4``, three to a
+   ring's 17 flip-flops. With ``CTS_BUF_LIST`` set to ``clkbuf_2`` the estimate fell from 12.6 to
+   10.0 uW, and the worst slacks moved by at most 0.15 ns.
+
+Logic power
+   The activity comes from the ``power`` bench's case run inside the flow bench: the whole channel
+   at tt, 1.8 V, trim code 15, inputs idle, with the extracted VCO pair and the other blocks on
+   their schematics. The co-simulated core records every change of its inputs (``+activity`` in
+   the shim), the four ring clocks, reset and octave pins are replayed into the routed netlist in
+   Icarus with the kit's unit-delay models, and the dump from 100 us to the end of the 150 us run
+   is read by ``report_power`` at ``tt_025C_1v80``. The rings ran at 807 to 830 ns. The estimate
+   is 10.0 uW: 4.1 uW in flip-flops, 3.9 uW in combinational cells and 2.0 uW in the clock trees.
+   The readout's 162 flip-flops on the 32.768 kHz clock take 0.25 uW of the flip-flops' share.
+   The plan budgets about 1.5 uW for the logic, so the estimate is near seven times the budget.
+   Because the replay uses unit delays, the glitches of the difference paths are only
+   approximate, and the figure stays an estimate.
+
+Size and run time
+   The routed block holds 1,405 cells, 230 of them flip-flops and 23 the RTL's kit cells, which
+   stay unchanged through synthesis and the flow. They take 13,816 um² of cell area in a core of
+   36,523 um² (38%). The bench
+   took 6.0 minutes of wall time alone and 478 s of CPU, with a peak of 890 MB
+   (``/usr/bin/time -v``): 2.7 minutes for the flow on three threads, of which 65 s detailed
+   routing, and 3.3 minutes for the channel run.
