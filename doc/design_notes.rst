@@ -436,11 +436,13 @@ Energy squarer
 Ring model stalled on a rounded wait
    The first logic bench run stopped advancing and grew to 24 GB before the machine killed it. A
    lone ring with its current stepped by 1 pA every 5 us stalled the same way at 10.9 us. The
-   ring model waits for its next half cycle with a delay rounded to the picosecond. When that
-   rounds down, the phase falls short of its target by less than a picosecond's worth, the next
-   wait rounds to zero, and the model loops at one instant without end. The model is unchanged, and the testbench works round it: each ring's current changes only at the ring's
-   own rising edge, and to a value whose half period is a whole number of picoseconds, so every
-   wait is exact. Every simulation of the bench also runs under a 15-minute time limit.
+   ring model waited for its next half cycle with a delay rounded to the picosecond. When that
+   rounded down, the phase fell short of its target by less than a picosecond's worth, the next
+   wait rounded to zero, and the model looped at one instant without end. A half cycle now ends
+   when its timer runs out, whatever the rounding left. The logic testbench had been written
+   round it before that fix and still changes each ring's current only at the ring's own rising
+   edge, to a value whose half period is a whole number of picoseconds. Every simulation of the
+   bench also runs under a 15-minute time limit.
 
 Compound assignment in Icarus
    In Icarus Verilog 13, ``sums[k] += x`` with a negative ``int`` x and a ``longint`` array
@@ -486,11 +488,6 @@ Fixed-step rings were too slow
    its current changes and at each half cycle, and waits for the next half cycle in between, so
    an edge falls exactly where the integral of f(I) crosses it. The same 20 ms took 0.19 s, and
    a 600 us ring-down of the whole model with the channel logic takes 0.25 s.
-
-Half cycles left a hair short of their target
-   The first event-driven ring hung: a wait rounded to the 1 ps time precision left the phase
-   just below the half cycle, the next wait rounded to zero, and the loop never left that time.
-   A half cycle now ends when its timer runs out, whatever the rounding left.
 
 Energy words arrive after the frame
    The first selectivity run stopped 0.1 ms after the second frame and found one energy word.
