@@ -570,4 +570,6 @@ Size and run time
    36,523 um² (38%). The bench
    took 6.0 minutes of wall time alone and 478 s of CPU, with a peak of 890 MB
    (``/usr/bin/time -v``): 2.7 minutes for the flow on three threads, of which 65 s detailed
-   routing, and 3.3 minutes for the channel run.
+   routing, and 3.3 minutes for the channel run. In a clean-clone ``.ci/run`` of commit 3fbb02b
+   held to three cores, which took 47 minutes and ended SIGNOFF OPEN with every built row met,
+   the bench took 7.5 minutes with the same figures, so its time-out is 15 minutes.
