@@ -460,6 +460,13 @@ Logic bench run
    peaked at 69 MB. Of that, about 90 s went into the 297 ms of simulated time of the self-checking bench (the four rings
    near 1 MHz and 2.25 million checks), and the rest into synthesis and the two reset runs.
 
+Planted prescaler fault
+   The planted fault swaps the prescaler's decode of octave codes 1 and 2, so settings 2 and 4
+   divide by 4 and 2. In ``signoff run signoff/bandpass.toml --only faults -j 3`` its patched run
+   of the logic bench counted 932,462 failures in 2,252,750 checks. That run gave no verdict on
+   the fault, because the clean run of the whole specification that it compares against got one
+   core and passed its 60-minute limit, so the verdict is left to the CI run.
+
 Filter on transistors
 ---------------------
 
