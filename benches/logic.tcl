@@ -77,7 +77,8 @@ proc logic::main {} {
 
     # self-checking bench on the RTL
     logic::run [list {*}$compile -s channel_logic_tb -o $out/logic_tb.vvp {*}$sources \
-        $root/model/ring.sv $root/benches/logic_tb.sv {*}$models] $out/logic_tb_compile.log
+        $root/model/curve.sv $root/model/ring.sv $root/benches/logic_tb.sv {*}$models] \
+        $out/logic_tb_compile.log
     set table [file join $root tests cases ring_linear.txt]
     set text [logic::run [list timeout $seconds vvp -n $out/logic_tb.vvp \
         +ring_ap=$table +ring_an=$table +ring_bp=$table +ring_bn=$table] $out/logic_tb.log]
