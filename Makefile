@@ -16,7 +16,7 @@ include layout/layout.mk
 
 LOGIC := $(COSIM_FILES) build/logic/counter_core.vvp
 
-.PHONY: all logic benches test check lock ringdown tones ringdown-fast-neighbours tones-fast long crossings pair-lock clean
+.PHONY: all logic benches test check lock model ringdown tones tones-fast long crossings pair-lock plots clean
 
 all: logic benches
 
@@ -42,6 +42,9 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # long runs, one corner each; results go to doc/design_notes.rst by hand
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
 ringdown:
 	$(SIGNOFF) sim $(CONFIG) ringdown --corner tt
 
@@ -61,6 +64,11 @@ pair-lock: $(LOGIC) layout
 crossings: $(LOGIC) layout
 	$(SIGNOFF) sim -j $(JOBS) long/long.toml vco startup \
 	  --corner ss_1v8_cold,ff_1v4_hot,ss_passives_low,ff_passives_high --out build/signoff/long-crossings
+
+# datasheet plots (doc/response.png, doc/ringdown.png) from the last sign-off run's model and
+# ring-down at tt; needs gnuplot
+plots:
+	tclsh doc/plots.tcl build/signoff/bandpass/spec
 
 clean:
 	rm -rf build spec

@@ -250,7 +250,8 @@ Start-up device removed
    As a check of the start-up row, the slow ``startup`` deck was run once by hand with the start-up
    device deleted from a copy of the bias. The operating point still found the live state
    (348 nA), the transient stayed dead (0.47 nA at 1 ms), and the deck printed a settling time of
-   1000 us, which fails the 500 us limit. The planted fault that does this in CI is not built yet.
+   1000 us, which fails the 500 us limit. CI now plants the same slip as the fault
+   ``startup_removed``.
 
 Start-up run too long for CI
    The ``startup`` deck ran 1 ms of the bias with both pairs as loads, whose rings run all the

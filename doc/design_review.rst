@@ -5,8 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 the plan. A second reading of the plan added the start-up case (S1), and a review of the first cut
 added the F rows. Each row below gives the failing case that was worked through, how serious it
 was, what we changed and which bench or run now covers it. Two more rows come from our own runs:
-the lock of a pair's halves (L1) and the crossings of the corners (X1). F9, logic power from the
-flow's report, is still open.
+the lock of a pair's halves (L1) and the crossings of the corners (X1).
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +38,8 @@ flow's report, is still open.
      - serious
      - The transconductor's output mirrors carry the same trim segments as the bias, from an
        untrimmed tail, and its degeneration is the bias resistor's poly.
-     - transconductor block run over codes 0, 8 and 15 (design notes); model bench not built yet
+     - transconductor block run over codes 0, 8 and 15 (design notes); ``model`` bench at every
+       corner (largest code of a full-scale centre tone, ``full_scale_counts_div1``)
    * - R4
      - VCO benches without the DACs and the transconductor run the rings at 50 to 70% of their
        channel current.
@@ -50,9 +50,12 @@ flow's report, is still open.
    * - R5
      - Trim half-step plus a 3.9% model error lands the fast ring-down at 4.245 kHz.
      - serious
-     - The search predicts the centre from block runs, picks a code, simulates again at that code
-       and picks once more. The model's ring table must span 0.35 to 2 times I_r.
-     - ``ringdown`` bench (prediction error and both codes printed); the model is not built yet
+     - The model picks the code from its own ring-down on tables measured at the corner, simulates
+       the blocks again at that code and picks once more. Each ring's table spans every current
+       that the DACs and the transconductor can add to its node, about 0.37 to 1.6 times I_r for
+       pair A and 0.53 to 1.47 for pair B, not the 0.35 to 2 that the plan asked for, because the
+       channel can drive no ring beyond them.
+     - ``ringdown`` bench at every corner (model centre, transistor centre, ``model_error_pct``)
    * - R6
      - Minimum-size ring inverters alone give 0.75 to 2% of rest mismatch a ring.
      - serious
@@ -64,7 +67,9 @@ flow's report, is still open.
      - 8-bit Gray counters, a raw state modulo 256 clamped to −32…31, and a transconductor limited
        to about 2·I_u·24.
      - RTL testbench (clamp at both ends, wrap of the raw difference); transconductor block run at
-       ±1 V (design notes); model recovery runs not built yet
+       ±1 V (design notes); ``model`` bench at every corner (largest state under a held 1 V input
+       and under a 2 ms burst at ten times full scale, time spent at the clamp after them, and the
+       energy of the first whole frame after them against the settled tone's)
    * - R8
      - Whole-channel runs with the readout in the netlist take hours.
      - blocking
@@ -101,10 +106,10 @@ flow's report, is still open.
    * - F5
      - The codes lag the rings by about 0.7 of a period, which the trim search's Q leaves out.
      - minor
-     - With the flip-flop counters the codes move about 13 ns after the ring edge. The ring-down
-       measures that latency in its own run and prints the Q predicted with ω0·τ beside the
-       measured one.
-     - ``ringdown`` bench at every corner (``loop_delay_ns``, ``predicted_q``, ``q``)
+     - With the flip-flop counters the codes move about 13 ns after the ring edge, 27 ns around the
+       loop, which moves Q by ω0·τ, about 0.1%. The model leaves that delay out. The ring-down
+       prints the delay it measures and the model's Q beside the measured one.
+     - ``ringdown`` bench at every corner (``loop_delay_ns``, ``model_q``, ``q``)
    * - F6
      - No single cell sits on a ring clock, so the restorer's load and edge are not the chip's.
      - serious
@@ -143,6 +148,14 @@ flow's report, is still open.
      - serious
      - Sized for at most 0.96% a pair with the transconductor halves counted (see F3).
      - ``mismatch`` bench, worst pair 1.78% against 3%
+   * - F9
+     - Co-simulated runs draw nothing for the event-driven logic, so the channel's logic power is
+       not known.
+     - medium
+     - The flow's power report on the routed channel logic, with the activity of a co-simulated
+       channel run replayed into the routed netlist, gives an estimate. It reads about 10 uW,
+       near seven times the plan's 1.5 uW, and is stated as an estimate beside the analog power.
+     - ``flow`` bench (``logic_power_uw``); design notes
    * - L1
      - The halves of a pair seemed to lock within 0.25 nA of each other, which would swallow small
        inputs.

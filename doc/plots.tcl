@@ -101,7 +101,7 @@ set xlabel "Time after the 120 mV input step (ms)"
 set ylabel "State xA (counts)"
 set key top right
 set title "Ring-down at tt, trim code @CODE@"
-plot "@WORK@/ringdown_transistor.dat" using 1:2 with lines lw 2 title "transistors (extracted VCO pair)", \
+plot "@WORK@/ringdown_transistor.dat" using 1:2 with lines lw 2 title "transistors (extracted VCO pair, schematic blocks)", \
      "@WORK@/ringdown_model.dat" using 1:2 with lines dt 2 lw 2 title "model"
 }]
 close $script

@@ -61,6 +61,8 @@ the channel's subcircuit.
 | `rtl/counter_core.sv`, `rtl/ring_counter.sv`, `rtl/pair_state.sv` | clock tree roots, prescalers, 8-bit Gray counters of flip-flops, difference modulo 256 and clamp |
 | `rtl/channel_logic.sv` | the whole channel logic: `counter_logic` and the energy readout of pair A |
 | `rtl/energy_readout.sv` | Gray count synchronisers on clk, frame sums of x and x², shift-and-add squarer, energy word |
+| `model/channel_model.sv` | real-number model of the channel around the channel logic's RTL |
+| `model/ring.sv`, `model/dac.sv`, `model/transconductor.sv`, `model/curve.sv` | ring phase accumulator, DAC and transconductor as measured tables, and the table reader |
 
 `make logic` synthesises `channel_logic` with Yosys to sky130_fd_sc_hd cells
 (`build/logic/channel_logic.v`), with `counter_logic` and `counter_core` kept as modules of their
@@ -70,6 +72,33 @@ ngspice's `d_cosim`, compiled with the kit's cell Verilog models (`build/logic/c
 and `counter_core.vvp`, written by `logic/cosim.tcl`). Pair A's Gray counts leave `counter_core`
 and `counter_logic` as ports for the energy readout, and `logic/cosim.tcl` leaves them out of the
 subcircuits and of the co-simulation shim, so the transistor runs never see the readout.
+
+## Real-number model
+
+The model in `model/` runs the channel's own logic RTL in Icarus, with every analog block
+replaced by a table measured from the transistors at the same corner and trim code. Each ring is
+a phase accumulator: its phase grows at f(I), read from the ring's table at the current that the
+DACs and the transconductor add to its summing node, and its clock rises at every whole cycle.
+Between changes of that current the phase grows at a constant rate, so the model keeps no time
+step and an edge falls exactly where the integral crosses a cycle. A DAC adds to the plus and minus
+rings of its pair the currents of its table at the code that the RTL drives, and the
+transconductor does the same from its table of the differential input.
+
+The tables come from one VCO fixture run of 150 us at a trim code (`tcl/model.tcl`): every DAC
+at codes 0, ±4, ±8, ±16 and ±31, then the input at ±50 mV, ±150 mV and ±1 V. Each output of the
+DACs and the transconductor reaches its summing node through an ammeter, wired as
+`cells/channel.spice` wires the block, so each ring's table is indexed by the total current added
+to its node. At the corner, the model's own ring-down at code 8 gives the centre, the trim law
+(20 + code)/28 of the bias picks the code nearest 4 kHz, the blocks are simulated again at that
+code, and the pick is made once more. One pick costs two or three fixture runs, about 4 minutes.
+
+The `model` bench prints the picked code, the model's centre and Q, the selectivity at octave
+settings 1 and 8 (framed energy of a full-scale tone at the centre over one at ten times the
+centre, each from the second frame after the tone starts), the spur margin at octave setting 8
+(full-scale tone on the 2,048-point spectrum of the state at 40.96 kHz), and the recovery from a
+1 V input held 20 ms and from a 2 ms burst at ten times full scale, both at octave setting 8. The
+`ringdown` and `tones` benches run the same pick and use its code, and `ringdown` prints the
+model's centre beside the transistors' and their difference.
 
 ## Energy readout
 
@@ -111,61 +140,70 @@ is always 0.
 ## Results
 
 The VCO pair is drawn (`layout/vco_pair.tcl`, picture in `doc/vco_pair_layout.png`), and every
-bench below runs on its extracted netlist. The bias, transconductor, DACs and the logic's pin
+transistor bench runs on its extracted netlist. The bias, transconductor, DACs and the logic's pin
 cells are schematics with estimated wire loads, and the counter logic runs event-driven in Icarus.
 The corners are those of the specification: tt (1.6 V, 27 C), slow (ss, 1.4 V, 0 C) and fast (ff,
-1.8 V, 70 C). VCO figures are at trim code 8, filter figures at the code the trim search picks.
-The figures come from `signoff run -j 8 signoff/bandpass.toml` on the work tree of the commit that
-drew the pair, which took 28 minutes and ended SIGNOFF OPEN with every built row met; CI writes the
-same table to `build/signoff/bandpass/spec/table.md`. The margin is the distance to the nearer
-limit at the worst corner.
+1.8 V, 70 C). VCO figures are at trim code 8, filter figures at the code the model picks (7, 14
+and 6). The figures come from `signoff run -j 8 signoff/bandpass.toml` on the work tree of commit
+a40f301, except the power and start-up rows and the logic rows, which come from `signoff sim` runs
+of their benches on the work tree of commit c292825 (the full run shared the machine with two
+other sign-off runs, and its power run and fast start-up run passed their time-outs). CI writes the
+same table to `build/signoff/bandpass/spec/table.md`. The datasheet (`doc/datasheet.rst`) holds
+every row with its netlist, the trim, the frequency response and the ring-down. The margin is the
+distance to the nearer limit at the worst corner.
 
 | Row | Limit | tt | slow | fast | Margin |
 |---|---|---|---|---|---|
-| VCO rest frequency, lowest ring, code 8 | ≥ 0.7 MHz | 1.003 MHz | 0.876 MHz | 0.999 MHz | 25% |
-| Rest frequency over tt (plan: 0.83 to 1.33) | | 1 | 0.867 | 0.996 | |
-| VCO gain over its tt value, worst ring | 0.75 to 1.25 | 1 (2.75 kHz/nA) | 0.907 | 0.967 | 0.157 |
-| Restored clock's slowest edge, 20 to 80% (kit buffer's limit) | | 1.36 ns (1.5) | 3.65 ns (10) | 0.60 ns (1.5) | 0.14 ns at tt |
+| VCO rest frequency, lowest ring, code 8 | ≥ 0.7 MHz | 1.002 MHz | 0.876 MHz | 0.998 MHz | 25% |
+| Rest frequency over tt (plan: 0.83 to 1.33) | | 1 | 0.868 | 0.995 | |
+| VCO gain over its tt value, worst ring | 0.75 to 1.25 | 1 (2.75 kHz/nA) | 0.903 | 0.972 | 0.153 |
 | Rings oscillating, 30 mismatch samples, 27 C | ≥ 4 | | 4 in every sample | | met |
-| Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 1.78% | | 1.22 points |
-| Trim code picked | | 7 | 13 | 6 | |
-| Centre frequency, ring-down | 3.76 to 4.24 kHz | 3.950 kHz | 3.808 kHz | 3.930 kHz | 1.3% at slow |
-| Q, ring-down | 2 to 4 | 2.99 | 3.08 | 3.08 | 0.92 |
-| Selectivity, 4 kHz over 40 kHz tone | ≥ 20 dB | 30.6 dB | | | 10.6 dB |
-| Bias start-up settling, code 8 | ≤ 500 us | 43.6 us | 47.5 us | 42.4 us | 452 us |
+| Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 1.70% | | 1.30 points |
+| Centre frequency, ring-down | 3.76 to 4.24 kHz | 3.950 kHz | 3.903 kHz | 3.930 kHz | 3.8% at slow |
+| Q, ring-down | 2 to 4 | 2.99 | 3.15 | 3.08 | 0.85 |
+| Model centre against the ring-down | ≤ 4% | 2.04% | 0.58% | 0.74% | 1.96 points |
+| Selectivity on transistors, 4 kHz over 40 kHz tone | ≥ 20 dB | 30.6 dB | | | 10.6 dB |
 | Analog power, 1.8 V, code 15 | ≤ 8 uW | 6.28 uW | | | 1.72 uW |
+| Bias start-up settling, code 8 | ≤ 500 us | 43.6 us | 47.5 us | 42.4 us | 452 us |
+| Selectivity in the model, framed energy, octave 1 | ≥ 20 dB | 25.3 dB | 25.7 dB | 25.3 dB | 5.3 dB |
+| Selectivity in the model, framed energy, octave 8 | ≥ 20 dB | 25.3 dB | 25.5 dB | 25.3 dB | 5.3 dB |
+| Spur margin in the model, octave 8 (stretch) | ≥ 40 dB | 42.2 dB | 41.7 dB | 41.8 dB | 1.7 dB |
+| Logic bench failures and checks | 0, ≥ 1,000 | 0 of 2,252,750 | | | met |
+| Unknown output bits after reset, RTL and gate netlist | 0 | 0 and 0 | | | met |
+| Flow setup and hold slack, ss_n40C_1v40, 5% derate | ≥ 0 | 23.30 ns, 0.641 ns | | | 0.641 ns |
+| Flow setup and hold slack, ff_n40C_1v95, 5% derate | ≥ 0 | 46.23 ns, 0.189 ns | | | 0.189 ns |
+| Flow routing violations | 0 | 0 | | | met |
 
-The pair alone (`signoff/vco_pair.toml`, kind analog: DRC, LVS, extraction and one row) rests at
-1.000, 0.846 and 1.027 MHz at tt, slow and fast, fed from a kit mirror with the current pair B
-takes from the bias. At slow the ring-down reads 4.4% below the trim search's prediction, the
-largest error of the three corners, so its centre has the least margin. The restored clock's
-rise at tt comes within 0.14 ns of the kit buffer's maximum input transition on the extracted
-core (0.79 ns on the schematic). The same power run drew 0.49 uW from vddd into the logic's pin
-cells; the rest of the logic runs event-driven and its power is not simulated. The model rows
-and the flow are not built yet.
+The ring-downs run at ngspice's default tolerance, and one slow ring-down at reltol 1e-4 read
+1.6% higher, so the transistor centres read about that much low at slow (design notes). The
+restored clock's slowest edge, 20 to 80%, was 1.42, 3.50 and 0.60 ns at tt, slow and fast in the
+same run against the kit clock buffer's 1.5, 10 and 1.5 ns; at tt the edge is within 0.08 ns of
+that limit, and it read 1.36 ns before the fixture's meters were added, so the measurement itself
+moves by about 5% with the solver's time steps. The pair alone (`signoff/vco_pair.toml`, kind
+analog: DRC, LVS, extraction and one row) rested at 1.000, 0.846 and 1.027 MHz in the clean-clone
+CI run of commit d4b8a2b.
 
-The logic rows come from `signoff sim signoff/bandpass.toml logic --corner tt` on the work tree of
-the commit that added the logic bench, which took 95 s of CPU. The bench runs the RTL in Icarus,
-and the reset test runs the RTL and the Yosys gate netlist.
-
-| Row | Limit | Figure |
-|---|---|---|
-| Logic bench failures | 0 | 0 |
-| Logic bench checks | ≥ 1000 | 2,252,750 |
-| Unknown output bits after reset, RTL and gate netlist | 0 | 0 and 0 |
+The channel logic goes through the stock OpenROAD flow on sky130hd (`make flow`, the `flow`
+bench) and is routed with no violations. Its power at tt_025C_1v80 is estimated at 10.0 uW by
+OpenROAD's power report, with the activity of a co-simulated channel run at tt, 1.8 V, trim code
+15 and idle inputs, whose core inputs are replayed into the routed netlist in Icarus. That is an
+estimate, not a measured supply current, and it is about seven times the plan's 1.5 uW. It is to
+be read beside the 6.28 uW of analog power, of which 0.49 uW goes into the logic's pin cells on vddd.
 
 Runs too long for CI are `make pair-lock` (pair A's halves across zero current difference at
 reltol 1e-5) and `make crossings` (the corners crossed with supply, temperature and passives);
-their results are in the design notes.
+their results are in the design notes. `make plots` redraws the datasheet's response and
+ring-down plots from the last sign-off run with gnuplot.
 
-Open items, including every row not yet met and every part not yet built, are listed in
-`signoff/pending`, which CI prints.
+Open items are listed in `signoff/pending`, which CI prints; it holds none at present.
 
 ## Building and testing
 
 The project needs ngspice built with XSPICE and its Icarus co-simulation library (`ivlng`),
-Yosys, Icarus Verilog, Magic, tclsh with tcltest and tcllib's json, make and the sky130A PDK under
-`$PDK_ROOT`, and the sign-off tool `signoff`, which is not part of this repository.
+Yosys, Icarus Verilog, Magic, OpenROAD with KLayout and the OpenROAD flow scripts (under
+`$FLOW_HOME`, by default `/opt/orfs/flow`), tclsh with tcltest and tcllib's json, make and the
+sky130A PDK under `$PDK_ROOT`, and the sign-off tool `signoff`, which is not part of this
+repository. `make plots` also needs gnuplot.
 `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
@@ -174,14 +212,17 @@ means that everything that failed is on the pending list.
 | `make` | builds the logic netlist and runs the short typical benches (vco, startup, power) |
 | `make check` | the test command: the logic testbench on the RTL and on the gate netlist, the Yosys equivalence proof, unit tests of the measurement procedures and of the co-simulation netlist writer (with a short ngspice count of pulse clocks), then `make layout` and `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the VCO pair with Magic into `build/layout/vco_pair.gds` |
+| `make model` | the model bench at tt: block tables, trim pick, selectivity, spurs and recovery |
+| `make flow` | the channel logic through the OpenROAD flow, with its slack, routing and power figures |
 | `make ringdown`, `make tones`, `make tones-fast` | long single-corner runs |
+| `make plots` | the datasheet's response and ring-down plots, from the last sign-off run |
 | `make pair-lock`, `make crossings` | the runs too long for CI, from `long/long.toml` |
 | `.ci/run` | what CI runs: tool check, `make logic`, `make check` |
 
 The benches are in `benches/`. Command benches (`vco.tcl`, `ringdown.tcl`, `tones.tcl`,
-`power.tcl`) write their own decks, run ngspice and measure with the procedures in `tcl/`: ring
-edge times, continuous phase difference, damped-sinusoid and tone fits, the code latency, and the
-trim search. The start-up bench is a plain deck. The logic bench (`logic.tcl`) compiles
+`power.tcl`, `model.tcl`) write their own decks, run ngspice and measure with the procedures in
+`tcl/`: ring edge times, continuous phase difference, damped-sinusoid and tone fits, the code
+latency, spectra, and the model's tables, runs and trim pick. The start-up bench is a plain deck. The logic bench (`logic.tcl`) compiles
 `channel_logic` with `logic_tb.sv` and four rings of the model (`model/ring.sv`, on the table
 `tests/cases/ring_linear.txt`) and checks every code, frame_valid and energy word against
 reference counts kept in the testbench. It then runs the reset test (`logic_reset_tb.sv`) on the
