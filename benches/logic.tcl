@@ -9,8 +9,6 @@ namespace eval logic {
     }
     # The kit's cell models need FUNCTIONAL and a unit delay, as in logic/logic.mk.
     variable compile {iverilog -g2012 -Wall -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY=#1}
-    # A ring model that stalls in zero time never ends, so every simulation has a time limit.
-    variable seconds 900
 }
 
 proc logic::fail {message} {
@@ -60,7 +58,6 @@ proc logic::main {} {
     variable root
     variable rtl
     variable compile
-    variable seconds
 
     cd $root
     if {![info exists ::env(PDK_ROOT)]} {
@@ -80,7 +77,7 @@ proc logic::main {} {
         $root/model/curve.sv $root/model/ring.sv $root/benches/logic_tb.sv {*}$models] \
         $out/logic_tb_compile.log
     set table [file join $root tests cases ring_linear.txt]
-    set text [logic::run [list timeout $seconds vvp -n $out/logic_tb.vvp \
+    set text [logic::run [list vvp -n $out/logic_tb.vvp \
         +ring_ap=$table +ring_an=$table +ring_bp=$table +ring_bn=$table] $out/logic_tb.log]
     set bench [logic::figures $text {failures checks energy_words ambiguous_samples}]
 
@@ -97,7 +94,7 @@ proc logic::main {} {
     foreach {netlist files} [list rtl $sources gates [list $out/synth/channel_logic.v]] {
         logic::run [list {*}$compile -s channel_reset_tb -o $out/reset_$netlist.vvp {*}$files \
             $root/benches/logic_reset_tb.sv {*}$models] $out/reset_${netlist}_compile.log
-        set text [logic::run [list timeout $seconds vvp -n $out/reset_$netlist.vvp] \
+        set text [logic::run [list vvp -n $out/reset_$netlist.vvp] \
             $out/reset_$netlist.log]
         set reset [logic::figures $text {power_up_unknowns reset_looks reset_unknowns}]
         if {[dict get $reset power_up_unknowns] == 0} {

@@ -442,8 +442,8 @@ Ring model stalled on a rounded wait
    wait rounded to zero, and the model looped at one instant without end. A half cycle now ends
    when its timer runs out, whatever the rounding left. The logic testbench had been written
    round it before that fix and still changes each ring's current only at the ring's own rising
-   edge, to a value whose half period is a whole number of picoseconds. Every simulation of the
-   bench also runs under a 15-minute time limit.
+   edge, to a value whose half period is a whole number of picoseconds. A hang of the bench is
+   left to the bench's time-out in the sign-off configuration.
 
 Compound assignment in Icarus
    In Icarus Verilog 13, ``sums[k] += x`` with a negative ``int`` x and a ``longint`` array
