@@ -64,15 +64,12 @@ energy.
 Characterisation
 ----------------
 
-The figures below come from ``signoff run -j 8 signoff/bandpass.toml`` on the work tree of commit
-a40f301, with the VCO pair extracted from its layout and the bias, transconductor, DACs and the
-logic's pin cells on their schematics, while the rest of the logic ran event-driven in Icarus.
-That run shared the machine with two other sign-off runs, and its ``power`` run and its ``startup``
-run at fast passed their time-outs, so those two rows come from ``signoff sim`` runs of the same
-benches on the work tree of commit c292825 with the same netlists. The logic rows come from
-``signoff sim signoff/bandpass.toml logic --corner tt`` on that work tree. The model rows are the
-model's own figures, built from tables of the same corner's transistor runs. The corners are tt
-(1.6 V, 27 C), slow (ss, 1.4 V, 0 C, high passives) and fast (ff, 1.8 V, 70 C, low passives).
+The figures below come from the clean-clone CI run of commit 103b63e (``.ci/run``), which ended
+SIGNOFF PASS, with the VCO pair extracted from its layout and the bias, transconductor, DACs and
+the logic's pin cells on their schematics, while the rest of the logic ran event-driven in Icarus.
+The model rows are the model's own figures, built from tables of the same corner's transistor
+runs, and the logic rows come from Icarus and the routed logic. The corners are tt (1.6 V, 27 C),
+slow (ss, 1.4 V, 0 C, high passives) and fast (ff, 1.8 V, 70 C, low passives).
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +236,8 @@ Frequency response
 
 The model's response at tt and trim code 7, with a full-scale input, at every octave setting. Each
 point is the amplitude of pair A's continuous state fitted over two periods after five time
-constants (``make plots``, from the run above). The peak of about 15 counts at every setting
+constants (``doc/plots.tcl`` on the CI run's folder, which ``make plots`` runs on the last local
+sign-off run). The peak of about 15 counts at every setting
 shows that the octave divides only the frequency.
 
 Ring-down
@@ -248,7 +246,7 @@ Ring-down
 .. image:: ringdown.png
 
 Pair A's state after a 120 mV input step at tt and trim code 7, on transistors (extracted VCO
-pair, other blocks on their schematics) and in the model at the same code (``make plots``).
+pair, other blocks on their schematics) and in the model at the same code, from the same CI run.
 
 Overload
 ~~~~~~~~
@@ -265,9 +263,8 @@ Layout
 .. image:: vco_pair_layout.png
 
 The VCO pair is drawn by ``layout/vco_pair.tcl`` in Magic: 115.2 by 39.6 um (4,592 um²), DRC clean
-and LVS matched in the clean-clone CI run of commit d4b8a2b (``signoff/vco_pair.toml``). Fed from
-a kit mirror with the current pair B takes, the pair alone rests at 1.000, 0.846 and 1.027 MHz at
-tt, slow and fast in that run.
+and LVS matched in the same CI run (``signoff/vco_pair.toml``). Fed from a kit mirror with the
+current pair B takes, the pair alone rests at 1.000, 0.846 and 1.027 MHz at tt, slow and fast.
 
 Logic power
 ~~~~~~~~~~~

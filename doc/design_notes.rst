@@ -176,7 +176,7 @@ Standing halves set pair A's mismatch
    through DAC and transconductor halves and only 30 nA through their starving devices, and the
    small DAC units set the pair's mismatch (2.86% at slow in a schematic run). A DAC of that kind
    cannot do better, since its standing halves must be at least its one-sided full scale. Each DAC
-   is now sign-magnitude: it sinks |x| units from one summing node and sources as many into the
+   is now sign-magnitude: it sinks \|x\| units from one summing node and sources as many into the
    other, from a pfet copy of its reference, and carries nothing at code 0. The bias feeds the
    starving devices the rest current instead (57 and 75 units for pairs A and B).
 
@@ -466,9 +466,10 @@ Logic bench run
 Planted prescaler fault
    The planted fault swaps the prescaler's decode of octave codes 1 and 2, so settings 2 and 4
    divide by 4 and 2. In ``signoff run signoff/bandpass.toml --only faults -j 3`` its patched run
-   of the logic bench counted 932,462 failures in 2,252,750 checks. That run gave no verdict on
-   the fault, because the clean run of the whole specification that it compares against got one
-   core and passed its 60-minute limit, so the verdict is left to the CI run.
+   of the logic bench counted 932,462 failures in 2,252,750 checks. That run gave no verdict,
+   because the clean run of the whole specification that it compares against got one core and
+   passed its 60-minute limit. The clean-clone CI run of commit 103b63e caught it, with the two
+   other faults.
 
 Filter on transistors
 ---------------------
@@ -601,6 +602,16 @@ Clean-clone CI run
    17.4 minutes, the ring-downs 8 to 10, the start-up decks 6 to 11 (fast the longest) and the
    power run 2. Each bench's time-out is about twice its time there: 35 minutes for the tones,
    20 for a ring-down and for the start-up, 5 for the power run and 4 for a VCO fixture run.
+
+Clean-clone CI run with the model, the logic bench and the flow
+   ``.ci/run`` in a fresh clone of commit 103b63e, with an empty HOME and every core for signoff,
+   took 29.6 minutes (1,779 s from ``make logic`` to the last verdict, 8,254 s of CPU, peak
+   788 MB) and ended SIGNOFF PASS for ``bandpass`` and ``vco_pair``, all three faults of
+   ``bandpass`` caught. From the run folders' file times: tones 19.5 minutes (4 of them the
+   model's pick), ring-downs 11 to 12, start-up 5.3 to 11.1, flow 5.1, model 3.2 to 4.4, power 2.6
+   and the logic bench 1.8. A work-tree run of the same circuits that shared the machine with two
+   other sign-off runs took 42.5 minutes, and its power run and fast start-up run passed their
+   time-outs of 5 and 20 minutes, so those are now 10 and 30 minutes.
 
 Counter logic alone
    The flip-flop gate netlist alone, driven by four clocks near 1 MHz, cost 2.6 to 3.3 s of CPU a

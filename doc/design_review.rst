@@ -137,7 +137,7 @@ the lock of a pair's halves (L1) and the crossings of the corners (X1).
      - A constant-total DAC needs standing halves of at least its one-sided full scale, which leaves
        at most 83 of 250 nA to a starving device.
      - serious
-     - Each DAC sinks |x| units from one summing node and sources as many into the other. A unit
+     - Each DAC sinks \|x\| units from one summing node and sources as many into the other. A unit
        whose bit is clear stays on and parks its sink and its source on one summing node, because
        stopping it rectified its drain charge into 60% more feedback at the ring rate. The state is
        clamped to −31…31, and a dither between −1 and 0 flips two lines.

@@ -144,13 +144,11 @@ transistor bench runs on its extracted netlist. The bias, transconductor, DACs a
 cells are schematics with estimated wire loads, and the counter logic runs event-driven in Icarus.
 The corners are those of the specification: tt (1.6 V, 27 C), slow (ss, 1.4 V, 0 C) and fast (ff,
 1.8 V, 70 C). VCO figures are at trim code 8, filter figures at the code the model picks (7, 14
-and 6). The figures come from `signoff run -j 8 signoff/bandpass.toml` on the work tree of commit
-a40f301, except the power and start-up rows and the logic rows, which come from `signoff sim` runs
-of their benches on the work tree of commit c292825 (the full run shared the machine with two
-other sign-off runs, and its power run and fast start-up run passed their time-outs). CI writes the
-same table to `build/signoff/bandpass/spec/table.md`. The datasheet (`doc/datasheet.rst`) holds
-every row with its netlist, the trim, the frequency response and the ring-down. The margin is the
-distance to the nearer limit at the worst corner.
+and 6). The figures come from the clean-clone CI run of commit 103b63e (`.ci/run`, 30 minutes),
+which ended SIGNOFF PASS for both configurations, and match the work-tree runs of the same
+circuits figure for figure. CI writes the same table to `build/signoff/bandpass/spec/table.md`.
+The datasheet (`doc/datasheet.rst`) holds every row with its netlist, the trim, the frequency
+response and the ring-down. The margin is the distance to the nearer limit at the worst corner.
 
 | Row | Limit | tt | slow | fast | Margin |
 |---|---|---|---|---|---|
@@ -180,8 +178,7 @@ restored clock's slowest edge, 20 to 80%, was 1.42, 3.50 and 0.60 ns at tt, slow
 same run against the kit clock buffer's 1.5, 10 and 1.5 ns; at tt the edge is within 0.08 ns of
 that limit, and it read 1.36 ns before the fixture's meters were added, so the measurement itself
 moves by about 5% with the solver's time steps. The pair alone (`signoff/vco_pair.toml`, kind
-analog: DRC, LVS, extraction and one row) rested at 1.000, 0.846 and 1.027 MHz in the clean-clone
-CI run of commit d4b8a2b.
+analog: DRC, LVS, extraction and one row) rested at 1.000, 0.846 and 1.027 MHz in the same CI run.
 
 The channel logic goes through the stock OpenROAD flow on sky130hd (`make flow`, the `flow`
 bench) and is routed with no violations. Its power at tt_025C_1v80 is estimated at 10.0 uW by
