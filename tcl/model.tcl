@@ -336,22 +336,22 @@ proc model::at_code {vvp code} {
 }
 
 # Trim pick: the model's centre at code 8, the code whose centre the bias's trim law puts
-# nearest 4 kHz, the blocks again at that code and the pick once more.
+# nearest 4 kHz, the blocks again at that code and the pick once more. At most three codes are
+# simulated; when the third still points elsewhere, the pick stays at the third.
 proc model::pick {vvp} {
     set first [model::at_code $vvp 8]
-    set code [trim::pick [dict get $first centre_hz] 8]
+    set first_code [trim::pick [dict get $first centre_hz] 8]
     set visited [dict create 8 $first]
+    set last 8
+    set code $first_code
     while {![dict exists $visited $code]} {
-        dict set visited $code [model::at_code $vvp $code]
-        set next [trim::pick [dict get $visited $code centre_hz] $code]
-        if {[dict exists $visited $next] || [dict size $visited] == 3} {
-            set code [expr {[dict exists $visited $next] ? $next : $code}]
+        if {[dict size $visited] == 3} {
+            set code $last
             break
         }
-        set code $next
+        dict set visited $code [model::at_code $vvp $code]
+        set last $code
+        set code [trim::pick [dict get $visited $code centre_hz] $code]
     }
-    set final [dict get $visited $code]
-    dict set final first_code [trim::pick [dict get $first centre_hz] 8]
-    dict set final at_8 $first
-    return $final
+    return [dict replace [dict get $visited $code] first_code $first_code]
 }
