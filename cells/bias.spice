@@ -3,24 +3,25 @@
 
 * ring replica
 * The ring's rail is set by its pfets, so a pfet diode stands for it. Thirty units of the output
-* pfet (W=1 L=8) at 1.0 nA each sit 0.80 V below vdda at tt and move with the ring's rail over
-* the corners. The low density keeps the copy pair below in saturation at 1.4 V, 0 C.
+* pfet (W=1 L=8) at about 1.2 nA each sit 0.8 V below vdda at tt and move with the ring's rail
+* over the corners. The low density keeps the copy pair below in saturation at 1.4 V, 0 C.
 XMrep replica replica vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30 mult=30
 
 * resistor
-* Ten strips of 457 um (4.6 Mohm) carry the replica's voltage, about 175 nA at tt. The extracted
-* rings carry 10 fF more on each phase than the schematic's estimate, and this current brings them
-* back to 1.0 MHz.
-XR1 vdda rstrip1 vssa sky130_fd_pr__res_high_po_0p35 l=457
-XR2 rstrip1 rstrip2 vssa sky130_fd_pr__res_high_po_0p35 l=457
-XR3 rstrip2 rstrip3 vssa sky130_fd_pr__res_high_po_0p35 l=457
-XR4 rstrip3 rstrip4 vssa sky130_fd_pr__res_high_po_0p35 l=457
-XR5 rstrip4 rstrip5 vssa sky130_fd_pr__res_high_po_0p35 l=457
-XR6 rstrip5 rstrip6 vssa sky130_fd_pr__res_high_po_0p35 l=457
-XR7 rstrip6 rstrip7 vssa sky130_fd_pr__res_high_po_0p35 l=457
-XR8 rstrip7 rstrip8 vssa sky130_fd_pr__res_high_po_0p35 l=457
-XR9 rstrip8 rstrip9 vssa sky130_fd_pr__res_high_po_0p35 l=457
-XR10 rstrip9 rbottom vssa sky130_fd_pr__res_high_po_0p35 l=457
+* Ten strips of 395 um (4.0 Mohm) carry the replica's voltage, about 205 nA at tt. The length
+* puts the trim code that the model picks between 2 and 12 at every corner and crossing, so a
+* spare code is left at each end of the range (457 um left slow at code 14 and the crossing of
+* fast devices with high passives at 15).
+XR1 vdda rstrip1 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR2 rstrip1 rstrip2 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR3 rstrip2 rstrip3 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR4 rstrip3 rstrip4 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR5 rstrip4 rstrip5 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR6 rstrip5 rstrip6 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR7 rstrip6 rstrip7 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR8 rstrip7 rstrip8 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR9 rstrip8 rstrip9 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR10 rstrip9 rbottom vssa sky130_fd_pr__res_high_po_0p35 l=395
 
 * copy pair
 * Equal currents per unit give equal Vsg, so rbottom follows replica. Low-Vt devices at W/L = 80
@@ -29,7 +30,7 @@ XR10 rstrip9 rbottom vssa sky130_fd_pr__res_high_po_0p35 l=457
 XMcopya copy copy replica replica sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
 XMcopyb core copy rbottom rbottom sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=24 mult=24
 
-* core mirror, 29 nA a unit
+* core mirror, 34 nA a unit
 * Low-Vt keeps core under 0.4 V at slow. Each unit is a self-cascode (a wide top device on a
 * long bottom one), because the copy sink's drain follows vdda and a plain low-Vt mirror moves
 * 20% a volt at these densities.
@@ -48,7 +49,7 @@ XMcorecas6 core core coremid6 vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 
 XMcopysink copymid core vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcopysinkcas copy core copymid vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* trim segments, 1.0 nA a unit
+* trim segments, 1.2 nA a unit
 * Mirrored from the replica by device count: 20 fixed units and 1, 2, 4, 8 switched ones.
 XMfixed trimmed replica vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20
 XMbit0 segment0 replica vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -83,10 +84,11 @@ XMfeedcas4 master trimmed feedmid4 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1
 * master diode, 28 units
 XMmaster master master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28
 
-* outputs, 1.0 nA a unit at code 8
+* outputs, about 1.2 nA a unit at code 8
 * L=8 holds each output within 1.5% while its receiver moves over 0.3 to 0.9 V at 1.4 V.
 * The DACs carry no net current at code 0, so the starving devices take each ring's rest current
-* of 300 nA: 4 x 57 units in pair A, beside the transconductor's 72 nA, and 4 x 75 in pair B.
+* of 300 units (about 350 nA at tt): 4 x 57 units in pair A, beside the transconductor's 72, and
+* 4 x 75 in pair B.
 * ipa, 57 units
 XMipa ipa master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=57 mult=57
 * ipb, 75 units

@@ -2,8 +2,9 @@
 .subckt transconductor vdda vssa inp inn outp outn ibias trim0 trim1 trim2 trim3
 
 * tail reference
-* ibias is the bias's untrimmed 30 nA. Only the output mirrors carry the trim, so G_m and the output
-* limit (the tail, 120 nA at code 8) both follow (20 + code)/28 exactly.
+* ibias is 36 units of the bias's untrimmed replica, about 43 nA at tt. Each tail is twice that,
+* 72 units a side. Only the output mirrors carry the trim, so G_m and the output limit (one whole
+* tail on one output at code 8) both follow (20 + code)/28 exactly.
 XMbn ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbf pdio ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The tails feed the two summing nodes apart, so their mismatch is the halves' own. Units of
@@ -21,7 +22,7 @@ XMin dn inn srcn srcn sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.
 
 * degeneration
 * 2.1 Mohm of the bias resistor's poly, about the pair's own 2/gm, sets G_m near 0.5 uS. A full-scale
-* 100 mV input then takes 50 nA of the 120 nA tail and loses 2.4% to compression.
+* 100 mV input then moves about 50 nA, well inside the 144 units that the two tails carry.
 XRd1 srcp rd1 vssa sky130_fd_pr__res_high_po_0p35 l=560
 XRd2 rd1 rd2 vssa sky130_fd_pr__res_high_po_0p35 l=560
 XRd3 rd2 rd3 vssa sky130_fd_pr__res_high_po_0p35 l=560
