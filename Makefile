@@ -16,7 +16,8 @@ include layout/layout.mk
 
 LOGIC := $(COSIM_FILES) build/logic/counter_core.vvp
 
-.PHONY: all logic benches test check lock model ringdown tones tones-fast long crossings pair-lock plots clean
+.PHONY: all logic benches test check lock model ringdown tones tones-fast burst ringdown-tight long crossings \
+    pair-lock plots clean
 
 all: logic benches
 
@@ -53,6 +54,14 @@ tones:
 
 tones-fast:
 	$(SIGNOFF) sim $(CONFIG) tones --corner fast
+
+# the 10x burst on transistors at tt against the model (long/long.toml), about 15 minutes
+burst: $(LOGIC) layout
+	$(SIGNOFF) sim long/long.toml burst --corner tt --out build/signoff/long-burst
+
+# the slow ring-down with its model tables at reltol 1e-4 (long/tight.toml), about an hour
+ringdown-tight: $(LOGIC) layout
+	$(SIGNOFF) sim long/tight.toml ringdown --corner slow --out build/signoff/long-tight
 
 # runs too long for CI (long/long.toml): the lock run of pair A at tt, slow and fast, about 30
 # minutes on three cores, and the crossings of the corners with each block's shortest bench

@@ -45,9 +45,10 @@ Xlogic vddd 0 rst_n oct0 oct1 clk_ap clk_an clk_bp clk_bn
 .control
 set num_threads=1
 * The transient runs first: a transient after the operating point would start from it even
-* with uic. The run ends at 520 us, past the 500 us limit; a bias that is not within 5% of its
-* live current by then reads as never settled.
-tran 0.1u 520u uic
+* with uic. The run ends at 200 us, over three times the slowest settling seen at any corner or
+* crossing, and a bias that is not within 5% of its live current by then reads as never settled
+* (1000 us), so a late start fails here even where it would meet the 500 us limit.
+tran 0.1u 200u uic
 op
 let ilive = -i(vddb)
 set live = "$&ilive"

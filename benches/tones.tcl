@@ -8,10 +8,10 @@ set centre 4000.0
 set far 40000.0
 # half of the 100 mV full scale each, split between the two inputs
 set amplitude 0.025
-# The filter's own mode decays with 2Q/w0, about 240 us, so the tones run for 0.75 ms, three of
-# those, before a fit window of two centre periods.
+# The filter's own mode decays with 2Q/w0, about 240 us. The fit takes that mode beside the two
+# tones, so one such time constant of settling ahead of a window of two centre periods is enough.
 set start 12e-6
-set fit_from [expr {$start + 750e-6}]
+set fit_from [expr {$start + 250e-6}]
 set stop [expr {$fit_from + 2.0 / $centre + 2e-6}]
 
 set picked [model::pick [model::compile]]

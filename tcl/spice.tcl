@@ -50,8 +50,15 @@ proc spice::control {{trtol 20}} {
 }
 
 # Write a deck, run ngspice on it and return the figures that it echoes as "FIG name value".
-# Any error in the log, a non-zero exit or a missing figure stops the bench.
+# Any error in the log, a non-zero exit or a missing figure stops the bench. The run's CPU time
+# is printed as NAME_cpu_s, for the run-time records.
 proc spice::run {name lines expected} {
+    set quit [lsearch -exact $lines quit]
+    if {$quit < 0} {
+        error "deck $name has no quit in its control block"
+    }
+    set lines [linsert $lines $quit "rusage time"]
+    lappend expected cpu_s
     set directory [spice::env SIGNOFF_DIR]
     set deck [file join $directory $name.sp]
     set log [file join $directory $name.log]
@@ -71,6 +78,7 @@ proc spice::run {name lines expected} {
             error "$log: figure $figure missing"
         }
     }
+    spice::report ${name}_cpu_s [dict get $figures cpu_s]
     return $figures
 }
 
@@ -106,6 +114,9 @@ proc spice::parse {text source} {
     }
     set figures [dict create]
     foreach line $lines {
+        if {[regexp {^Total analysis time \(seconds\) = (\S+)\s*$} $line -> value]} {
+            set line "FIG cpu_s $value"
+        }
         if {[regexp {^FIG\s+(\S+)\s+(\S+)\s*$} $line -> name value]} {
             if {![spice::number $value]} {
                 error "$source: figure $name is not a number: $value"

@@ -313,6 +313,18 @@ test log-7 {another error beside a small reversal still fails} -body {
     spice::parse "Error: time reversal (2.0e-6->1.9999e-6) in Icarus Shim VPI!\nError: unknown subckt\n" log
 } -returnCodes error -match glob -result {*unknown subckt*}
 
+test log-8 {the analysis CPU time is read as cpu_s} -body {
+    spice::parse "FIG rest 2\nTotal analysis time (seconds) = 12.5 \n" log
+} -result {rest 2 cpu_s 12.5}
+
+test log-9 {a garbled CPU time fails} -body {
+    spice::parse "Total analysis time (seconds) = 1.2.5\n" log
+} -returnCodes error -match glob -result {*cpu_s is not a number*}
+
+test log-10 {a deck without quit is refused before it runs} -body {
+    spice::run nodeck {".control" "tran 1n 1u" ".endc"} {}
+} -returnCodes error -match glob -result {*no quit*}
+
 test log-4 {a timestep failure fails} -body {
     spice::parse "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n" log
 } -returnCodes error -match glob -result {*reports a failure*}
