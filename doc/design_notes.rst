@@ -422,6 +422,12 @@ Start-up deck
    KLU, the default reltol and a run of 520 us it took 440 s of CPU at tt and settled in
    37.1 us, where reltol 1e-4 had given 37.2 us.
 
+   The run now ends at 200 us. Every corner and crossing so far settled within 57 us, and the
+   rings keep running as loads all the while, so the last 320 us cost most of the deck's CPU time
+   and told nothing. A bias that is not within 5% of its live current at 200 us still reads as
+   never settled (1000 us), so a start that would take between 200 and 500 us now fails here
+   although it would meet the 500 us limit.
+
 Channel logic in Icarus
 -----------------------
 
@@ -486,6 +492,28 @@ Trim at slow used the last code
    centre also falls with the ring gain there (worst gain ratio 0.90), which the plan's budget did
    not count. With the raised bias and the extracted pair it picks codes 7, 13 and 6 at tt, slow and
    fast, and code 15 only at the crossing of ff with high passives (see Crossings).
+
+No trim code left in reserve
+   With 457 um resistor strips the model picked code 14 at slow, and its third fixture run still
+   pointed at 15, because the pick stops after three codes. The crossing of fast devices with high
+   passives took 15, and the new crossing of slow devices at 1.4 V and 70 C with high passives
+   needed more than 15 (it picks 12 with the change below). The resistor sets the bias current, so
+   the passives move the centre more than the transistors do, and code 8 sat too low in the range
+   that the corners need. Strips of 395 um raise every bias current by about 17% (the DAC unit at
+   code 8 from 4.57 to 5.34 nA at tt), and the model bench (``signoff sim ... model`` on the
+   extracted pair, before the other changes of this round) then picked 3 at tt, 9 at slow, 2 with
+   low passives and 12 at ss, 1.4 V, 70 C. The rest frequency at code 8 rose from 1.002 to
+   1.137 MHz at tt and from 0.876 to 0.995 MHz at slow, and the analog power at 1.8 V and code 15
+   from 6.28 to 7.25 uW, against its limit of 8 uW.
+
+Tones settle for one time constant
+   The ``tones`` bench ran the tones for 750 us, three of the filter's time constants, before its
+   fit window of two centre periods, and that run was the longest of CI. The fit takes the
+   filter's own mode beside the two tones, so it can start earlier. We refitted one run of the old
+   bench at tt (1.264 ms, code 7, extracted pair) from later and earlier starts. With 150, 250, 500
+   and 750 us of settling the selectivity read 30.69, 30.63, 30.51 and 30.56 dB, and the fitted
+   free mode fell from 5.4 to 0.4 counts as it should. The bench now fits from 250 us, which cuts
+   the run from 1.264 to 0.764 ms.
 
 Real-number model
 -----------------
