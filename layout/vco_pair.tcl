@@ -112,7 +112,7 @@ set vddrail 20.6
 # outputs reach them on the drain strips, so no phase needs a long riser through the gap. Every
 # femtofarad on a phase slows the ring by about 1%. Neighbours are two stages apart, so they
 # swing the same way for most of the period.
-set tracks {a0 11.2 a2 11.8 a4 12.4 a6 13.0 a8 13.6 b 14.2
+set tracks {a0 11.2 a2 11.8 a4 12.4 a6 13.0 a8 13.6 b 14.2 c 14.8 d 15.4
             ph0 16.3 ph2 17.2 ph4 18.1 ph1 19.0 ph3 19.9}
 proc track_v {net} {
     global tracks
@@ -164,8 +164,9 @@ proc half {} {
     }
 
     # clock inverters
-    foreach u {48.5 51.0} in {a0 b} out {b clk} \
-        pfet {{w 0.42 l 0.5} {w 0.84 l 0.15}} nfet {{w 0.42 l 0.5} {w 0.42 l 0.15}} {
+    foreach u {48.5 51.0 53.5 56.0} in {a0 b c d} out {b c d clk} \
+        pfet {{w 0.42 l 0.5} {w 0.42 l 0.5} {w 0.42 l 0.15} {w 0.42 l 0.15}} \
+        nfet {{w 0.42 l 0.5} {w 0.42 l 0.5} {w 0.42 l 0.15} {w 0.42 l 0.15}} {
         set pw [dict get $pfet w]
         set pl [dict get $pfet l]
         set nl [dict get $nfet l]
@@ -201,11 +202,11 @@ proc half {} {
     }
 
     # wells and guard rings
-    rect nwell 8.52 14.52 52.59 [expr {$vddrail + 0.59}]
-    tapring n 8.7 14.7 52.41 [expr {$vddrail + 0.41}]
-    tapring p 7.6 -0.205 52.41 10.71
-    rail 8.7 52.41 $vddrail
-    rail 7.6 52.41 -0.205
+    rect nwell 8.52 14.52 57.59 [expr {$vddrail + 0.59}]
+    tapring n 8.7 14.7 57.41 [expr {$vddrail + 0.41}]
+    tapring p 7.6 -0.205 57.41 10.71
+    rail 8.7 57.41 $vddrail
+    rail 7.6 57.41 -0.205
 }
 
 # The halves sit 5 um out, clear of the starving row's 20 um fingers.
@@ -301,10 +302,10 @@ label_at vdda m1 20.0 [expr {$vddrail + 0.2}]
 label_at vssa m1 20.0 0.0
 set side -1
 label_at sp m1 20.0 0.75
-label_at clkp m1 50.1 12.0
+label_at clkp m1 55.1 12.0
 set side 1
 label_at sn m1 20.0 0.75
-label_at clkn m1 50.1 12.0
+label_at clkn m1 55.1 12.0
 
 select top cell
 gds write $out/vco_pair.gds
