@@ -62,7 +62,8 @@ Crossings
    a Q of 3.10; with passives low it takes code 5 and rings at 3.877 kHz with a Q of 3.07. Both
    rows are met, but at ff with passives high no code is left in reserve. With passives low at ss
    the copy sink is back at 98 mV, about 4 kT/q, and the cascodes keep 0.15 V at the DAC clamp.
-   The restored clock's slowest edge is 1.15 ns against 1.5 ns at ff, 1.4 V and 70 C.
+   The restored clock's slowest edge, with the two-inverter buffer of that time, was 1.15 ns
+   against 1.5 ns at ff, 1.4 V and 70 C.
 
 The pull between the halves was the solver's
    The two rings of a pair seemed to lock to one frequency when their currents differed by less
@@ -107,15 +108,39 @@ Restorer power over budget
 
 Restored clock edge into the logic
    The ``vco`` bench prints the 20 to 80% rise and fall of every restored clock at the input of
-   its kit clock buffer. The rise is the slow one, because the restorer's first inverter is long:
-   0.79 ns at tt and 1.96 ns at slow, against the buffer's maximum input transition of 1.5 ns in
-   the tt Liberty and 10 ns in the ss 1.40 V one; 1.14 ns at ss, 1.8 V, 0 C. At the fixture's
-   trtol of 20 the solver steps across such an edge in about 12 ns, so the bench takes the edges
-   from a separate 5 us run at trtol 1, which reads 6% above a run with a 20 ps step ceiling
-   (0.76 against 0.71 ns at tt). The event-driven logic sees only the crossing of vddd/2, so this
-   row is where a slow restorer would show. The 2 ns step ceiling that once cured the flip-flop
-   miscounts in a replay is unrelated to these edges: the real edge is well under 2 ns, and the
-   miscounts came from time points that fell mid-edge (see below).
+   its kit clock buffer, against the buffer's maximum input transition in the Liberty nearest the
+   corner (1.5 ns at tt and fast, 10 ns at slow). The rise is the slow edge. a0 rises only as fast
+   as the starved ring falls, and the first inverter is 0.5 um long to keep its crowbar current
+   small, so b falls over about 10 ns. With one more inverter after b, the clock rose in 0.79 ns
+   at tt on the schematic, but in 1.42 ns at tt, 3.50 ns at slow and 0.60 ns at fast on the
+   extracted pair (clean-clone CI run of commit 103b63e), because the drawn wiring on a0 and b
+   slows both nodes. At tt that was within 0.08 ns of the limit, about the 5% by which the
+   measurement moves with the solver's time steps.
+
+   Two more inverters now follow b, so the edge is sharpened a stage at a time, and clk still
+   rises with a0 after four inversions. The second inverter is 0.5 um long like the first, because
+   its input is just as slow and a shorter one drew more crowbar current. The last two are minimum
+   size. Each ring phase still drives the same
+   two window gates, so the rings are loaded as before. On the extracted pair the slowest rise is
+   now 0.16 ns at tt, 0.28 ns at slow and 0.12 ns at fast, and the falls are 0.07 to 0.18 ns
+   (``signoff sim ... vco --corner tt,slow,fast`` of the commit that added the inverters). The
+   rest frequencies moved by less than 0.2% at every corner.
+
+   The ``power`` bench at tt, 1.8 V and code 15 (``signoff sim ... power --corner tt``, extracted
+   pair) then read 6.41 uW against 6.28 uW before. Most of that difference comes from the
+   fixture's trtol of 20, whose 20 ns steps cross the new sub-nanosecond edges. A 40 us run of the
+   extracted pair alone, fed from a kit mirror at about the code-15 current, at tt, 1.8 V and
+   trtol 1, with the restorers on a supply of their own, put the pair's two restorers at 312 nA
+   against 307 nA before, so each one draws about 3 nA more. At trtol 20 the same run read 316
+   against 281 nA.
+
+   At the fixture's trtol of 20 the solver steps across such an edge in about 12 ns, so the bench
+   takes the edges from a separate 5 us run at trtol 1, which read 6% above a run with a 20 ps
+   step ceiling for the two-inverter buffer (0.76 against 0.71 ns at tt, schematic). The
+   event-driven logic sees only the crossing of vddd/2, so this row is where a slow restorer would
+   show. The 2 ns step ceiling that once cured the flip-flop miscounts in a replay is unrelated to
+   these edges: the real edge is well under 2 ns, and the miscounts came from time points that fell
+   mid-edge (see below).
 
 Bias
 ----
