@@ -25,8 +25,8 @@ The loop is
     dxA/dt = K_v·(G_m·v_in − 2·I_AA·xA − 2·I_u·xB)
     dxB/dt = K_v·2·I_u·xA
 
-so ω0 = 2·K_v·I_u and Q = I_u/I_AA = 3. With the extracted ring's gain K_v near 2.8 kHz/nA at a rest
-current of about 300 nA, the DAC unit is I_u = 4.5 nA and the damping unit I_AA = 1.5 nA at code 8. The trim scales every bias
+so ω0 = 2·K_v·I_u and Q = I_u/I_AA = 3. With the extracted ring's gain K_v near 2.7 kHz/nA at a rest
+current of about 350 nA, the DAC unit is I_u = 5.3 nA and the damping unit I_AA = 1.8 nA at code 8. The trim scales every bias
 current by (20 + code)/28, so code 8 is nominal and the range is −29% to +25%.
 
 ## Pins of the transistor-level channel
@@ -50,8 +50,8 @@ the channel's subcircuit.
 
 | File | Block |
 |---|---|
-| `cells/bias.spice` | ring-tracking self-biased reference (pfet replica of the ring's rail across 4.6 MΩ of high-resistance poly), start-up, trim segments, six outputs |
-| `cells/transconductor.spice` | degenerated low-Vt pfet pair, trimmed output mirrors, output limited by its 120 nA tail |
+| `cells/bias.spice` | ring-tracking self-biased reference (pfet replica of the ring's rail across 4.0 MΩ of high-resistance poly), start-up, trim segments, six outputs |
+| `cells/transconductor.spice` | degenerated low-Vt pfet pair, trimmed output mirrors, output limited by its two tails of 72 bias units each |
 | `cells/vco.spice` | five-stage current-starved ring between vdda and its summing node, 160 um² starving nfet under a low-Vt cascode |
 | `cells/restorer.spice` | window level restorer, no static current, one full-swing clock sharpened by four inverters |
 | `cells/vco_pair.spice` | the two rings of one integrator with their restorers and the shared starving diode; drawn by `layout/vco_pair.tcl` |
