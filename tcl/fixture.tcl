@@ -4,6 +4,8 @@ namespace eval fixture {
     # source impedance of every driven pin, in squares of 0.35 um high-resistance poly
     variable source_length 10
     variable edge 10e-9
+    # each ring's starving device is four times the pair's bias diode
+    variable starving_ratio 4
 }
 
 # A pin driven through a poly resistor (about 10 kohm) from a voltage source, or from several
@@ -97,7 +99,8 @@ proc fixture::wiring {{path {}}} {
 # given, the inputs sit at 0.6 V +- vin/2. The DACs and the transconductor reach the summing
 # nodes as the channel's netlist wires them, each output through a 0 V source that serves as
 # an ammeter, i(vm_X_p) and i(vm_X_n) for outp and outn (i(vm_ba_p) is the current that DAC
-# BA's outp sinks from the minus ring of pair A), and so does each DAC reference (i(vm_ref_X)).
+# BA's outp sinks from the minus ring of pair A), and so does each DAC reference (i(vm_ref_X))
+# and each pair's bias input (i(vm_ref_pa), i(vm_ref_pb)).
 proc fixture::vco {trim_code segments} {
     set wiring [fixture::wiring]
     set lines [fixture::common $trim_code]
@@ -123,13 +126,14 @@ proc fixture::vco {trim_code segments} {
     }
     lappend lines \
         "Xbias vdda 0 trim0 trim1 trim2 trim3 ipa ipb iab iba iaa igm bias" \
-        "Xpa vdda 0 ipa sap san clk_ap clk_an vco_pair" \
-        "Xpb vdda 0 ipb sbp sbn clk_bp clk_bn vco_pair" \
+        "Xpa vdda 0 ref_pa sap san clk_ap clk_an vco_pair" \
+        "Xpb vdda 0 ref_pb sbp sbn clk_bp clk_bn vco_pair" \
         "Xgm vdda 0 inp inn gm_p gm_n igm trim0 trim1 trim2 trim3 transconductor" \
         "Xaa vdda 0 ref_aa aa0 aa1 aa2 aa3 aa4 aa5 aa_p aa_n dac" \
         "Xba vdda 0 ref_ba ba0 ba1 ba2 ba3 ba4 ba5 ba_p ba_n dac" \
         "Xab vdda 0 ref_ab ab0 ab1 ab2 ab3 ab4 ab5 ab_p ab_n dac" \
         "Vm_ref_aa iaa ref_aa 0" "Vm_ref_ba iba ref_ba 0" "Vm_ref_ab iab ref_ab 0" \
+        "Vm_ref_pa ipa ref_pa 0" "Vm_ref_pb ipb ref_pb 0" \
         "Xlogic vddd vssd rst_n oct0 oct1 clk_ap clk_an clk_bp clk_bn la0 la1 la2 la3 la4 la5 lb0 lb1 lb2 lb3 lb4 lb5 counter_logic" \
         "Cw_sap sap 0 20f" "Cw_san san 0 20f" "Cw_sbp sbp 0 20f" "Cw_sbn sbn 0 20f"
     dict for {block nodes} $wiring {
@@ -187,4 +191,86 @@ proc fixture::pair_node {netlist pair ring node} {
         return $pair.$ring.$node
     }
     error "$netlist holds no vco_pair"
+}
+
+# Current of every ring (A) from the fixture's meters: its starving sink, taken as the pair's
+# bias input times the starving ratio, plus every DAC and transconductor output on its summing
+# node. currents holds the mean of each meter: aa_p ... gm_n as i(vm_X), ref_pa and ref_pb.
+proc fixture::ring_currents {wiring currents} {
+    variable starving_ratio
+    set result [dict create]
+    foreach {ring node pair} {ap sap pa an san pa bp sbp pb bn sbn pb} {
+        if {![dict exists $currents ref_$pair]} {
+            error "no current for meter ref_$pair"
+        }
+        set total [expr {$starving_ratio * [dict get $currents ref_$pair]}]
+        dict for {block nodes} $wiring {
+            foreach side {p n} output $nodes {
+                if {$output ne $node} {
+                    continue
+                }
+                if {![dict exists $currents ${block}_$side]} {
+                    error "no current for meter ${block}_$side"
+                }
+                set total [expr {$total + [dict get $currents ${block}_$side]}]
+            }
+        }
+        dict set result $ring $total
+    }
+    return $result
+}
+
+# The count-th full-swing rising edge of a clock and the full-swing falling edge after it, from
+# phase::transitions, as {rise fall} durations.
+proc fixture::cycle_edges {transitions count} {
+    set rises 0
+    set rise {}
+    foreach edge $transitions {
+        lassign $edge kind time duration
+        if {$kind eq "rise"} {
+            incr rises
+            if {$rises == $count} {
+                set rise $duration
+            }
+        } elseif {$rise ne ""} {
+            return [list $rise $duration]
+        }
+    }
+    if {$rise ne ""} {
+        error "no full-swing falling edge after rising edge $count"
+    }
+    error "$rises full-swing rising edges where $count are needed"
+}
+
+# Length of a clock-edge run that starts every ring at once (a kick from .ic) and must hold the
+# count-th rise and the fall after it of every ring: the first rise comes within a fifth of a
+# period and the fall about 0.4 periods after its rise, so count less a quarter of the longest
+# period. periods: ring -> period (s).
+proc fixture::edge_run_length {periods count} {
+    set longest 0.0
+    dict for {ring period} $periods {
+        if {!($period > 0)} {
+            error "ring $ring has no period"
+        }
+        set longest [expr {max($longest, $period)}]
+    }
+    if {$longest == 0} {
+        error "no ring periods"
+    }
+    return [expr {($count - 0.25) * $longest}]
+}
+
+# Mean frequency of every ring from its second rising edge on, which leaves out the first period
+# after the operating point; a ring with fewer than three edges from there reads 0 Hz.
+proc fixture::settled_frequencies {edges} {
+    set result [dict create]
+    dict for {ring times} $edges {
+        set kept [lrange $times 1 end]
+        if {[llength $kept] < 3} {
+            dict set result $ring 0.0
+        } else {
+            dict set result $ring [expr {([llength $kept] - 1) / ([lindex $kept end] - [lindex $kept 0])}]
+        }
+    }
+    return $result
 }

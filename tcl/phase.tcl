@@ -95,3 +95,58 @@ proc phase::beat {edges_plus edges_minus start stop} {
     lassign [fit::linear [list $ones $times] $difference] coefficients
     return [lindex $coefficients 1]
 }
+
+# Full-swing edges of a sampled clock between two levels, as {rise|fall time duration}: time is
+# the crossing of the far level and duration the time since the last crossing of the near level,
+# both linearly interpolated. An excursion that turns back before the far level is no edge.
+proc phase::transitions {time values low high} {
+    set count [llength $time]
+    if {$count != [llength $values]} {
+        error "time and value lists differ in length"
+    }
+    if {!($low < $high)} {
+        error "low level $low is not below high level $high"
+    }
+    set result {}
+    set rise_start {}
+    set fall_start {}
+    set previous_time [lindex $time 0]
+    set previous_value [lindex $values 0]
+    for {set i 1} {$i < $count} {incr i} {
+        set t [lindex $time $i]
+        set v [lindex $values $i]
+        if {$v != $previous_value} {
+            set slope [expr {($t - $previous_time) / double($v - $previous_value)}]
+        }
+
+        # rising
+        if {$previous_value < $low && $v >= $low} {
+            set rise_start [expr {$previous_time + ($low - $previous_value) * $slope}]
+        }
+        if {$previous_value < $high && $v >= $high} {
+            set crossing [expr {$previous_time + ($high - $previous_value) * $slope}]
+            if {$rise_start ne ""} {
+                lappend result [list rise $crossing [expr {$crossing - $rise_start}]]
+            }
+            set rise_start {}
+            set fall_start {}
+        }
+
+        # falling
+        if {$previous_value > $high && $v <= $high} {
+            set fall_start [expr {$previous_time + ($high - $previous_value) * $slope}]
+        }
+        if {$previous_value > $low && $v <= $low} {
+            set crossing [expr {$previous_time + ($low - $previous_value) * $slope}]
+            if {$fall_start ne ""} {
+                lappend result [list fall $crossing [expr {$crossing - $fall_start}]]
+            }
+            set fall_start {}
+            set rise_start {}
+        }
+
+        set previous_time $t
+        set previous_value $v
+    }
+    return $result
+}

@@ -60,6 +60,169 @@ test window-1 {frequency of each ring between two times} -body {
     list [expr {round([dict get $result ap])}] [dict get $result an]
 } -result {1000000 0.0}
 
+# pair bias meters
+test meters-1 {each pair takes its bias through a meter, and the pair sees the bias node} -body {
+    set lines [fixture::vco 8 {{0 0 0 0}}]
+    list [expr {"Vm_ref_pa ipa ref_pa 0" in $lines}] [expr {"Vm_ref_pb ipb ref_pb 0" in $lines}] \
+        [llength [lsearch -all -glob $lines {Xpa vdda 0 ref_pa sap san *}]]
+} -result {1 1 1}
+
+# ring currents from the meters
+proc meter_currents {args} {
+    set currents [dict create ref_pa 50e-9 ref_pb 60e-9]
+    foreach meter {aa_p aa_n ba_p ba_n ab_p ab_n gm_p gm_n} {
+        dict set currents $meter 0.0
+    }
+    dict merge $currents $args
+}
+
+proc nano {currents} {
+    dict map {ring current} $currents {format %.1f [expr {$current * 1e9}]}
+}
+
+test currents-1 {starving sink plus every output on the ring's summing node} -body {
+    # channel wiring: gm outp on sap, DAC AA and BA outp on san, AB outp on sbp
+    set currents [meter_currents gm_p 100e-9 gm_n 20e-9 aa_p -10e-9 aa_n 10e-9 ab_n 30e-9]
+    nano [fixture::ring_currents [fixture::wiring] $currents]
+} -result {ap 310.0 an 210.0 bp 240.0 bn 270.0}
+
+test currents-2 {outputs wired the other way round feed the other ring} -body {
+    set wiring [dict create aa {sap san} ba {san sap} ab {sbn sbp} gm {san sap}]
+    set currents [meter_currents gm_p 100e-9 gm_n 20e-9 aa_p -10e-9 aa_n 10e-9 ab_n 30e-9]
+    nano [fixture::ring_currents $wiring $currents]
+} -result {ap 210.0 an 310.0 bp 270.0 bn 240.0}
+
+test currents-3 {a missing meter fails} -body {
+    set currents [meter_currents]
+    dict unset currents ba_n
+    fixture::ring_currents [fixture::wiring] $currents
+} -returnCodes error -match glob -result {*no current for meter ba_n*}
+
+test currents-4 {a missing pair bias meter fails} -body {
+    set currents [meter_currents]
+    dict unset currents ref_pb
+    fixture::ring_currents [fixture::wiring] $currents
+} -returnCodes error -match glob -result {*no current for meter ref_pb*}
+
+# full-swing edges of a clock
+# A 1.6 V clock of 100 ns period, rising over 10 ns from 10 ns and falling over 5 ns from 60 ns,
+# sampled every 0.1 ns: 20 to 80% takes 6 ns up and 3 ns down.
+proc ramp_clock {periods} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1000 * $periods} {incr i} {
+        set t [expr {$i * 0.1e-9}]
+        set phase [expr {fmod($i, 1000) * 0.1}]
+        if {$phase < 10} {
+            set v 0.0
+        } elseif {$phase < 20} {
+            set v [expr {1.6 * ($phase - 10) / 10.0}]
+        } elseif {$phase < 60} {
+            set v 1.6
+        } elseif {$phase < 65} {
+            set v [expr {1.6 * (65 - $phase) / 5.0}]
+        } else {
+            set v 0.0
+        }
+        lappend times $t
+        lappend values $v
+    }
+    list $times $values
+}
+
+proc edge_list {transitions} {
+    lmap edge $transitions {
+        lassign $edge kind time duration
+        list $kind [format %.2f [expr {$time * 1e9}]] [format %.3f [expr {$duration * 1e9}]]
+    }
+}
+
+test transitions-1 {rise and fall of a clock with unequal edges, at the far level} -body {
+    lassign [ramp_clock 2] times values
+    edge_list [phase::transitions $times $values 0.32 1.28]
+} -result {{rise 18.00 6.000} {fall 64.00 3.000} {rise 118.00 6.000} {fall 164.00 3.000}}
+
+test transitions-2 {an inverted clock swaps the edges and their durations} -body {
+    lassign [ramp_clock 1] times values
+    set inverted [lmap v $values {expr {1.6 - $v}}]
+    edge_list [phase::transitions $times $inverted 0.32 1.28]
+} -result {{fall 18.00 6.000} {rise 64.00 3.000}}
+
+test transitions-3 {an excursion that turns back before the far level is no edge} -body {
+    # up to 1.0 V and back, then a full rise; then down to 0.5 V and back up
+    set times {0 1 2 3 4 5 6 7 8 9}
+    set values {0.0 1.0 0.0 0.0 1.6 1.6 0.5 1.6 1.6 1.6}
+    lmap edge [phase::transitions $times $values 0.32 1.28] {
+        lassign $edge kind time duration
+        list $kind [format %.3f $time] [format %.3f $duration]
+    }
+} -result {{rise 3.800 0.600}}
+
+test transitions-4 {a clock that never reaches the high level has no edges} -body {
+    phase::transitions {0 1 2 3 4} {0.0 1.2 0.0 1.2 0.0} 0.32 1.28
+} -result {}
+
+test transitions-5 {uneven lists fail} -body {
+    phase::transitions {0 1 2} {0 1} 0.32 1.28
+} -returnCodes error -match glob -result {*differ in length*}
+
+test transitions-6 {levels in the wrong order fail} -body {
+    phase::transitions {0 1 2} {0 1.6 0} 1.28 0.32
+} -returnCodes error -match glob -result {*not below*}
+
+test transitions-7 {a garbled sample fails} -body {
+    phase::transitions {0 1 2} {0 x 1.6} 0.32 1.28
+} -returnCodes error -match glob -result {*non-numeric*}
+
+# edges of one cycle
+set cycle_transitions {
+    {fall 1 0.5e-9} {rise 2 2.0e-9} {fall 3 0.6e-9} {rise 4 2.1e-9} {fall 5 0.7e-9} {rise 6 2.2e-9}
+}
+
+test cycle-1 {the count-th rise and the fall just after it} -body {
+    list [fixture::cycle_edges $cycle_transitions 1] [fixture::cycle_edges $cycle_transitions 2]
+} -result {{2.0e-9 0.6e-9} {2.1e-9 0.7e-9}}
+
+test cycle-2 {too few rises fail} -body {
+    fixture::cycle_edges $cycle_transitions 4
+} -returnCodes error -result {3 full-swing rising edges where 4 are needed}
+
+test cycle-3 {a last rise with no fall after it fails} -body {
+    fixture::cycle_edges $cycle_transitions 3
+} -returnCodes error -result {no full-swing falling edge after rising edge 3}
+
+test cycle-4 {a clock without edges fails} -body {
+    fixture::cycle_edges {} 2
+} -returnCodes error -result {0 full-swing rising edges where 2 are needed}
+
+# clock-edge run length
+test length-1 {count less a quarter of the longest period} -body {
+    list [format %.2f [expr {[fixture::edge_run_length [dict create ap 1e-6 an 6e-6] 2] * 1e6}]] \
+        [format %.2f [expr {[fixture::edge_run_length [dict create ap 1e-6] 3] * 1e6}]]
+} -result {10.50 2.75}
+
+test length-2 {the slow ring sets the length in either order} -body {
+    set first [fixture::edge_run_length [dict create ap 1e-6 an 6e-6 bp 2e-6] 2]
+    set second [fixture::edge_run_length [dict create an 6e-6 bp 2e-6 ap 1e-6] 2]
+    lmap length [list $first $second] {format %.2f [expr {$length * 1e6}]}
+} -result {10.50 10.50}
+
+test length-3 {a ring without a period fails} -body {
+    fixture::edge_run_length [dict create ap 1e-6 an 0.0] 2
+} -returnCodes error -result {ring an has no period}
+
+test length-4 {no rings fail} -body {
+    fixture::edge_run_length {} 2
+} -returnCodes error -result {no ring periods}
+
+test settled-1 {frequency from the second rising edge on, leaving out a short first period} -body {
+    set edges [dict create ap {0.5e-6 2e-6 3e-6 4e-6 5e-6} an {1e-6 6e-6 11e-6 16e-6} \
+                   bp {1e-6 6e-6 11e-6}]
+    set result [fixture::settled_frequencies $edges]
+    list [expr {round([dict get $result ap])}] [expr {round([dict get $result an])}] \
+        [dict get $result bp]
+} -result {1000000 200000 0.0}
+
 # clamp detection
 test clamp-1 {states inside the range pass} -body {
     channel::check_range {-10 0 12.5} {3 -30.9 20}
