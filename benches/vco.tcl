@@ -1,4 +1,4 @@
-# VCO fixture benches: rest frequency, ring gain and mismatch, trim code 8
+# VCO fixture benches: rest frequency, overload extremes, ring gain and mismatch, trim code 8
 # usage: tclsh benches/vco.tcl rest|gain|mismatch|lock
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 source [file join [file dirname [info script]] .. tcl fixture.tcl]
@@ -12,6 +12,23 @@ if {$mode ni {rest gain mismatch lock}} {
 set trim_code 8
 set rings {ap an bp bn}
 set summing {ap sap an san bp sbp bn sbn}
+set meters {aa_p aa_n ba_p ba_n ab_p ab_n gm_p gm_n ref_pa ref_pb}
+
+# Overload extremes {aa ba ab vin}: every DAC at -31 with the input at +1 V takes pair A's plus
+# ring to its highest current and its minus ring to its lowest, and the mirror image does the
+# opposite. Pair B follows DAC AB alone.
+set extremes {
+    plus {codes {-31 -31 -31 1.0} high {ap bn} low {an bp}}
+    minus {codes {31 31 31 -1.0} high {an bp} low {ap bn}}
+}
+
+# A ring below a tenth of its rest frequency at an extreme counts as stopped.
+set slowest_ratio 0.1
+
+proc stop_bench {message} {
+    puts stderr $message
+    exit 1
+}
 
 # Inner nodes whose mean voltage the rest run prints: the bias loop, and each pair's starving
 # gate, cascode gate and starving drains.
@@ -21,28 +38,36 @@ proc rest_probes {} {
         bias_rbottom xbias.rbottom bias_core xbias.core bias_master xbias.master
         pa_vcas ipa pa_vbn xpa.vbn pb_vcas ipb pb_vbn xpb.vbn
     }
+    return [concat $probes [drain_probes]]
+}
+
+proc drain_probes {} {
+    set probes {}
     foreach {ring pair half} {ap xpa xvp an xpa xvn bp xpb xvp bn xpb xvn} {
         lappend probes ${ring}_drain [fixture::pair_node [spice::env SIGNOFF_NETLIST] $pair $half m]
     }
     return $probes
 }
 
-# One fixture run: the frequency of each ring in each window, the DAC currents, the summing node
-# voltages and the mean of each probe {name node ...}.
+# One fixture run: the frequency of each ring in each window, the mean current of every meter,
+# the summing node voltages and the mean of each probe {name node ...}, and the rising edges of
+# every ring over the whole run.
 # windows: list of {start stop}; segments as fixture::vco takes them.
 proc run_fixture {name segments windows stop reference {probes {}}} {
-    global trim_code summing
+    global trim_code summing meters
     set wave [file join [spice::env SIGNOFF_DIR] $name.wave]
     set lines [spice::preamble $reference]
     lappend lines {*}[fixture::vco $trim_code $segments]
     lappend lines [spice::options] {*}[spice::control] \
-        "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn) v(vdda) v(sap) v(san) v(sbp) v(sbn) i(vm_ba_p) i(vm_ba_n) i(vm_ab_p) i(vm_ab_n) [join [lmap {probe node} $probes {string cat v( $node )}]]" \
-        "tran 20n $stop" "wrdata $wave v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)"
+        "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn) v(vdda) v(sap) v(san) v(sbp) v(sbn) [join [lmap meter $meters {string cat i(vm_ $meter )}]] [join [lmap {probe node} $probes {string cat v( $node )}]]" \
+        "tran 20n [format %.6g $stop]" "wrdata $wave v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)"
     set expected {}
     set index 0
     foreach window $windows {
         lassign $window start end
-        foreach meter {ba_p ba_n ab_p ab_n} {
+        set start [format %.6g $start]
+        set end [format %.6g $end]
+        foreach meter $meters {
             lappend lines "meas tran i_${meter}_$index avg i(vm_$meter) from=$start to=$end" \
                 "echo FIG i_${meter}_$index \$&i_${meter}_$index"
             lappend expected i_${meter}_$index
@@ -67,34 +92,89 @@ proc run_fixture {name segments windows stop reference {probes {}}} {
     foreach window $windows {
         lassign $window start end
         lappend result [dict create frequencies [fixture::frequencies $edges $start $end] \
-                            figures $figures index $index]
+                            figures $figures index $index edges $edges]
         incr index
     }
     return $result
 }
 
-# Rise and fall times, 20 to 80% as the kit's Liberty takes them, of every restored clock at the
-# input of its kit clock buffer, at the third edge. The run is short and at trtol 1, because at
-# the fixture's trtol of 20 the solver steps across an edge of a nanosecond in 12 ns.
-proc run_edges {} {
-    global trim_code rings
+# Rise and fall times, 20 to 80% as the kit's Liberty takes them, of restored clocks at the input
+# of their kit clock buffers: the count-th rising edge in segment {aa ba ab ?vin?} and the falling
+# edge after it, as ring -> {rise fall}, or ring -> the reason where a clock made too few edges.
+# The run is at trtol 1, because at the fixture's trtol of 20 the solver steps across an edge of
+# a nanosecond in 12 ns.
+proc run_edges {name segment stop rings count kick} {
+    global trim_code
     set vdd [spice::env SIGNOFF_VDD]
-    set low [expr {0.2 * $vdd}]
-    set high [expr {0.8 * $vdd}]
+    set wave [file join [spice::env SIGNOFF_DIR] $name.wave]
     set lines [spice::preamble]
-    lappend lines {*}[fixture::vco $trim_code {{0 0 0 0}}]
+    lappend lines {*}[fixture::vco $trim_code [list [list 0 {*}$segment]]] $kick
     lappend lines [spice::options 1] {*}[spice::control 1] \
-        "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "tran 20n 5e-6"
-    set expected {}
+        "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "tran 20n [format %.6g $stop]" \
+        "wrdata $wave v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "quit" ".endc"
+    spice::run $name $lines {}
+    set data [waves::read_wrdata $wave {ap an bp bn}]
+    set edges [dict create]
+    set missing [dict create]
     foreach ring $rings {
-        lappend lines \
-            "meas tran rise_$ring trig v(clk_$ring) val=$low rise=3 targ v(clk_$ring) val=$high rise=3" \
-            "meas tran fall_$ring trig v(clk_$ring) val=$high fall=3 targ v(clk_$ring) val=$low fall=3" \
-            "echo FIG rise_$ring \$&rise_$ring" "echo FIG fall_$ring \$&fall_$ring"
-        lappend expected rise_$ring fall_$ring
+        set transitions [phase::transitions [dict get $data time] [dict get $data $ring] \
+                             [expr {0.2 * $vdd}] [expr {0.8 * $vdd}]]
+        if {[catch {fixture::cycle_edges $transitions $count} result]} {
+            dict set missing $ring $result
+        } else {
+            dict set edges $ring $result
+        }
     }
-    lappend lines "quit" ".endc"
-    return [spice::run edges $lines $expected]
+    return [list $edges $missing]
+}
+
+# Clock-edge run at the state of a run_fixture window, sized from its ring periods. Left at its
+# operating point a ring starts only on the solver's own error, after anything from a fifth of a
+# period to well over one, so every ring is kicked instead: one phase node of each ring starts at
+# vdd and each summing node at its mean in the window, which starts the rings at once without
+# moving their rails. The first cycle after the kick is not yet the steady one (its fall reads up
+# to half as slow again), so callers count from the second. A ring that still makes too few edges
+# gets one run a period longer. Returns the edges and the length of the run that gave them.
+proc sized_edges {name segment window rings count} {
+    global summing
+    set vdd [spice::env SIGNOFF_VDD]
+    set kick ".ic"
+    foreach node {xpa.php0 xpa.phn0 xpb.php0 xpb.phn0} {
+        append kick " v($node)=$vdd"
+    }
+    foreach {ring node} $summing {
+        append kick " v($node)=[format %.4f [window_figure $window s_$ring]]"
+    }
+    set periods [window_periods $window $rings]
+    set stop [fixture::edge_run_length $periods $count]
+    lassign [run_edges $name $segment $stop $rings $count $kick] edges missing
+    if {[dict size $missing] > 0} {
+        set stop [expr {$stop + [tcl::mathfunc::max {*}[dict values $periods]]}]
+        lassign [run_edges ${name}_longer $segment $stop $rings $count $kick] edges missing
+    }
+    dict for {ring reason} $missing {
+        stop_bench [format "restored clock of ring %s stopped in the %s run of %.2f us: %s" \
+                        $ring $name [expr {$stop * 1e6}] $reason]
+    }
+    return [list $edges $stop]
+}
+
+# Periods (s) of the listed rings in a window of run_fixture.
+proc window_periods {window rings} {
+    set result [dict create]
+    foreach ring $rings {
+        dict set result $ring [expr {1.0 / [dict get $window frequencies $ring]}]
+    }
+    return $result
+}
+
+proc window_currents {window} {
+    global meters
+    set result [dict create]
+    foreach meter $meters {
+        dict set result $meter [window_figure $window i_$meter]
+    }
+    return $result
 }
 
 # Largest input transition that the kit's Liberty allows on the clock buffer, from the Liberty
@@ -178,18 +258,16 @@ proc window_figure {window name} {
 switch $mode {
     rest {
         # rest frequency at the corner and at tt, all DACs at code 0, over 20 us, over which an
-        # edge placed 10 ns off moves a frequency by 0.05%; then every DAC at +31, which takes
-        # the minus ring of pair A to about 1.6 times its rest current and its plus ring to 0.4
+        # edge placed 10 ns off moves a frequency by 0.05%
         set probes [rest_probes]
-        set runs [run_fixture rest {{0 0 0 0} {26e-6 31 31 31}} {{6e-6 26e-6} {30e-6 46e-6}} \
-                      46e-6 0 $probes]
-        lassign $runs corner clamp
+        set corner [lindex [run_fixture rest {{0 0 0 0}} {{6e-6 26e-6}} 26e-6 0 $probes] 0]
         if {[spice::env SIGNOFF_CORNER] eq "tt"} {
             set typical $corner
         } else {
             set typical [lindex [run_fixture rest_tt {{0 0 0 0}} {{6e-6 26e-6}} 26e-6 1] 0]
         }
-        # bias loop and starving headroom at rest and at the clamp
+
+        # bias loop and starving headroom at rest
         foreach {probe node} $probes {
             spice::report ${probe}_v [window_figure $corner $probe]
         }
@@ -199,19 +277,8 @@ switch $mode {
             [expr {[window_figure $corner bias_replica] - [window_figure $corner bias_copy]}]
         spice::report bias_copy_out_vsd_v \
             [expr {[window_figure $corner bias_rbottom] - [window_figure $corner bias_core]}]
-        set least_cascode 1e30
-        set least_starving 1e30
-        foreach ring $rings {
-            set drain [window_figure $clamp ${ring}_drain]
-            set cascode [expr {[window_figure $clamp s_$ring] - $drain}]
-            spice::report clamp_freq_${ring}_mhz [expr {[dict get $clamp frequencies $ring] / 1e6}]
-            spice::report clamp_cascode_vds_${ring}_v $cascode
-            spice::report clamp_starving_vds_${ring}_v $drain
-            set least_cascode [expr {min($least_cascode, $cascode)}]
-            set least_starving [expr {min($least_starving, $drain)}]
-        }
-        spice::report clamp_cascode_vds_min_v $least_cascode
-        spice::report clamp_starving_vds_min_v $least_starving
+
+        # rest frequency
         set lowest 1e30
         set worst_ratio 1.0
         set vdd [spice::env SIGNOFF_VDD]
@@ -232,19 +299,103 @@ switch $mode {
         }
         spice::report ratio_to_tt $worst_ratio
         spice::report rest_freq_mhz [expr {$lowest / 1e6}]
-
-        # restored clock edges into the logic
-        set edges [run_edges]
-        set slowest 0.0
         foreach ring $rings {
-            foreach edge {rise fall} {
-                set value [dict get $edges ${edge}_$ring]
-                spice::report restorer_${edge}_${ring}_ns [expr {$value * 1e9}]
-                set slowest [expr {max($slowest, $value)}]
+            if {[dict get $corner frequencies $ring] <= 0} {
+                stop_bench "ring $ring stopped at rest: fewer than three rising edges in 6 to 26 us"
             }
         }
+
+        # restored clock edges at rest, at every ring's third rise
+        lassign [sized_edges edges {0 0 0} $corner $rings 3] edges length
+        set maximum [buffer_max_transition]
+        set slowest 0.0
+        foreach ring $rings {
+            lassign [dict get $edges $ring] rise fall
+            spice::report restorer_rise_${ring}_ns [expr {$rise * 1e9}]
+            spice::report restorer_fall_${ring}_ns [expr {$fall * 1e9}]
+            set slowest [expr {max($slowest, $rise, $fall)}]
+        }
         spice::report restorer_transition_ns [expr {$slowest * 1e9}]
-        spice::report buffer_max_transition_ns [buffer_max_transition]
+        spice::report buffer_max_transition_ns $maximum
+        spice::report restorer_transition_ratio [expr {$slowest * 1e9 / $maximum}]
+        spice::report edge_run_us [expr {$length * 1e6}]
+
+        # Overload extremes, each from its own operating point: after a step of the input the
+        # transconductor's cut-off half keeps sinking a current that decays as 1/t for tens of
+        # microseconds. A ring is measured from its second rising edge on, over whole periods,
+        # and the run is long enough for three of them at the slowest ratio of the slowest
+        # ring's rest frequency. The meters settle within a few microseconds.
+        set wiring [fixture::wiring]
+        set rest_currents [fixture::ring_currents $wiring [window_currents $corner]]
+        set longest_period [tcl::mathfunc::max {*}[lmap ring $rings {
+            expr {1.0 / [dict get $corner frequencies $ring]}
+        }]]
+        set floor_period [expr {$longest_period / $slowest_ratio}]
+        set settle [expr {0.5 * $floor_period}]
+        set stop [expr {3.5 * $floor_period}]
+        spice::report overload_run_us [expr {$stop * 1e6}]
+        set least_cascode 1e30
+        set least_starving 1e30
+        set lowest 1e30
+        set slowest 0.0
+        dict for {extreme setting} $extremes {
+            set codes [dict get $setting codes]
+            set run [lindex [run_fixture overload_$extreme [list [list 0 {*}$codes]] \
+                                 [list [list $settle $stop]] $stop 0 [drain_probes]] 0]
+            dict set run frequencies [fixture::settled_frequencies [dict get $run edges]]
+            set currents [fixture::ring_currents $wiring [window_currents $run]]
+            foreach ring $rings {
+                if {[dict get $run frequencies $ring] <= 0} {
+                    stop_bench [format "ring %s stopped at the %s extreme: fewer than four rising\
+                        edges in %.1f us" $ring $extreme [expr {$stop * 1e6}]]
+                }
+                set current_ratio($ring) \
+                    [expr {[dict get $currents $ring] / [dict get $rest_currents $ring]}]
+            }
+
+            # headroom of the high-current rings
+            foreach ring [dict get $setting high] {
+                if {$current_ratio($ring) <= 1.0} {
+                    stop_bench [format "the %s extreme does not raise ring %s: %.3f of its rest\
+                        current" $extreme $ring $current_ratio($ring)]
+                }
+                set drain [window_figure $run ${ring}_drain]
+                set cascode [expr {[window_figure $run s_$ring] - $drain}]
+                spice::report overload_high_current_ratio_$ring $current_ratio($ring)
+                spice::report overload_high_freq_${ring}_mhz \
+                    [expr {[dict get $run frequencies $ring] / 1e6}]
+                spice::report overload_high_cascode_vds_${ring}_v $cascode
+                spice::report overload_high_starving_vds_${ring}_v $drain
+                set least_cascode [expr {min($least_cascode, $cascode)}]
+                set least_starving [expr {min($least_starving, $drain)}]
+            }
+
+            # frequency and restored clock edges of the low-current rings, at their second rise
+            set low [dict get $setting low]
+            foreach ring $low {
+                if {$current_ratio($ring) >= 1.0} {
+                    stop_bench [format "the %s extreme does not lower ring %s: %.3f of its rest\
+                        current" $extreme $ring $current_ratio($ring)]
+                }
+            }
+            lassign [sized_edges edges_$extreme $codes $run $low 2] edges length
+            foreach ring $low {
+                set frequency [dict get $run frequencies $ring]
+                lassign [dict get $edges $ring] rise fall
+                spice::report overload_low_current_ratio_$ring $current_ratio($ring)
+                spice::report overload_low_freq_${ring}_mhz [expr {$frequency / 1e6}]
+                spice::report overload_low_rise_${ring}_ns [expr {$rise * 1e9}]
+                spice::report overload_low_fall_${ring}_ns [expr {$fall * 1e9}]
+                set lowest [expr {min($lowest, $frequency)}]
+                set slowest [expr {max($slowest, $rise, $fall)}]
+            }
+            spice::report overload_edge_run_${extreme}_us [expr {$length * 1e6}]
+        }
+        spice::report overload_high_cascode_vds_min_v $least_cascode
+        spice::report overload_high_starving_vds_min_v $least_starving
+        spice::report overload_low_freq_min_mhz [expr {$lowest / 1e6}]
+        spice::report overload_low_transition_ns [expr {$slowest * 1e9}]
+        spice::report overload_transition_ratio [expr {$slowest * 1e9 / $maximum}]
     }
     gain {
         # ten-code steps of DACs BA and AB, about 10% of the ring current, at the corner and at tt,
