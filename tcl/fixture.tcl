@@ -220,17 +220,19 @@ proc fixture::ring_currents {wiring currents} {
     return $result
 }
 
-# The count-th full-swing rising edge of a clock and the full-swing falling edge after it, from
-# phase::transitions, as {rise fall} durations.
-proc fixture::cycle_edges {transitions count} {
+# The count-th full-swing rising edge of a clock that ends at or after a time, and the
+# full-swing falling edge after it, from phase::transitions, as {rise fall} durations.
+proc fixture::cycle_edges {transitions count {after 0.0}} {
     set rises 0
     set rise {}
     foreach edge $transitions {
         lassign $edge kind time duration
         if {$kind eq "rise"} {
-            incr rises
-            if {$rises == $count} {
-                set rise $duration
+            if {$rise eq "" && $time >= $after} {
+                incr rises
+                if {$rises == $count} {
+                    set rise $duration
+                }
             }
         } elseif {$rise ne ""} {
             return [list $rise $duration]
@@ -242,22 +244,127 @@ proc fixture::cycle_edges {transitions count} {
     error "$rises full-swing rising edges where $count are needed"
 }
 
-# Length of a clock-edge run that starts every ring at once (a kick from .ic) and must hold the
-# count-th rise and the fall after it of every ring: the first rise comes within a fifth of a
-# period and the fall about 0.4 periods after its rise, so count less a quarter of the longest
-# period. periods: ring -> period (s).
-proc fixture::edge_run_length {periods count} {
-    set longest 0.0
+# Nets inside one instance of a subcircuit, as paths below the instance (php0, and xvp.m on the
+# schematic or xvp_m once extracted): the nets of its devices and of the subcircuits of the same
+# netlist that it instantiates, less its ports and ground.
+proc fixture::subckt_nets {netlist name} {
+    set text [regsub -all {\n\+} [spice::slurp $netlist] " "]
+    set current {}
+    foreach line [split [string tolower $text] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [lindex $fields 0]
+        if {$first eq ".subckt"} {
+            set current [lindex $fields 1]
+            set ports($current) [lsearch -all -inline -not [lrange $fields 2 end] *=*]
+            set body($current) {}
+        } elseif {$first eq ".ends"} {
+            set current {}
+        } elseif {$current ne "" && [regexp {^[xmcrdl]} $first]} {
+            lappend body($current) $fields
+        }
+    }
+    set name [string tolower $name]
+    if {![info exists body($name)]} {
+        error "$netlist holds no subcircuit $name"
+    }
+    set result {}
+    fixture::collect_nets $name {} $ports($name) body ports result
+    return $result
+}
+
+proc fixture::collect_nets {name prefix outer body_name ports_name result_name} {
+    upvar 1 $body_name body $ports_name ports $result_name result
+    foreach fields $body($name) {
+        set words [lsearch -all -inline -not $fields *=*]
+        if {[string index [lindex $words 0] 0] eq "x"} {
+            set nodes [lrange $words 1 end-1]
+            set child [lindex $words end]
+        } else {
+            set nodes [lrange $words 1 2]
+            set child {}
+            if {[string index [lindex $words 0] 0] eq "m"} {
+                set nodes [lrange $words 1 4]
+            }
+        }
+        foreach node $nodes {
+            set path $prefix$node
+            if {$node ni $outer && $node ne "0" && $path ni $result} {
+                lappend result $path
+            }
+        }
+        if {[info exists body($child)]} {
+            fixture::collect_nets $child $prefix[lindex $words 0]. $ports($child) body ports result
+        }
+    }
+}
+
+# Where to restart a settled run for a clock-edge run: the last rise of the slowest ring that
+# leaves room in the run, with the restart a tenth of its period before it, and the run long
+# enough for every listed ring to make a rise at least a twentieth of its own period after the
+# restart and the fall after that. rises, falls: ring -> mid-level crossing times of its clock;
+# periods: ring -> period (s); the restart lies in {from until}. Returns {restart length}.
+proc fixture::restart_plan {rises falls periods from until} {
+    set slowest {}
     dict for {ring period} $periods {
         if {!($period > 0)} {
             error "ring $ring has no period"
         }
-        set longest [expr {max($longest, $period)}]
+        if {$slowest eq "" || $period > [dict get $periods $slowest]} {
+            set slowest $ring
+        }
     }
-    if {$longest == 0} {
+    if {$slowest eq ""} {
         error "no ring periods"
     }
-    return [expr {($count - 0.25) * $longest}]
+    set longest [dict get $periods $slowest]
+    foreach rise [lreverse [dict get $rises $slowest]] {
+        set restart [expr {$rise - 0.1 * $longest}]
+        if {$restart < $from} {
+            break
+        }
+        set end 0.0
+        dict for {ring period} $periods {
+            set after [expr {$restart + 0.05 * $period}]
+            set kept [lmap t [dict get $rises $ring] {expr {$t >= $after ? $t : [continue]}}]
+            set fall {}
+            if {[llength $kept]} {
+                set first [lindex $kept 0]
+                set fall [lindex [lmap t [dict get $falls $ring] {expr {$t > $first ? $t : [continue]}}] 0]
+            }
+            if {$fall eq ""} {
+                set end {}
+                break
+            }
+            set end [expr {max($end, $fall)}]
+        }
+        if {$end ne "" && $end <= $until} {
+            return [list $restart [expr {$end - $restart + 0.05 * $longest}]]
+        }
+    }
+    error "no rise of ring $slowest leaves room for a restart between $from and $until s"
+}
+
+# Index of the last sample at or before a time at which every clock lies within a tenth of the
+# supply of a rail, so that no restorer is caught mid-edge. clocks: list of value lists.
+proc fixture::quiet_sample {time clocks vdd target} {
+    set found -1
+    for {set i 0} {$i < [llength $time] && [lindex $time $i] <= $target} {incr i} {
+        set quiet 1
+        foreach values $clocks {
+            set v [lindex $values $i]
+            if {$v > 0.1 * $vdd && $v < 0.9 * $vdd} {
+                set quiet 0
+                break
+            }
+        }
+        if {$quiet} {
+            set found $i
+        }
+    }
+    if {$found < 0} {
+        error "no quiet sample at or before $target s"
+    }
+    return $found
 }
 
 # Mean frequency of every ring from its second rising edge on, which leaves out the first period

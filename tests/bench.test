@@ -195,25 +195,80 @@ test cycle-4 {a clock without edges fails} -body {
     fixture::cycle_edges {} 2
 } -returnCodes error -result {0 full-swing rising edges where 2 are needed}
 
-# clock-edge run length
-test length-1 {count less a quarter of the longest period} -body {
-    list [format %.2f [expr {[fixture::edge_run_length [dict create ap 1e-6 an 6e-6] 2] * 1e6}]] \
-        [format %.2f [expr {[fixture::edge_run_length [dict create ap 1e-6] 3] * 1e6}]]
-} -result {10.50 2.75}
+test cycle-5 {rises that end before a time are skipped} -body {
+    list [fixture::cycle_edges $cycle_transitions 1 3] [fixture::cycle_edges $cycle_transitions 1 4]
+} -result {{2.1e-9 0.7e-9} {2.1e-9 0.7e-9}}
 
-test length-2 {the slow ring sets the length in either order} -body {
-    set first [fixture::edge_run_length [dict create ap 1e-6 an 6e-6 bp 2e-6] 2]
-    set second [fixture::edge_run_length [dict create an 6e-6 bp 2e-6 ap 1e-6] 2]
-    lmap length [list $first $second] {format %.2f [expr {$length * 1e6}]}
-} -result {10.50 10.50}
+# nets inside the pair
+test nets-1 {nets of the pair and of the rings it instantiates, less ports} -body {
+    fixture::subckt_nets [file join $here cases pair_schematic.spice] vco_pair
+} -result {vbn php0 php1 php2 php3 php4 xvp.m}
 
-test length-3 {a ring without a period fails} -body {
-    fixture::edge_run_length [dict create ap 1e-6 an 0.0] 2
-} -returnCodes error -result {ring an has no period}
+test nets-2 {nets of the flat extracted pair, each once} -body {
+    fixture::subckt_nets [file join $here cases pair_extracted.spice] vco_pair
+} -result {xvp_m xvn_m}
 
-test length-4 {no rings fail} -body {
-    fixture::edge_run_length {} 2
-} -returnCodes error -result {no ring periods}
+test nets-3 {a netlist without the subcircuit fails} -body {
+    fixture::subckt_nets [file join $here cases pair_extracted.spice] vco
+} -returnCodes error -match glob -result {*holds no subcircuit vco}
+
+test nets-4 {a missing netlist fails} -body {
+    fixture::subckt_nets [file join $here cases no_such_netlist.spice] vco_pair
+} -returnCodes error -match glob -result {*no such file*}
+
+# restart of a settled run
+# ring an: period 6 us, rises at 1, 7, 13, 19 us and falls 2.4 us after each; ring bp: period
+# 2 us, rises at 0.5, 2.5 ... 18.5 us and falls 0.8 us after each
+proc restart_edges {} {
+    set rises [dict create an {1e-6 7e-6 13e-6 19e-6} bp {}]
+    set falls [dict create an {3.4e-6 9.4e-6 15.4e-6 21.4e-6} bp {}]
+    for {set k 0} {$k < 10} {incr k} {
+        dict lappend rises bp [expr {0.5e-6 + 2e-6 * $k}]
+        dict lappend falls bp [expr {1.3e-6 + 2e-6 * $k}]
+    }
+    list $rises $falls
+}
+
+proc micro {values} {
+    lmap value $values {format %.2f [expr {$value * 1e6}]}
+}
+
+test restart-1 {a tenth of the slow period before its last rise that leaves room} -body {
+    lassign [restart_edges] rises falls
+    set periods [dict create an 6e-6 bp 2e-6]
+    # restart 12.4 us; bp rises at 12.5, before its guard of 0.1 us, so at 14.5 and falls at
+    # 15.3; an falls at 15.4; length 3.0 us plus 0.3 us
+    list [micro [fixture::restart_plan $rises $falls $periods 5e-6 21e-6]] \
+        [micro [fixture::restart_plan $rises $falls $periods 5e-6 30e-6]]
+} -result {{12.40 3.30} {18.40 3.30}}
+
+test restart-2 {the slow ring leads whichever order the periods come in} -body {
+    lassign [restart_edges] rises falls
+    micro [fixture::restart_plan $rises $falls [dict create bp 2e-6 an 6e-6] 5e-6 21e-6]
+} -result {12.40 3.30}
+
+test restart-3 {no room before the end or after the start fails} -body {
+    lassign [restart_edges] rises falls
+    fixture::restart_plan $rises $falls [dict create an 6e-6 bp 2e-6] 8e-6 15e-6
+} -returnCodes error -match glob -result {no rise of ring an leaves room*}
+
+test restart-4 {a ring without a period fails} -body {
+    lassign [restart_edges] rises falls
+    fixture::restart_plan $rises $falls [dict create an 6e-6 bp 0.0] 5e-6 21e-6
+} -returnCodes error -result {ring bp has no period}
+
+test quiet-1 {the last sample at or before the time with every clock at a rail} -body {
+    set time {0 1 2 3 4 5}
+    set first {0.0 0.0 0.8 1.6 1.6 1.6}
+    set second {1.6 1.6 1.6 1.6 0.9 0.0}
+    list [fixture::quiet_sample $time [list $first $second] 1.6 4.5] \
+        [fixture::quiet_sample $time [list $second $first] 1.6 2.5] \
+        [fixture::quiet_sample $time [list $first $second] 1.6 5]
+} -result {3 1 5}
+
+test quiet-2 {no quiet sample fails} -body {
+    fixture::quiet_sample {0 1 2} [list {0.8 0.8 0.8}] 1.6 2
+} -returnCodes error -match glob -result {no quiet sample*}
 
 test settled-1 {frequency from the second rising edge on, leaving out a short first period} -body {
     set edges [dict create ap {0.5e-6 2e-6 3e-6 4e-6 5e-6} an {1e-6 6e-6 11e-6 16e-6} \
