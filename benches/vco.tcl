@@ -51,16 +51,24 @@ proc drain_probes {} {
 
 # One fixture run: the frequency of each ring in each window, the mean current of every meter,
 # the summing node voltages and the mean of each probe {name node ...}, and the rising edges of
-# every ring over the whole run.
+# every ring over the whole run. With state set, every node of state_nodes goes to $name.state
+# for a restart.
 # windows: list of {start stop}; segments as fixture::vco takes them.
-proc run_fixture {name segments windows stop reference {probes {}}} {
+proc run_fixture {name segments windows stop reference {probes {}} {state 0}} {
     global trim_code summing meters
     set wave [file join [spice::env SIGNOFF_DIR] $name.wave]
+    set vectors {}
+    if {$state} {
+        set vectors [join [lmap node [state_nodes] {string cat v( $node )}]]
+    }
     set lines [spice::preamble $reference]
     lappend lines {*}[fixture::vco $trim_code $segments]
     lappend lines [spice::options] {*}[spice::control] \
-        "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn) v(vdda) v(sap) v(san) v(sbp) v(sbn) [join [lmap meter $meters {string cat i(vm_ $meter )}]] [join [lmap {probe node} $probes {string cat v( $node )}]]" \
+        "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn) v(vdda) v(sap) v(san) v(sbp) v(sbn) [join [lmap meter $meters {string cat i(vm_ $meter )}]] [join [lmap {probe node} $probes {string cat v( $node )}]] $vectors" \
         "tran 20n [format %.6g $stop]" "wrdata $wave v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)"
+    if {$state} {
+        lappend lines "wrdata [file join [spice::env SIGNOFF_DIR] $name.state] $vectors"
+    }
     set expected {}
     set index 0
     foreach window $windows {
@@ -92,23 +100,35 @@ proc run_fixture {name segments windows stop reference {probes {}}} {
     foreach window $windows {
         lassign $window start end
         lappend result [dict create frequencies [fixture::frequencies $edges $start $end] \
-                            figures $figures index $index edges $edges]
+                            figures $figures index $index edges $edges start $start end $end \
+                            name $name]
         incr index
     }
     return $result
 }
 
+# Nodes that hold the state of the fixture's rings: the clocks, the summing nodes and every net
+# inside both pairs. The bias, the DACs and the transconductor sit at their operating point.
+proc state_nodes {} {
+    set nodes {clk_ap clk_an clk_bp clk_bn sap san sbp sbn}
+    foreach net [fixture::subckt_nets [spice::env SIGNOFF_NETLIST] vco_pair] {
+        lappend nodes xpa.$net xpb.$net
+    }
+    return $nodes
+}
+
 # Rise and fall times, 20 to 80% as the kit's Liberty takes them, of restored clocks at the input
-# of their kit clock buffers: the count-th rising edge in segment {aa ba ab ?vin?} and the falling
-# edge after it, as ring -> {rise fall}, or ring -> the reason where a clock made too few edges.
-# The run is at trtol 1, because at the fixture's trtol of 20 the solver steps across an edge of
-# a nanosecond in 12 ns.
-proc run_edges {name segment stop rings count kick} {
+# of their kit clock buffers, in segment {aa ba ab ?vin?} from the initial state of .ic line
+# initial: the first rising edge that ends after each ring's time in after, and the falling edge
+# that follows it. Returns ring -> {rise fall}, and ring -> the reason where a clock made too few
+# edges. The run is at trtol 1, because at the fixture's trtol of 20 the solver steps across an
+# edge of a nanosecond in 12 ns.
+proc run_edges {name segment initial stop after} {
     global trim_code
     set vdd [spice::env SIGNOFF_VDD]
     set wave [file join [spice::env SIGNOFF_DIR] $name.wave]
     set lines [spice::preamble]
-    lappend lines {*}[fixture::vco $trim_code [list [list 0 {*}$segment]]] $kick
+    lappend lines {*}[fixture::vco $trim_code [list [list 0 {*}$segment]]] $initial
     lappend lines [spice::options 1] {*}[spice::control 1] \
         "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "tran 20n [format %.6g $stop]" \
         "wrdata $wave v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "quit" ".endc"
@@ -116,10 +136,10 @@ proc run_edges {name segment stop rings count kick} {
     set data [waves::read_wrdata $wave {ap an bp bn}]
     set edges [dict create]
     set missing [dict create]
-    foreach ring $rings {
+    dict for {ring time} $after {
         set transitions [phase::transitions [dict get $data time] [dict get $data $ring] \
                              [expr {0.2 * $vdd}] [expr {0.8 * $vdd}]]
-        if {[catch {fixture::cycle_edges $transitions $count} result]} {
+        if {[catch {fixture::cycle_edges $transitions 1 $time} result]} {
             dict set missing $ring $result
         } else {
             dict set edges $ring $result
@@ -128,29 +148,41 @@ proc run_edges {name segment stop rings count kick} {
     return [list $edges $missing]
 }
 
-# Clock-edge run at the state of a run_fixture window, sized from its ring periods. Left at its
-# operating point a ring starts only on the solver's own error, after anything from a fifth of a
-# period to well over one, so every ring is kicked instead: one phase node of each ring starts at
-# vdd and each summing node at its mean in the window, which starts the rings at once without
-# moving their rails. The first cycle after the kick is not yet the steady one (its fall reads up
-# to half as slow again), so callers count from the second. A ring that still makes too few edges
-# gets one run a period longer. Returns the edges and the length of the run that gave them.
-proc sized_edges {name segment window rings count} {
-    global summing
+# Clock edges of the listed rings in the settled part of a run_fixture run with state. A ring
+# left at its operating point starts only on the solver's own error, after anything from a fifth
+# of a period to well over one, and its first cycle is not yet the steady one. So the clock-edge
+# run restarts instead from the state of the settled run, a tenth of the slowest ring's period
+# before one of its rises, and lasts until every listed ring has made a rise and a fall there.
+# A ring that still makes too few edges gets one run a period longer. Returns the edges and the
+# length of the run that gave them.
+proc restart_edges {name segment window rings} {
     set vdd [spice::env SIGNOFF_VDD]
-    set kick ".ic"
-    foreach node {xpa.php0 xpa.phn0 xpb.php0 xpb.phn0} {
-        append kick " v($node)=$vdd"
-    }
-    foreach {ring node} $summing {
-        append kick " v($node)=[format %.4f [window_figure $window s_$ring]]"
+    set nodes [state_nodes]
+    set data [waves::read_wrdata [file join [spice::env SIGNOFF_DIR] [dict get $window name].state] $nodes]
+    set time [dict get $data time]
+    set rises [dict create]
+    set falls [dict create]
+    foreach ring $rings {
+        set clock [dict get $data clk_$ring]
+        dict set rises $ring [phase::rising_edges $time $clock [expr {$vdd / 2.0}]]
+        dict set falls $ring [phase::rising_edges $time [lmap v $clock {expr {-$v}}] [expr {-$vdd / 2.0}]]
     }
     set periods [window_periods $window $rings]
-    set stop [fixture::edge_run_length $periods $count]
-    lassign [run_edges $name $segment $stop $rings $count $kick] edges missing
+    lassign [fixture::restart_plan $rises $falls $periods [dict get $window start] \
+                 [dict get $window end]] target length
+    set clocks [lmap ring {ap an bp bn} {dict get $data clk_$ring}]
+    set index [fixture::quiet_sample $time $clocks $vdd $target]
+    set restart [lindex $time $index]
+    set initial ".ic"
+    foreach node $nodes {
+        append initial " v($node)=[lindex [dict get $data $node] $index]"
+    }
+    set after [dict map {ring period} $periods {expr {$target - $restart + 0.05 * $period}}]
+    set stop [expr {$target + $length - $restart}]
+    lassign [run_edges $name $segment $initial $stop $after] edges missing
     if {[dict size $missing] > 0} {
         set stop [expr {$stop + [tcl::mathfunc::max {*}[dict values $periods]]}]
-        lassign [run_edges ${name}_longer $segment $stop $rings $count $kick] edges missing
+        lassign [run_edges ${name}_longer $segment $initial $stop $after] edges missing
     }
     dict for {ring reason} $missing {
         stop_bench [format "restored clock of ring %s stopped in the %s run of %.2f us: %s" \
@@ -260,7 +292,7 @@ switch $mode {
         # rest frequency at the corner and at tt, all DACs at code 0, over 20 us, over which an
         # edge placed 10 ns off moves a frequency by 0.05%
         set probes [rest_probes]
-        set corner [lindex [run_fixture rest {{0 0 0 0}} {{6e-6 26e-6}} 26e-6 0 $probes] 0]
+        set corner [lindex [run_fixture rest {{0 0 0 0}} {{6e-6 26e-6}} 26e-6 0 $probes 1] 0]
         if {[spice::env SIGNOFF_CORNER] eq "tt"} {
             set typical $corner
         } else {
@@ -305,8 +337,8 @@ switch $mode {
             }
         }
 
-        # restored clock edges at rest, at every ring's third rise
-        lassign [sized_edges edges {0 0 0} $corner $rings 3] edges length
+        # restored clock edges at rest
+        lassign [restart_edges edges {0 0 0} $corner $rings] edges length
         set maximum [buffer_max_transition]
         set slowest 0.0
         foreach ring $rings {
@@ -341,7 +373,7 @@ switch $mode {
         dict for {extreme setting} $extremes {
             set codes [dict get $setting codes]
             set run [lindex [run_fixture overload_$extreme [list [list 0 {*}$codes]] \
-                                 [list [list $settle $stop]] $stop 0 [drain_probes]] 0]
+                                 [list [list $settle $stop]] $stop 0 [drain_probes] 1] 0]
             dict set run frequencies [fixture::settled_frequencies [dict get $run edges]]
             set currents [fixture::ring_currents $wiring [window_currents $run]]
             foreach ring $rings {
@@ -370,7 +402,7 @@ switch $mode {
                 set least_starving [expr {min($least_starving, $drain)}]
             }
 
-            # frequency and restored clock edges of the low-current rings, at their second rise
+            # frequency and restored clock edges of the low-current rings
             set low [dict get $setting low]
             foreach ring $low {
                 if {$current_ratio($ring) >= 1.0} {
@@ -378,7 +410,7 @@ switch $mode {
                         current" $extreme $ring $current_ratio($ring)]
                 }
             }
-            lassign [sized_edges edges_$extreme $codes $run $low 2] edges length
+            lassign [restart_edges edges_$extreme $codes $run $low] edges length
             foreach ring $low {
                 set frequency [dict get $run frequencies $ring]
                 lassign [dict get $edges $ring] rise fall
