@@ -158,14 +158,16 @@ proc run_edges {name segment initial stop after} {
 proc restart_edges {name segment window rings} {
     set vdd [spice::env SIGNOFF_VDD]
     set nodes [state_nodes]
-    set data [waves::read_wrdata [file join [spice::env SIGNOFF_DIR] [dict get $window name].state] $nodes]
+    set path [file join [spice::env SIGNOFF_DIR] [dict get $window name].state]
+    set data [waves::read_wrdata $path $nodes]
     set time [dict get $data time]
     set rises [dict create]
     set falls [dict create]
     foreach ring $rings {
         set clock [dict get $data clk_$ring]
         dict set rises $ring [phase::rising_edges $time $clock [expr {$vdd / 2.0}]]
-        dict set falls $ring [phase::rising_edges $time [lmap v $clock {expr {-$v}}] [expr {-$vdd / 2.0}]]
+        set inverted [lmap v $clock {expr {-$v}}]
+        dict set falls $ring [phase::rising_edges $time $inverted [expr {-$vdd / 2.0}]]
     }
     set periods [window_periods $window $rings]
     lassign [fixture::restart_plan $rises $falls $periods [dict get $window start] \

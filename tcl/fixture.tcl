@@ -329,7 +329,8 @@ proc fixture::restart_plan {rises falls periods from until} {
             set fall {}
             if {[llength $kept]} {
                 set first [lindex $kept 0]
-                set fall [lindex [lmap t [dict get $falls $ring] {expr {$t > $first ? $t : [continue]}}] 0]
+                set later [lmap t [dict get $falls $ring] {expr {$t > $first ? $t : [continue]}}]
+                set fall [lindex $later 0]
             }
             if {$fall eq ""} {
                 set end {}
