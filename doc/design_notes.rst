@@ -64,6 +64,26 @@ Crossings
    the copy sink is back at 98 mV, about 4 kT/q, and the cascodes keep 0.15 V at the DAC clamp.
    The restored clock's slowest edge is 1.15 ns against 1.5 ns at ff, 1.4 V and 70 C.
 
+   The ``vco`` bench with the overload extremes ran alone at five crossings, ss, 1.4 V and 70 C
+   with passives high among them (``signoff sim -j 2 long/long.toml vco --corner ...``, extracted
+   pair, about 2 to 2.5 minutes a crossing, two at a time). Every ring oscillates at rest and at
+   both extremes:
+
+   ================================  ===========  ================  =========  ===============  =============
+   Crossing                          Lowest ring  Pair A low, high  Low ring   Low rise, ratio  Least cascode
+   ================================  ===========  ================  =========  ===============  =============
+   ss, 1.4 V, 70 C                   0.791 MHz    0.123 and 1.873   0.133 MHz  7.06 ns, 0.71    0.34 V
+   ss, 1.8 V, 0 C                    0.940 MHz    0.108 and 1.885   0.136 MHz  3.11 ns, 0.31    0.55 V
+   ff, 1.4 V, 70 C                   1.025 MHz    0.123 and 1.874   0.172 MHz  2.98 ns, 1.99    0.41 V
+   ss, 1.4 V, 0 C, passives low      1.122 MHz    0.141 and 1.853   0.213 MHz  9.43 ns, 0.94    0.15 V
+   ff, 1.8 V, 70 C, passives high    0.776 MHz    0.096 and 1.900   0.104 MHz  2.66 ns, 1.77    0.79 V
+   ================================  ===========  ================  =========  ===============  =============
+
+   The ratio is over the max_transition of the Liberty of the crossing's process, 10 ns for ss
+   and 1.5 ns for ff, whatever the supply. At rest the ratio is 0.31, 0.17, 0.75, 0.29 and 0.45.
+   At ss, 1.4 V and 70 C, where the clock-edge run once stopped, the summing nodes sit at 0.86 V
+   and the rings rest at 0.791 to 0.799 MHz.
+
 The pull between the halves was the solver's
    The two rings of a pair seemed to lock to one frequency when their currents differed by less
    than about 0.25 nA, and a shared starving gate fed by summing-node ripple looked like the path.
@@ -85,9 +105,9 @@ Cascode on the starving devices
    diode sits on the starving diode, so the pair still takes a single current. The cascode was
    meant for the lock above and stays because it holds the starving drains about 70 mV below the
    starving gate while the summing node moves, so the DAC and transconductor currents reach the
-   ring rather than the sink's output conductance. At slow, 1.4 V and every DAC at +31, which
-   takes one ring to about 1.6 times its rest current, the ``vco`` bench prints at least 0.20 V
-   across each cascode (schematic).
+   ring rather than the sink's output conductance. At the overload extremes (below), where a ring
+   takes 1.85 times its rest current at slow, the ``vco`` bench prints at least 0.18 V across each
+   cascode at slow (extracted pair).
 
 Pair mismatch set by the starving devices
    With the sign-magnitude DACs the starving devices carry 190 of pair A's 250 nA and all of
@@ -111,11 +131,53 @@ Restored clock edge into the logic
    0.79 ns at tt and 1.96 ns at slow, against the buffer's maximum input transition of 1.5 ns in
    the tt Liberty and 10 ns in the ss 1.40 V one; 1.14 ns at ss, 1.8 V, 0 C. At the fixture's
    trtol of 20 the solver steps across such an edge in about 12 ns, so the bench takes the edges
-   from a separate 5 us run at trtol 1, which reads 6% above a run with a 20 ps step ceiling
-   (0.76 against 0.71 ns at tt). The event-driven logic sees only the crossing of vddd/2, so this
-   row is where a slow restorer would show. The 2 ns step ceiling that once cured the flip-flop
-   miscounts in a replay is unrelated to these edges: the real edge is well under 2 ns, and the
-   miscounts came from time points that fell mid-edge (see below).
+   from separate runs at trtol 1 (see "Clock-edge run too short for a slow ring"), which read 6%
+   above a run with a 20 ps step ceiling (0.76 against 0.71 ns at tt). One edge still moves by a
+   few percent from cycle to cycle with the solver's time points (3.30 to 3.62 ns for ring ap in
+   one clock-edge run at slow), and a fall of 0.3 ns read 0.66 ns where the solver took a 1 ns
+   step into its start (ring bp at ff with passives high). The bench prints the slowest of the
+   eight edges that it reads, over the buffer's limit as ``restorer_transition_ratio``. The
+   event-driven logic sees only the crossing of vddd/2, so this row is where a slow restorer would
+   show. The 2 ns step ceiling that once cured the flip-flop miscounts in a replay is unrelated to
+   these edges: the real edge is well under 2 ns, and the miscounts came from time points that
+   fell mid-edge (see below).
+
+Overload extremes
+   A burst at ten times full scale can hold every DAC at −31 or +31 with the input at +1 or −1 V.
+   At −31 each DAC sinks its units from ``sap`` and sources them into ``san``, and a positive input
+   steers the transconductor's tail into ``sap``, so every DAC at −31 with the input at +1 V takes
+   pair A's plus ring to its highest current and its minus ring to its lowest (the meters and the
+   frequencies agree). The ``vco`` bench runs this extreme and its mirror image, so each ring of
+   pair A is once high and once low, and pair B follows DAC AB alone. It takes each ring's current
+   from the fixture's meters: the starving sink, as four times the pair's bias input, plus every
+   output on the summing node. In one check at tt the four starving fingers of ring ap carried
+   228.2 nA at rest and 228.3 nA at the extreme, against 228.9 nA from the bias meter.
+
+   At the low end the restored clock rises more slowly than the kit clock buffer allows at every
+   corner, while at rest it stays inside:
+
+   ======  ==================  =========  ========  ==============  =============  =============
+   Corner  Pair A low, high    Low ring   Low rise  Over the limit  Same at rest   Least cascode
+   ======  ==================  =========  ========  ==============  =============  =============
+   tt      0.117 and 1.880     0.158 MHz  2.21 ns   1.48            0.90           0.48 V
+   slow    0.139 and 1.855     0.162 MHz  11.9 ns   1.19            0.41           0.18 V
+   fast    0.099 and 1.896     0.138 MHz  2.15 ns   1.43            0.40           0.76 V
+   ======  ==================  =========  ========  ==============  =============  =============
+
+   These are the ``overload_*`` and ``restorer_transition_ratio`` figures of ``signoff sim
+   signoff/bandpass.toml vco --corner tt,slow,fast`` (extracted pair, the other blocks on their
+   schematics). The slowest edge is always the rise of pair A's low ring, whose phases slew on a
+   tenth to a seventh of the rest current; its fall takes 0.64 to 1.8 ns. The limit is 1.5 ns in
+   the tt and ff Liberty and 10 ns in the ss 1.40 V one. Pair B's low ring, at about half its rest
+   current, rises in 1.7, 5.3 and 0.8 ns. At the high end the starving devices keep at least
+   0.52, 0.55 and 0.47 V. The low-end edges are not fixed yet.
+
+   Each extreme starts from its own operating point. In a first run that stepped the input from
+   0 to +1 V and on to −1 V, the transconductor's cut-off half went on sinking a current that fell
+   roughly as 1/t, because its folding diode's gate discharges through the diode's own falling
+   current: about 30 nA a few microseconds after the step and still one or two nanoamperes 40 us
+   later. Pair A's low ring crept from 4.6 to 5.7 us of period over those 40 us, against 6.2 us
+   from the extreme's own operating point (slow).
 
 Bias
 ----
@@ -259,6 +321,41 @@ Start-up run too long for CI
    over 50 CPU minutes when the run was stopped, near the bench's 60-minute time-out. The run now
    ends at 600 us, past the 500 us limit; a bias that is not within 5% of its live current by
    then still reads as never settled.
+
+Clock-edge run too short for a slow ring
+   The clock-edge run of the ``vco`` bench lasted a fixed 5 us at trtol 1 and took the third rise
+   and fall of every restored clock. At ss, 1.4 V and 70 C pair B's plus ring, whose summing nodes
+   sit at 0.86 V there, had not made its third rise by then, so the measure failed and the bench
+   stopped. The third rise comes two periods after the ring starts, and a ring left at its
+   operating point starts only on the solver's own error. At rest at slow that took 1.2 to 2.6 us,
+   and at the low overload extreme from 2.4 us at slow to 9.4 us at ss, 1.4 V, 70 C, more than a
+   period there. The same ring at slow also started a whole period apart in a run at trtol 20 and
+   one at trtol 1 (first rise at 2.64 against 1.56 us), so no length taken from one run held for
+   the other.
+
+   A kick did not help. An initial condition on one phase node and the summing node of each ring
+   started the rings at once, but the restorer's window nodes, which only leakage holds between
+   windows, began away from their steady values, and the first cycle's fall read 1.09 against
+   0.71 ns at tt. Every clock-edge run now restarts from the settled run at trtol 20 before it.
+   That run writes every net of both pairs, the summing nodes and the clocks, and the clock-edge
+   run takes them all as initial conditions at a sample a tenth of the slowest ring's period
+   before one of its rises, where no clock is mid-edge. The bias, the DACs and the transconductor
+   start from their operating point, which is their steady state. The restarted run places the
+   edges within a few nanoseconds of the run at trtol 20 (1.901 against 1.905 us for ring an at
+   tt), and it lasts until every listed ring has made a rise and the fall after it, plus a
+   twentieth of the slowest period. A ring that still falls short gets one run a period longer,
+   and after that the bench stops and names the clock.
+
+   The overload runs at trtol 20 last 3.5 periods of a ring at a tenth of the slowest rest
+   frequency, and each ring's frequency is taken over whole periods from its second rise on, which
+   needs three rises. A ring slower than that, or a clock with no full-swing edge, stops the bench
+   with a plain message.
+
+   With the overload extremes the bench takes 110, 139 and 125 s of wall time at tt, slow and
+   fast, two corners at a time on a shared machine (376 s of CPU for the three in ``signoff sim
+   ... --corner tt,slow,fast -j 2``), against 75 s of wall time and 180 s of CPU for the three
+   corners, three at a time, before. The two overload runs take 35 to 45% of it and the three
+   clock-edge runs 27 to 40%.
 
 Power deck ran its transient twice
    A ``.tran`` line in the netlist and a ``run`` command in the control block each started the

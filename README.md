@@ -218,7 +218,7 @@ means that everything that failed is on the pending list.
 
 The benches are in `benches/`. Command benches (`vco.tcl`, `ringdown.tcl`, `tones.tcl`,
 `power.tcl`, `model.tcl`) write their own decks, run ngspice and measure with the procedures in
-`tcl/`: ring edge times, continuous phase difference, damped-sinusoid and tone fits, the code
+`tcl/`: ring edge times and clock transitions, continuous phase difference, damped-sinusoid and tone fits, the code
 latency, spectra, and the model's tables, runs and trim pick. The start-up bench is a plain deck. The logic bench (`logic.tcl`) compiles
 `channel_logic` with `logic_tb.sv` and four rings of the model (`model/ring.sv`, on the table
 `tests/cases/ring_linear.txt`) and checks every code, frame_valid and energy word against
