@@ -4,6 +4,8 @@ namespace eval fixture {
     # source impedance of every driven pin, in squares of 0.35 um high-resistance poly
     variable source_length 10
     variable edge 10e-9
+    # each ring's starving device is four times the pair's bias diode
+    variable starving_ratio 4
 }
 
 # A pin driven through a poly resistor (about 10 kohm) from a voltage source, or from several
@@ -97,7 +99,8 @@ proc fixture::wiring {{path {}}} {
 # given, the inputs sit at 0.6 V +- vin/2. The DACs and the transconductor reach the summing
 # nodes as the channel's netlist wires them, each output through a 0 V source that serves as
 # an ammeter, i(vm_X_p) and i(vm_X_n) for outp and outn (i(vm_ba_p) is the current that DAC
-# BA's outp sinks from the minus ring of pair A), and so does each DAC reference (i(vm_ref_X)).
+# BA's outp sinks from the minus ring of pair A), and so does each DAC reference (i(vm_ref_X))
+# and each pair's bias input (i(vm_ref_pa), i(vm_ref_pb)).
 proc fixture::vco {trim_code segments} {
     set wiring [fixture::wiring]
     set lines [fixture::common $trim_code]
@@ -123,13 +126,14 @@ proc fixture::vco {trim_code segments} {
     }
     lappend lines \
         "Xbias vdda 0 trim0 trim1 trim2 trim3 ipa ipb iab iba iaa igm bias" \
-        "Xpa vdda 0 ipa sap san clk_ap clk_an vco_pair" \
-        "Xpb vdda 0 ipb sbp sbn clk_bp clk_bn vco_pair" \
+        "Xpa vdda 0 ref_pa sap san clk_ap clk_an vco_pair" \
+        "Xpb vdda 0 ref_pb sbp sbn clk_bp clk_bn vco_pair" \
         "Xgm vdda 0 inp inn gm_p gm_n igm trim0 trim1 trim2 trim3 transconductor" \
         "Xaa vdda 0 ref_aa aa0 aa1 aa2 aa3 aa4 aa5 aa_p aa_n dac" \
         "Xba vdda 0 ref_ba ba0 ba1 ba2 ba3 ba4 ba5 ba_p ba_n dac" \
         "Xab vdda 0 ref_ab ab0 ab1 ab2 ab3 ab4 ab5 ab_p ab_n dac" \
         "Vm_ref_aa iaa ref_aa 0" "Vm_ref_ba iba ref_ba 0" "Vm_ref_ab iab ref_ab 0" \
+        "Vm_ref_pa ipa ref_pa 0" "Vm_ref_pb ipb ref_pb 0" \
         "Xlogic vddd vssd rst_n oct0 oct1 clk_ap clk_an clk_bp clk_bn la0 la1 la2 la3 la4 la5 lb0 lb1 lb2 lb3 lb4 lb5 counter_logic" \
         "Cw_sap sap 0 20f" "Cw_san san 0 20f" "Cw_sbp sbp 0 20f" "Cw_sbn sbn 0 20f"
     dict for {block nodes} $wiring {
@@ -187,4 +191,194 @@ proc fixture::pair_node {netlist pair ring node} {
         return $pair.$ring.$node
     }
     error "$netlist holds no vco_pair"
+}
+
+# Current of every ring (A) from the fixture's meters: its starving sink, taken as the pair's
+# bias input times the starving ratio, plus every DAC and transconductor output on its summing
+# node. currents holds the mean of each meter: aa_p ... gm_n as i(vm_X), ref_pa and ref_pb.
+proc fixture::ring_currents {wiring currents} {
+    variable starving_ratio
+    set result [dict create]
+    foreach {ring node pair} {ap sap pa an san pa bp sbp pb bn sbn pb} {
+        if {![dict exists $currents ref_$pair]} {
+            error "no current for meter ref_$pair"
+        }
+        set total [expr {$starving_ratio * [dict get $currents ref_$pair]}]
+        dict for {block nodes} $wiring {
+            foreach side {p n} output $nodes {
+                if {$output ne $node} {
+                    continue
+                }
+                if {![dict exists $currents ${block}_$side]} {
+                    error "no current for meter ${block}_$side"
+                }
+                set total [expr {$total + [dict get $currents ${block}_$side]}]
+            }
+        }
+        dict set result $ring $total
+    }
+    return $result
+}
+
+# The count-th full-swing rising edge of a clock that ends at or after a time, and the
+# full-swing falling edge after it, from phase::transitions, as {rise fall} durations.
+proc fixture::cycle_edges {transitions count {after 0.0}} {
+    set rises 0
+    set rise {}
+    foreach edge $transitions {
+        lassign $edge kind time duration
+        if {$kind eq "rise"} {
+            if {$rise eq "" && $time >= $after} {
+                incr rises
+                if {$rises == $count} {
+                    set rise $duration
+                }
+            }
+        } elseif {$rise ne ""} {
+            return [list $rise $duration]
+        }
+    }
+    if {$rise ne ""} {
+        error "no full-swing falling edge after rising edge $count"
+    }
+    error "$rises full-swing rising edges where $count are needed"
+}
+
+# Nets inside one instance of a subcircuit, as paths below the instance (php0, and xvp.m on the
+# schematic or xvp_m once extracted): the nets of its devices and of the subcircuits of the same
+# netlist that it instantiates, less its ports and ground.
+proc fixture::subckt_nets {netlist name} {
+    set text [regsub -all {\n\+} [spice::slurp $netlist] " "]
+    set current {}
+    foreach line [split [string tolower $text] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [lindex $fields 0]
+        if {$first eq ".subckt"} {
+            set current [lindex $fields 1]
+            set ports($current) [lsearch -all -inline -not [lrange $fields 2 end] *=*]
+            set body($current) {}
+        } elseif {$first eq ".ends"} {
+            set current {}
+        } elseif {$current ne "" && [regexp {^[xmcrdl]} $first]} {
+            lappend body($current) $fields
+        }
+    }
+    set name [string tolower $name]
+    if {![info exists body($name)]} {
+        error "$netlist holds no subcircuit $name"
+    }
+    set result {}
+    fixture::collect_nets $name {} $ports($name) body ports result
+    return $result
+}
+
+proc fixture::collect_nets {name prefix outer body_name ports_name result_name} {
+    upvar 1 $body_name body $ports_name ports $result_name result
+    foreach fields $body($name) {
+        set words [lsearch -all -inline -not $fields *=*]
+        if {[string index [lindex $words 0] 0] eq "x"} {
+            set nodes [lrange $words 1 end-1]
+            set child [lindex $words end]
+        } else {
+            set nodes [lrange $words 1 2]
+            set child {}
+            if {[string index [lindex $words 0] 0] eq "m"} {
+                set nodes [lrange $words 1 4]
+            }
+        }
+        foreach node $nodes {
+            set path $prefix$node
+            if {$node ni $outer && $node ne "0" && $path ni $result} {
+                lappend result $path
+            }
+        }
+        if {[info exists body($child)]} {
+            fixture::collect_nets $child $prefix[lindex $words 0]. $ports($child) body ports result
+        }
+    }
+}
+
+# Where to restart a settled run for a clock-edge run: the last rise of the slowest ring that
+# leaves room in the run, with the restart a tenth of its period before it, and the run long
+# enough for every listed ring to make a rise at least a twentieth of its own period after the
+# restart and the fall after that. rises, falls: ring -> mid-level crossing times of its clock;
+# periods: ring -> period (s); the restart lies in {from until}. Returns {restart length}.
+proc fixture::restart_plan {rises falls periods from until} {
+    set slowest {}
+    dict for {ring period} $periods {
+        if {!($period > 0)} {
+            error "ring $ring has no period"
+        }
+        if {$slowest eq "" || $period > [dict get $periods $slowest]} {
+            set slowest $ring
+        }
+    }
+    if {$slowest eq ""} {
+        error "no ring periods"
+    }
+    set longest [dict get $periods $slowest]
+    foreach rise [lreverse [dict get $rises $slowest]] {
+        set restart [expr {$rise - 0.1 * $longest}]
+        if {$restart < $from} {
+            break
+        }
+        set end 0.0
+        dict for {ring period} $periods {
+            set after [expr {$restart + 0.05 * $period}]
+            set kept [lmap t [dict get $rises $ring] {expr {$t >= $after ? $t : [continue]}}]
+            set fall {}
+            if {[llength $kept]} {
+                set first [lindex $kept 0]
+                set later [lmap t [dict get $falls $ring] {expr {$t > $first ? $t : [continue]}}]
+                set fall [lindex $later 0]
+            }
+            if {$fall eq ""} {
+                set end {}
+                break
+            }
+            set end [expr {max($end, $fall)}]
+        }
+        if {$end ne "" && $end <= $until} {
+            return [list $restart [expr {$end - $restart + 0.05 * $longest}]]
+        }
+    }
+    error "no rise of ring $slowest leaves room for a restart between $from and $until s"
+}
+
+# Index of the last sample at or before a time at which every clock lies within a tenth of the
+# supply of a rail, so that no restorer is caught mid-edge. clocks: list of value lists.
+proc fixture::quiet_sample {time clocks vdd target} {
+    set found -1
+    for {set i 0} {$i < [llength $time] && [lindex $time $i] <= $target} {incr i} {
+        set quiet 1
+        foreach values $clocks {
+            set v [lindex $values $i]
+            if {$v > 0.1 * $vdd && $v < 0.9 * $vdd} {
+                set quiet 0
+                break
+            }
+        }
+        if {$quiet} {
+            set found $i
+        }
+    }
+    if {$found < 0} {
+        error "no quiet sample at or before $target s"
+    }
+    return $found
+}
+
+# Mean frequency of every ring from its second rising edge on, which leaves out the first period
+# after the operating point; a ring with fewer than three edges from there reads 0 Hz.
+proc fixture::settled_frequencies {edges} {
+    set result [dict create]
+    dict for {ring times} $edges {
+        set kept [lrange $times 1 end]
+        if {[llength $kept] < 3} {
+            dict set result $ring 0.0
+        } else {
+            dict set result $ring [expr {([llength $kept] - 1) / ([lindex $kept end] - [lindex $kept 0])}]
+        }
+    }
+    return $result
 }
