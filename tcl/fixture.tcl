@@ -98,7 +98,8 @@ proc fixture::wiring {{path {}}} {
 # nodes as the channel's netlist wires them, each output through a 0 V source that serves as
 # an ammeter, i(vm_X_p) and i(vm_X_n) for outp and outn (i(vm_ba_p) is the current that DAC
 # BA's outp sinks from the minus ring of pair A), and so does each DAC reference (i(vm_ref_X)).
-proc fixture::vco {trim_code segments} {
+# With bias_meters set, each pair's bias input is metered too (i(vm_ipa), i(vm_ipb)).
+proc fixture::vco {trim_code segments {bias_meters 0}} {
     set wiring [fixture::wiring]
     set lines [fixture::common $trim_code]
     foreach input {inp inn} sign {1 -1} {
@@ -121,10 +122,16 @@ proc fixture::vco {trim_code segments} {
             lappend lines {*}[fixture::drive ${dac}$bit ${dac}$bit [fixture::steps $steps]]
         }
     }
+    if {$bias_meters} {
+        lappend lines "Vm_ipa ipa ipa_m 0" "Vm_ipb ipb ipb_m 0"
+        set pair_inputs {ipa_m ipb_m}
+    } else {
+        set pair_inputs {ipa ipb}
+    }
     lappend lines \
         "Xbias vdda 0 trim0 trim1 trim2 trim3 ipa ipb iab iba iaa igm bias" \
-        "Xpa vdda 0 ipa sap san clk_ap clk_an vco_pair" \
-        "Xpb vdda 0 ipb sbp sbn clk_bp clk_bn vco_pair" \
+        "Xpa vdda 0 [lindex $pair_inputs 0] sap san clk_ap clk_an vco_pair" \
+        "Xpb vdda 0 [lindex $pair_inputs 1] sbp sbn clk_bp clk_bn vco_pair" \
         "Xgm vdda 0 inp inn gm_p gm_n igm trim0 trim1 trim2 trim3 transconductor" \
         "Xaa vdda 0 ref_aa aa0 aa1 aa2 aa3 aa4 aa5 aa_p aa_n dac" \
         "Xba vdda 0 ref_ba ba0 ba1 ba2 ba3 ba4 ba5 ba_p ba_n dac" \
@@ -160,6 +167,32 @@ proc fixture::clock_edges {path} {
         dict set edges $ring [phase::rising_edges $time [dict get $data $ring] $threshold]
     }
     return $edges
+}
+
+# Two adjacent phases of every ring. Their difference rises through zero once a period, and its
+# edge takes about 100 ns, so the solver's time points place the crossing within a nanosecond,
+# where the restored clock, whose edge the solver steps across, is off by several.
+proc fixture::ring_phases {} {
+    return {ap {xpa.php0 xpa.php1} an {xpa.phn0 xpa.phn1} bp {xpb.php0 xpb.php1} bn {xpb.phn0 xpb.phn1}}
+}
+
+# Rising zero crossings of each ring's phase difference after a run that wrote the phases of
+# fixture::ring_phases with wrdata, in that order.
+proc fixture::phase_crossings {path} {
+    set names {}
+    foreach {ring nodes} [fixture::ring_phases] {
+        lappend names ${ring}_0 ${ring}_1
+    }
+    set data [waves::read_wrdata $path $names]
+    set time [dict get $data time]
+    set crossings [dict create]
+    foreach {ring nodes} [fixture::ring_phases] {
+        set difference [lmap first [dict get $data ${ring}_0] second [dict get $data ${ring}_1] {
+            expr {$first - $second}
+        }]
+        dict set crossings $ring [phase::rising_edges $time $difference 0.0]
+    }
+    return $crossings
 }
 
 # Mean frequency of every ring between two times; a ring with too few edges reads 0 Hz.

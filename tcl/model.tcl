@@ -1,59 +1,255 @@
 # Block tables for the real-number model, its trim pick and its runs in Icarus
 
 namespace eval model {
-    # table segments {aa ba ab vin}: every DAC at one code, then the input at codes 0
-    variable codes {0 4 -4 8 -8 16 -16 31 -31}
-    variable inputs {0.05 -0.05 0.15 -0.15 1.0 -1.0}
-    # each segment settles 3 us and is measured over 7 us, three edges of the slowest ring
-    variable segment 10e-6
-    variable settle 3e-6
-    # the summing node of each ring, and the pair that each block feeds
+    # table segments {aa ba ab vin}: rest, every DAC at one code, then the input alone
+    variable codes {4 -4 8 -8 16 -16 31 -31}
+    variable inputs {0.05 0.15 -0.05 -0.15}
+    # overload runs: the input alone at the transconductor's knee, then every DAC at full scale
+    # with the input past the hold run's peak of 1.1 V
+    variable knee 0.4
+    variable full_code 31
+    variable overload_input 1.2
+    # settling after the operating point, an input step and a code step; the transconductor's
+    # mirrors settle with a time constant of about 2 us
+    variable settle_start 5e-6
+    variable settle_input 5e-6
+    variable settle_code 1e-6
+    # three rising crossings of the slowest ring in every window
+    variable crossings 3
+    variable margin 1.1
+    # the specification's lowest rest frequency at trim code 8, which sizes the first window
+    variable rest_floor 0.7e6
+    # each ring's starving device mirrors its pair's bias input four times (cells/vco_pair.spice)
+    variable sink_ratio 4
+    # share of a table's span past an end that reads as the end value, as in model/curve.sv
+    variable tolerance 0.002
+    # the summing node of each ring, the pair of each ring and block, and the meters
     variable rings {ap sap an san bp sbp bn sbn}
+    variable ring_pairs {ap a an a bp b bn b}
     variable pairs {gm a aa a ba a ab b}
-    variable meters {gm_p gm_n aa_p aa_n ba_p ba_n ab_p ab_n ref_aa ref_ba ref_ab}
+    variable meters {gm_p gm_n aa_p aa_n ba_p ba_n ab_p ab_n ref_aa ref_ba ref_ab ipa ipb}
     # ring-down of the model, as the transistor bench steps its input
     variable step_v 0.12
     variable step_at 12e-6
     variable record 600e-6
 }
 
+# Segments of a table run, each {aa ba ab vin}.
 proc model::segments {} {
     variable codes
     variable inputs
-    variable segment
-    set result {}
-    set start 0.0
+    set result [list {0 0 0 0.0}]
     foreach code $codes {
-        lappend result [list $start $code $code $code 0.0]
-        set start [expr {$start + $segment}]
+        lappend result [list $code $code $code 0.0]
     }
     foreach vin $inputs {
-        lappend result [list $start 0 0 0 $vin]
-        set start [expr {$start + $segment}]
+        lappend result [list 0 0 0 $vin]
     }
     return $result
 }
 
-# One VCO fixture run at a trim code over the table segments. Returns a list with one dict a
-# segment: codes, vin, the frequency of every ring and the mean current of every meter.
-proc model::measure {code} {
-    variable segment
-    variable settle
+# Segments of the two overload runs, one for each sign of the input: the input alone at the
+# knee, then every DAC at full scale with the input beyond the hold run's peak. Each run starts
+# from its own operating point because after an input step the transconductor's starved side
+# takes tens of microseconds to fall towards its DC current. The codes take the sign whose DACs
+# move pair A's plus ring the same way as the input, read from the tables.
+proc model::overload_segments {tables} {
+    variable knee
+    variable full_code
+    variable overload_input
+    set input_effect [lindex [dict get $tables transconductor] end 1]
+    set code_effect 0.0
+    foreach dac {aa ba} {
+        set rows [dict get $tables dac_$dac]
+        if {[lindex $rows end 0] != $full_code} {
+            error "table dac_$dac ends before code $full_code"
+        }
+        set code_effect [expr {$code_effect + [lindex $rows end 1]}]
+    }
+    if {$input_effect == 0.0 || $code_effect == 0.0} {
+        error "the input or the DACs leave pair A's plus ring unmoved"
+    }
+    set sign [expr {$input_effect * $code_effect > 0 ? 1 : -1}]
+    set result {}
+    foreach side {1 -1} {
+        set code [expr {$side * $sign * $full_code}]
+        lappend result [list [list 0 0 0 [expr {$side * $knee}]] \
+                            [list $code $code $code [expr {$side * $overload_input}]]]
+    }
+    return $result
+}
+
+# Sum of a block's meters on one summing node, less their sum in the rest segment when given.
+proc model::node_current {currents wiring block node {rest {}}} {
+    set sum 0.0
+    foreach meter [list ${block}_p ${block}_n] output [dict get $wiring $block] {
+        if {$output eq $node} {
+            set sum [expr {$sum + [dict get $currents $meter]}]
+            if {$rest ne ""} {
+                set sum [expr {$sum - [dict get $rest $meter]}]
+            }
+        }
+    }
+    return $sum
+}
+
+# Total current of each ring in the rest segment: its starving device and every block's meters
+# on its summing node.
+proc model::rest_currents {rest wiring} {
+    variable rings
+    variable ring_pairs
+    variable pairs
+    variable sink_ratio
+    set result [dict create]
+    foreach {ring node} $rings {
+        set current [expr {$sink_ratio * [dict get $rest currents ip[dict get $ring_pairs $ring]]}]
+        foreach {block pair} $pairs {
+            set current [expr {$current + [model::node_current [dict get $rest currents] $wiring $block $node]}]
+        }
+        dict set result $ring $current
+    }
+    return $result
+}
+
+# What the windows of a run are sized from, for each ring: its total rest current, its f(I)
+# points so far as {total current, frequency} (the rest point, or the whole table), and the
+# most that each block feeding it can take away. A DAC takes rows of {|code| current}, from its
+# reference over eight a code or from its table, and the transconductor at most its rest current.
+proc model::sizing {rest wiring {tables {}}} {
+    variable rings
+    variable pairs
+    variable ring_pairs
+    variable full_code
+    set currents [model::rest_currents $rest $wiring]
+    set result [dict create]
+    foreach {ring node} $rings {
+        set current [dict get $currents $ring]
+        set takes [dict create]
+        foreach {block pair} $pairs {
+            if {$pair ne [dict get $ring_pairs $ring]} {
+                continue
+            }
+            if {$block eq "gm"} {
+                dict set takes gm [model::node_current [dict get $rest currents] $wiring gm $node]
+            } elseif {$tables eq ""} {
+                dict set takes $block [list {0 0.0} [list $full_code \
+                    [expr {$full_code * [dict get $rest currents ref_$block] / 8.0}]]]
+            } else {
+                set largest [dict create]
+                foreach row [dict get $tables dac_$block] {
+                    lassign $row code plus minus
+                    set code [expr {abs($code)}]
+                    set take [expr {max(abs($plus), abs($minus))}]
+                    if {![dict exists $largest $code] || [dict get $largest $code] < $take} {
+                        dict set largest $code $take
+                    }
+                }
+                set rows {}
+                dict for {code take} $largest {
+                    lappend rows [list $code $take]
+                }
+                dict set takes $block [lsort -real -index 0 $rows]
+            }
+        }
+        if {$tables eq ""} {
+            set points [list [list $current [dict get $rest frequencies $ring]]]
+        } else {
+            set points [lmap row [dict get $tables ring_$ring] {
+                list [expr {$current + [lindex $row 0]}] [lindex $row 1]
+            }]
+        }
+        dict set result $ring [dict create current $current points $points takes $takes]
+    }
+    return $result
+}
+
+# Lowest frequency that any ring can have in a segment {aa ba ab vin}: the nearest measured
+# point at or above its lowest current, scaled in proportion to that current. A ring's f(I)
+# falls more slowly than in proportion, so the window errs on the long side.
+proc model::slowest {segment sizing} {
+    lassign $segment aa ba ab vin
+    set codes [dict create aa $aa ba $ba ab $ab]
+    set lowest {}
+    dict for {ring entry} $sizing {
+        set current [dict get $entry current]
+        dict for {block take} [dict get $entry takes] {
+            if {$block eq "gm"} {
+                if {$vin != 0.0} {
+                    set current [expr {$current - $take}]
+                }
+            } else {
+                set current [expr {$current - [model::interpolate $take [expr {abs([dict get $codes $block])}] 1]}]
+            }
+        }
+        if {$current <= 0.0} {
+            error "segment {$segment} may take all of ring $ring's current"
+        }
+        set points [lsort -real -index 0 [dict get $entry points]]
+        set reference [lindex $points end]
+        foreach point $points {
+            if {[lindex $point 0] >= $current} {
+                set reference $point
+                break
+            }
+        }
+        lassign $reference reference_current reference_frequency
+        set f [expr {$reference_frequency * $current / $reference_current}]
+        if {$lowest eq "" || $f < $lowest} {
+            set lowest $f
+        }
+    }
+    return $lowest
+}
+
+# Settling time and window of each segment {aa ba ab vin} of a run, as {aa ba ab vin settle
+# window}.
+proc model::schedule {segments sizing} {
+    variable settle_start
+    variable settle_input
+    variable settle_code
+    variable crossings
+    variable margin
+    set result {}
+    set previous {}
+    foreach segment $segments {
+        if {$previous eq ""} {
+            set settle $settle_start
+        } elseif {[lindex $segment 3] != [lindex $previous 3]} {
+            set settle $settle_input
+        } else {
+            set settle $settle_code
+        }
+        set window [expr {$margin * $crossings / [model::slowest $segment $sizing]}]
+        lappend result [list {*}$segment $settle $window]
+        set previous $segment
+    }
+    return $result
+}
+
+# One VCO fixture run at a trim code over a schedule from model::schedule. Returns a dict:
+# segments, one dict a segment (code, vin, the frequency of every ring from its phase crossings
+# and the mean current of every meter over the window), and the simulated time in s.
+proc model::run_table {code name schedule} {
     variable meters
-    set segments [model::segments]
-    set stop [expr {[llength $segments] * $segment}]
-    set name table_$code
+    set timed {}
+    set start 0.0
+    foreach entry $schedule {
+        lassign $entry aa ba ab vin settle window
+        lappend timed [list $start $aa $ba $ab $vin]
+        set start [expr {$start + $settle + $window}]
+    }
     set wave [file join [spice::env SIGNOFF_DIR] $name.wave]
+    set phases [join [lmap node [concat {*}[dict values [fixture::ring_phases]]] {string cat v( $node )}]]
     set lines [spice::preamble]
-    lappend lines {*}[fixture::vco $code [lmap s $segments {lrange $s 0 4}]]
+    lappend lines {*}[fixture::vco $code $timed 1]
     lappend lines [spice::options] {*}[spice::control] \
-        "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn) [join [lmap m $meters {string cat i(vm_ $m )}]]" \
-        "tran 20n $stop" "wrdata $wave v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)"
+        "save $phases [join [lmap m $meters {string cat i(vm_ $m )}]]" \
+        "tran 20n $start" "wrdata $wave $phases"
     set expected {}
     set index 0
-    foreach s $segments {
-        set from [expr {[lindex $s 0] + $settle}]
-        set to [expr {[lindex $s 0] + $segment}]
+    foreach entry $schedule segment $timed {
+        set from [expr {[lindex $segment 0] + [lindex $entry 4]}]
+        set to [expr {$from + [lindex $entry 5]}]
         foreach meter $meters {
             lappend lines "meas tran i_${meter}_$index avg i(vm_$meter) from=$from to=$to" \
                 "echo FIG i_${meter}_$index \$&i_${meter}_$index"
@@ -63,15 +259,16 @@ proc model::measure {code} {
     }
     lappend lines "quit" ".endc"
     set figures [spice::run $name $lines $expected]
-    set edges [fixture::clock_edges $wave]
+    set edges [fixture::phase_crossings $wave]
     set result {}
     set index 0
-    foreach s $segments {
-        lassign $s start aa ba ab vin
-        set frequencies [fixture::frequencies $edges [expr {$start + $settle}] [expr {$start + $segment}]]
+    foreach entry $schedule segment $timed {
+        lassign $entry aa ba ab vin settle window
+        set from [expr {[lindex $segment 0] + $settle}]
+        set frequencies [fixture::frequencies $edges $from [expr {$from + $window}]]
         dict for {ring f} $frequencies {
             if {$f <= 0} {
-                error "ring $ring stopped in table segment $index at trim code $code"
+                error "ring $ring stopped in segment $index of $name at trim code $code"
             }
         }
         set currents [dict create]
@@ -81,39 +278,50 @@ proc model::measure {code} {
         lappend result [dict create code $aa vin $vin frequencies $frequencies currents $currents]
         incr index
     }
-    return $result
+    return [dict create segments $result time $start]
 }
 
-# Tables from the segments of one run and the channel's wiring (fixture::wiring), as lists of
-# rows:
+# Table run at a trim code. Its first segment, at rest, runs alone first: it sizes the windows
+# of the others and is the rest that their currents are taken from. Returns a dict: the
+# segments as model::run_table gives them, and the simulated time of both runs.
+proc model::measure {code} {
+    variable settle_start
+    variable crossings
+    variable margin
+    variable rest_floor
+    lassign [model::segments] first
+    set floor [expr {$rest_floor * min(1.0, [trim::scale $code] / [trim::scale 8])}]
+    set rest [model::run_table $code rest_$code \
+                  [list [list {*}$first $settle_start [expr {$margin * $crossings / $floor}]]]]
+    set sizing [model::sizing [lindex [dict get $rest segments] 0] [fixture::wiring]]
+    set run [model::run_table $code table_$code [model::schedule [lrange [model::segments] 1 end] $sizing]]
+    return [dict create segments [concat [dict get $rest segments] [dict get $run segments]] \
+                time [expr {[dict get $rest time] + [dict get $run time]}]]
+}
+
+# Tables from the segments of table and overload runs and the channel's wiring
+# (fixture::wiring), as lists of rows:
 #   ring_X: current added to ring X's rest current (A), frequency (Hz)
 #   dac_X: code, current added to the plus and to the minus ring of the pair it feeds (A)
 #   transconductor: vin (V), current added to pair A's plus and minus rings (A)
 # Every current is a meter's mean less its mean in the first segment (codes and input 0), and
-# a block's current on a ring is the sum of its meters on that ring's summing node. Points of
-# a ring closer than 0.2 nA are merged into their mean.
+# a block's current on a ring is the sum of its meters on that ring's summing node. A ring's
+# points come from every segment, and points closer than 0.2 nA are merged into their mean.
+# A DAC's rows come from the segments with the input at 0, the transconductor's from the rest
+# and every segment with the input away from 0, since its meters read its outputs alone
+# whatever the DACs hold. Its overload rows thus come from the segments that end the rings'
+# tables.
 proc model::tables {segments wiring} {
     variable rings
     variable pairs
     set rest [dict get [lindex $segments 0] currents]
-    # current that a block adds on a summing node in a segment
-    set added {{s block node} {
-        upvar rest rest wiring wiring
-        set sum 0.0
-        foreach meter [list ${block}_p ${block}_n] output [dict get $wiring $block] {
-            if {$output eq $node} {
-                set sum [expr {$sum + [dict get $s currents $meter] - [dict get $rest $meter]}]
-            }
-        }
-        return $sum
-    }}
     set tables [dict create]
     foreach {ring node} $rings {
         set points {}
         foreach s $segments {
             set sum 0.0
             foreach {block pair} $pairs {
-                set sum [expr {$sum + [apply $added $s $block $node]}]
+                set sum [expr {$sum + [model::node_current [dict get $s currents] $wiring $block $node $rest]}]
             }
             lappend points [list $sum [dict get $s frequencies $ring]]
         }
@@ -122,15 +330,40 @@ proc model::tables {segments wiring} {
     foreach {block pair} $pairs {
         set rows {}
         foreach s $segments {
-            if {$block eq "gm" ? [dict get $s code] == 0 : [dict get $s vin] == 0.0} {
-                lappend rows [list [dict get $s [expr {$block eq "gm" ? "vin" : "code"}]] \
-                    [apply $added $s $block s${pair}p] [apply $added $s $block s${pair}n]]
+            set code [dict get $s code]
+            set vin [dict get $s vin]
+            if {$block eq "gm" ? $vin != 0.0 || $code == 0 : $vin == 0.0} {
+                set currents [dict get $s currents]
+                lappend rows [list [expr {$block eq "gm" ? $vin : $code}] \
+                    [model::node_current $currents $wiring $block s${pair}p $rest] \
+                    [model::node_current $currents $wiring $block s${pair}n $rest]]
             }
         }
         set name [expr {$block eq "gm" ? "transconductor" : "dac_$block"}]
-        dict set tables $name [lsort -real -index 0 $rows]
+        set rows [lsort -real -index 0 $rows]
+        for {set k 1} {$k < [llength $rows]} {incr k} {
+            if {[lindex $rows $k 0] == [lindex $rows [expr {$k - 1}] 0]} {
+                error "table $name holds [lindex $rows $k 0] twice"
+            }
+        }
+        dict set tables $name $rows
     }
     return $tables
+}
+
+# Span of each ring's table, {lowest highest} total current over its rest current.
+proc model::spans {segments wiring} {
+    variable rings
+    set rest [model::rest_currents [lindex $segments 0] $wiring]
+    set tables [model::tables $segments $wiring]
+    set result [dict create]
+    foreach {ring node} $rings {
+        set rows [dict get $tables ring_$ring]
+        set current [dict get $rest $ring]
+        dict set result $ring [list [expr {($current + [lindex $rows 0 0]) / $current}] \
+                                   [expr {($current + [lindex $rows end 0]) / $current}]]
+    }
+    return $result
 }
 
 # Rows sorted on their first column; rows closer than gap to the row before are averaged with it.
@@ -289,11 +522,25 @@ proc model::ringdown {vvp tables name} {
     return [fit::ringdown $times $states]
 }
 
-# Piecewise-linear value of column of a table at x, extrapolated from the end segments, as the
-# model's curves read it.
+# Piecewise-linear value of column of a table at x, as the model's curves read it: a value past
+# an end by up to the tolerance's share of the span reads as the end value, and anything
+# further is an error.
 proc model::interpolate {rows x column} {
+    variable tolerance
     if {[llength $rows] < 2} {
         error "a table needs two rows"
+    }
+    set low [lindex $rows 0 0]
+    set high [lindex $rows end 0]
+    set slack [expr {$tolerance * ($high - $low)}]
+    if {$x < $low - $slack || $x > $high + $slack} {
+        error "$x lies outside the table, $low to $high"
+    }
+    if {$x <= $low} {
+        return [lindex $rows 0 $column]
+    }
+    if {$x >= $high} {
+        return [lindex $rows end $column]
     }
     set k 0
     while {$k < [llength $rows] - 2 && $x > [lindex $rows [expr {$k + 1}] 0]} {
@@ -326,13 +573,15 @@ proc model::equations {tables} {
 
 # Tables at a trim code, and the model's centre and Q there from its ring-down.
 proc model::at_code {vvp code} {
-    set segments [model::measure $code]
+    set measured [model::measure $code]
+    set segments [dict get $measured segments]
     set tables [model::tables $segments [fixture::wiring]]
     set plusargs [model::write_tables $tables [file join [spice::env SIGNOFF_DIR] tables_$code]]
     set fitted [model::ringdown $vvp $plusargs ringdown_$code]
     set unit [expr {[dict get [lindex $segments 0] currents ref_ab] / 8.0}]
-    return [dict create code $code tables $tables plusargs $plusargs \
-                centre_hz [dict get $fitted centre_hz] q [dict get $fitted q] unit_a $unit]
+    return [dict create code $code segments $segments tables $tables plusargs $plusargs \
+                table_s [dict get $measured time] centre_hz [dict get $fitted centre_hz] \
+                q [dict get $fitted q] unit_a $unit]
 }
 
 # Trim pick: the model's centre at code 8, the code whose centre the bias's trim law puts
@@ -354,4 +603,24 @@ proc model::pick {vvp} {
         set code [trim::pick [dict get $visited $code centre_hz] $code]
     }
     return [dict replace [dict get $visited $code] first_code $first_code]
+}
+
+# Overload runs at the picked code (model::overload_segments), sized from its tables. Returns
+# the pick with the tables of all its segments, written over its own, and the overload runs'
+# simulated time.
+proc model::overload {picked} {
+    set code [dict get $picked code]
+    set segments [dict get $picked segments]
+    set wiring [fixture::wiring]
+    set sizing [model::sizing [lindex $segments 0] $wiring [dict get $picked tables]]
+    set time 0.0
+    foreach run [model::overload_segments [dict get $picked tables]] side {plus minus} {
+        set measured [model::run_table $code overload_${side}_$code [model::schedule $run $sizing]]
+        lappend segments {*}[dict get $measured segments]
+        set time [expr {$time + [dict get $measured time]}]
+    }
+    set tables [model::tables $segments $wiring]
+    set plusargs [model::write_tables $tables [file join [spice::env SIGNOFF_DIR] tables_$code]]
+    return [dict replace $picked segments $segments tables $tables plusargs $plusargs \
+                overload_s $time]
 }
