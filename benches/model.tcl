@@ -12,7 +12,7 @@ set frame [expr {512.0 / 32768.0}]
 set word_delay 1.5e-3
 
 set vvp [model::compile]
-set picked [model::pick $vvp]
+set picked [model::overload [model::pick $vvp]]
 set code [dict get $picked code]
 set tables [dict get $picked plusargs]
 set centre [dict get $picked centre_hz]
@@ -118,6 +118,21 @@ if {[catch {model::equations [dict get $picked tables]} equations]} {
     spice::report equations_centre_khz [expr {[dict get $equations centre_hz] / 1e3}]
     spice::report equations_q [dict get $equations q]
 }
+# span of the ring tables, each ring's in spans.txt of the run folder
+set low inf
+set high 0.0
+set spans [open [file join [spice::env SIGNOFF_DIR] spans.txt] w]
+dict for {ring span} [model::spans [dict get $picked segments] [fixture::wiring]] {
+    lassign $span ring_low ring_high
+    puts $spans [format "%s %.4f %.4f" $ring $ring_low $ring_high]
+    set low [expr {min($low, $ring_low)}]
+    set high [expr {max($high, $ring_high)}]
+}
+close $spans
+spice::report ring_span_low $low
+spice::report ring_span_high $high
+spice::report table_us [expr {[dict get $picked table_s] * 1e6}]
+spice::report overload_us [expr {[dict get $picked overload_s] * 1e6}]
 spice::report trim_code_first [dict get $picked first_code]
 spice::report trim_code $code
 spice::report unit_na [expr {[dict get $picked unit_a] * 1e9}]
