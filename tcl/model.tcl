@@ -10,13 +10,20 @@ namespace eval model {
     variable full_code 31
     variable overload_input 1.2
     # settling after the operating point, an input step and a code step; the transconductor's
-    # mirrors settle with a time constant of about 2 us
-    variable settle_start 5e-6
+    # mirrors settle with a time constant of about 2 us, and at slow the rings take 10 us to
+    # settle from the operating point
+    variable settle_start 10e-6
     variable settle_input 5e-6
     variable settle_code 1e-6
+    # the rest segment, the reference of every row, is averaged over at least 8 us; the short
+    # run that sizes the table run settles only 3 us, since a few percent is all it needs
+    variable rest_window 8e-6
+    variable settle_scout 3e-6
     # three rising crossings of the slowest ring in every window
     variable crossings 3
     variable margin 1.1
+    # f(I) of a ring grows as about I^0.83 (design notes, "Rest frequency against ring gain")
+    variable ring_exponent 0.83
     # the specification's lowest rest frequency at trim code 8, which sizes the first window
     variable rest_floor 0.7e6
     # each ring's starving device mirrors its pair's bias input four times (cells/vco_pair.spice)
@@ -158,7 +165,8 @@ proc model::sizing {rest wiring {tables {}}} {
                 list [expr {$current + [lindex $row 0]}] [lindex $row 1]
             }]
         }
-        dict set result $ring [dict create current $current points $points takes $takes]
+        dict set result $ring [dict create current $current frequency [dict get $rest frequencies $ring] \
+                                   points $points takes $takes]
     }
     return $result
 }
@@ -201,9 +209,38 @@ proc model::slowest {segment sizing} {
     return $lowest
 }
 
+# Lowest beat between the two rings of a pair whose DACs hold a code in a segment, or an empty
+# string when none does. The meters on a pair's summing nodes carry a ripple at that beat of
+# up to 1 nA at slow, which a window shorter than a beat period leaves in the DAC's rows. A
+# ring's gain is about ring_exponent times its frequency over its current, which keeps the
+# estimate of the beat on the low side.
+proc model::slowest_beat {segment sizing} {
+    variable ring_exponent
+    lassign $segment aa ba ab vin
+    set codes [dict create aa $aa ba $ba ab $ab]
+    set lowest {}
+    foreach ring {ap bp} {
+        set entry [dict get $sizing $ring]
+        set taken 0.0
+        dict for {block take} [dict get $entry takes] {
+            if {$block ne "gm"} {
+                set taken [expr {$taken + [model::interpolate $take [expr {abs([dict get $codes $block])}] 1]}]
+            }
+        }
+        if {$taken > 0.0} {
+            set beat [expr {2.0 * $ring_exponent * [dict get $entry frequency] * $taken / [dict get $entry current]}]
+            if {$lowest eq "" || $beat < $lowest} {
+                set lowest $beat
+            }
+        }
+    }
+    return $lowest
+}
+
 # Settling time and window of each segment {aa ba ab vin} of a run, as {aa ba ab vin settle
-# window}.
+# window}. A window holds three crossings of the slowest ring and a beat of each pair.
 proc model::schedule {segments sizing} {
+    variable rest_window
     variable settle_start
     variable settle_input
     variable settle_code
@@ -219,7 +256,16 @@ proc model::schedule {segments sizing} {
         } else {
             set settle $settle_code
         }
-        set window [expr {$margin * $crossings / [model::slowest $segment $sizing]}]
+        set window [expr {$crossings / [model::slowest $segment $sizing]}]
+        set beat [model::slowest_beat $segment $sizing]
+        if {$beat ne ""} {
+            set window [expr {max($window, 1.0 / $beat)}]
+        }
+        set window [expr {$margin * $window}]
+        lassign $segment aa ba ab vin
+        if {$aa == 0 && $ba == 0 && $ab == 0 && $vin == 0.0} {
+            set window [expr {max($window, $rest_window)}]
+        }
         lappend result [list {*}$segment $settle $window]
         set previous $segment
     }
@@ -281,22 +327,20 @@ proc model::run_table {code name schedule} {
     return [dict create segments $result time $start]
 }
 
-# Table run at a trim code. Its first segment, at rest, runs alone first: it sizes the windows
-# of the others and is the rest that their currents are taken from. Returns a dict: the
+# Table run at a trim code, whose windows a short run at rest sizes first. Returns a dict: the
 # segments as model::run_table gives them, and the simulated time of both runs.
 proc model::measure {code} {
-    variable settle_start
+    variable settle_scout
     variable crossings
     variable margin
     variable rest_floor
     lassign [model::segments] first
     set floor [expr {$rest_floor * min(1.0, [trim::scale $code] / [trim::scale 8])}]
-    set rest [model::run_table $code rest_$code \
-                  [list [list {*}$first $settle_start [expr {$margin * $crossings / $floor}]]]]
-    set sizing [model::sizing [lindex [dict get $rest segments] 0] [fixture::wiring]]
-    set run [model::run_table $code table_$code [model::schedule [lrange [model::segments] 1 end] $sizing]]
-    return [dict create segments [concat [dict get $rest segments] [dict get $run segments]] \
-                time [expr {[dict get $rest time] + [dict get $run time]}]]
+    set scout [model::run_table $code scout_$code \
+                   [list [list {*}$first $settle_scout [expr {$margin * $crossings / $floor}]]]]
+    set sizing [model::sizing [lindex [dict get $scout segments] 0] [fixture::wiring]]
+    set run [model::run_table $code table_$code [model::schedule [model::segments] $sizing]]
+    return [dict replace $run time [expr {[dict get $scout time] + [dict get $run time]}]]
 }
 
 # Tables from the segments of table and overload runs and the channel's wiring
@@ -306,7 +350,9 @@ proc model::measure {code} {
 #   transconductor: vin (V), current added to pair A's plus and minus rings (A)
 # Every current is a meter's mean less its mean in the first segment (codes and input 0), and
 # a block's current on a ring is the sum of its meters on that ring's summing node. A ring's
-# points come from every segment, and points closer than 0.2 nA are merged into their mean.
+# points come from every segment but those with the input alone, where the transconductor's
+# current still drifts through the window, and points closer than 0.2 nA are merged into their
+# mean.
 # A DAC's rows come from the segments with the input at 0, the transconductor's from the rest
 # and every segment with the input away from 0, since its meters read its outputs alone
 # whatever the DACs hold. Its overload rows thus come from the segments that end the rings'
@@ -319,6 +365,9 @@ proc model::tables {segments wiring} {
     foreach {ring node} $rings {
         set points {}
         foreach s $segments {
+            if {[dict get $s code] == 0 && [dict get $s vin] != 0.0} {
+                continue
+            }
             set sum 0.0
             foreach {block pair} $pairs {
                 set sum [expr {$sum + [model::node_current [dict get $s currents] $wiring $block $node $rest]}]

@@ -88,12 +88,12 @@ set table_segments [list \
 
 set wiring {gm {sap san} aa {san sap} ba {san sap} ab {sbp sbn}}
 
-test tables-1 {each ring's table sums its own contributors} -body {
+test tables-1 {each ring's table sums its own contributors and skips segments with the input alone} -body {
     set tables [model::tables $table_segments $wiring]
     list [lmap row [dict get $tables ring_ap] {format "%.0f %.2f" [expr {[lindex $row 0] * 1e9}] [expr {[lindex $row 1] / 1e6}]}] \
         [lmap row [dict get $tables ring_an] {format "%.0f %.2f" [expr {[lindex $row 0] * 1e9}] [expr {[lindex $row 1] / 1e6}]}] \
         [lmap row [dict get $tables ring_bn] {format "%.0f %.2f" [expr {[lindex $row 0] * 1e9}] [expr {[lindex $row 1] / 1e6}]}]
-} -result {{{-48 0.90} {0 1.00} {20 1.05}} {{-20 0.96} {0 1.01} {48 1.10}} {{-36 0.92} {0 1.02}}}
+} -result {{{-48 0.90} {0 1.00}} {{0 1.01} {48 1.10}} {{-36 0.92} {0 1.02}}}
 
 test tables-2 {DAC and transconductor tables give the currents on the plus and minus rings} -body {
     set tables [model::tables $table_segments $wiring]
@@ -195,11 +195,13 @@ test overload-2 {DAC tables that stop short of full scale, or an input that move
 proc sizing_case {pair_a_frequency pair_b_frequency} {
     set result [dict create]
     foreach ring {ap an} {
-        dict set result $ring [dict create current 300e-9 points [list [list 300e-9 $pair_a_frequency]] \
+        dict set result $ring [dict create current 300e-9 frequency $pair_a_frequency \
+                                   points [list [list 300e-9 $pair_a_frequency]] \
                                    takes {gm 75e-9 aa {{0 0.0} {31 46.5e-9}} ba {{0 0.0} {31 139.5e-9}}}]
     }
     foreach ring {bp bn} {
-        dict set result $ring [dict create current 300e-9 points [list [list 300e-9 $pair_b_frequency]] \
+        dict set result $ring [dict create current 300e-9 frequency $pair_b_frequency \
+                                   points [list [list 300e-9 $pair_b_frequency]] \
                                    takes {ab {{0 0.0} {31 139.5e-9}}}]
     }
     return $result
@@ -244,13 +246,21 @@ test slowest-3 {a segment that may take all of a ring's current fails} -body {
     model::slowest {31 31 31 1.2} [dict create ap {current 200e-9 points {{200e-9 1e6}} takes {gm 75e-9 aa {{0 0.0} {31 46.5e-9}} ba {{0 0.0} {31 139.5e-9}}}}]
 } -returnCodes error -result {segment {31 31 31 1.2} may take all of ring ap's current}
 
-test schedule-1 {settling after the operating point, an input step and a code step; three crossings with margin} -body {
-    lmap entry [model::schedule {{0 0 0 0.0} {31 31 31 0.0} {0 0 0 0.05} {0 0 0 -0.05} {8 8 8 -0.05}} \
+test schedule-1 {settling after the operating point, a code step and an input step; windows of three crossings or a beat, with margin} -body {
+    lmap entry [model::schedule {{0 0 0 0.0} {31 31 31 0.0} {4 4 4 0.0} {0 0 0 0.05} {0 0 0 -0.05} {8 8 8 -0.05}} \
                     [sizing_case 1e6 1e6]] {
         lassign $entry aa ba ab vin settle window
         format "%g %.3f" [expr {$settle * 1e6}] [expr {$window * 1e6}]
     }
-} -result {{5 3.300} {1 8.684} {5 4.400} {5 4.400} {1 5.593}}
+} -result {{10 8.000} {1 8.684} {1 11.044} {5 4.400} {5 4.400} {1 5.593}}
+
+test beat-1 {the slowest beat is that of the pair whose DACs move it least, and none without codes} -body {
+    list [format %.0f [model::slowest_beat {4 4 4 0.0} [sizing_case 1e6 1e6]]] \
+        [format %.0f [model::slowest_beat {4 4 4 0.0} [sizing_case 1e6 0.5e6]]] \
+        [format %.0f [model::slowest_beat {4 4 4 0.0} [sizing_case 0.5e6 1e6]]] \
+        [format %.0f [model::slowest_beat {4 4 0 0.0} [sizing_case 1e6 1e6]]] \
+        [model::slowest_beat {0 0 0 0.15} [sizing_case 1e6 1e6]]
+} -result {99600 49800 66400 132800 {}}
 
 # phase crossings
 # Two phases of each ring as cosines a fifth of a period apart, at 1.00, 1.25, 0.50 and 2.00 MHz,
