@@ -59,9 +59,9 @@ tones-fast:
 burst: $(LOGIC) layout
 	$(SIGNOFF) sim long/long.toml burst --corner tt --out build/signoff/long-burst
 
-# the slow ring-down with its model tables at reltol 1e-4 (long/tight.toml), about an hour
+# the slow ring-down with its model tables at reltol 1e-4 (long/tight.toml), over an hour
 ringdown-tight: $(LOGIC) layout
-	$(SIGNOFF) sim long/tight.toml ringdown --corner slow --out build/signoff/long-tight
+	$(SIGNOFF) sim long/tight.toml ringdown_tight --corner slow --out build/signoff/long-tight
 
 # runs too long for CI (long/long.toml): the lock run of pair A at tt, slow and fast, about 30
 # minutes on three cores, and the crossings of the corners with each block's shortest bench

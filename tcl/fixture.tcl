@@ -166,6 +166,32 @@ proc fixture::clock_edges {path} {
     return $edges
 }
 
+# Two adjacent phases of every ring. Their difference rises through zero once a period, and its
+# edge takes about 100 ns, so the solver's time points place the crossing within a nanosecond,
+# where the restored clock, whose edge the solver steps across, is off by several.
+proc fixture::ring_phases {} {
+    return {ap {xpa.php0 xpa.php1} an {xpa.phn0 xpa.phn1} bp {xpb.php0 xpb.php1} bn {xpb.phn0 xpb.phn1}}
+}
+
+# Rising zero crossings of each ring's phase difference after a run that wrote the phases of
+# fixture::ring_phases with wrdata, in that order.
+proc fixture::phase_crossings {path} {
+    set names {}
+    foreach {ring nodes} [fixture::ring_phases] {
+        lappend names ${ring}_0 ${ring}_1
+    }
+    set data [waves::read_wrdata $path $names]
+    set time [dict get $data time]
+    set crossings [dict create]
+    foreach {ring nodes} [fixture::ring_phases] {
+        set difference [lmap first [dict get $data ${ring}_0] second [dict get $data ${ring}_1] {
+            expr {$first - $second}
+        }]
+        dict set crossings $ring [phase::rising_edges $time $difference 0.0]
+    }
+    return $crossings
+}
+
 # Mean frequency of every ring between two times; a ring with too few edges reads 0 Hz.
 proc fixture::frequencies {edges start stop} {
     set result [dict create]
