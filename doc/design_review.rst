@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 the plan. A second reading of the plan added the start-up case (S1), and a review of the first cut
 added the F rows. Each row below gives the failing case that was worked through, how serious it
 was, what we changed and which bench or run now covers it. Two more rows come from our own runs:
-the lock of a pair's halves (L1) and the crossings of the corners (X1).
+the lock of a pair's halves (L1) and the crossings of the corners (X1). A review of the signed-off
+channel added F11 and the lesser findings M1 to M5.
 
 .. list-table::
    :header-rows: 1
@@ -52,10 +53,12 @@ the lock of a pair's halves (L1) and the crossings of the corners (X1).
      - serious
      - The model picks the code from its own ring-down on tables measured at the corner, simulates
        the blocks again at that code and picks once more. Each ring's table spans every current
-       that the DACs and the transconductor can add to its node, about 0.37 to 1.6 times I_r for
-       pair A and 0.53 to 1.47 for pair B, not the 0.35 to 2 that the plan asked for, because the
-       channel can drive no ring beyond them.
-     - ``ringdown`` bench at every corner (model centre, transistor centre, ``model_error_pct``)
+       that the DACs and the transconductor together can add to its node, from every DAC at ±31
+       with the input at ±1.2 V (see F11). An earlier version of this row said that no ring could
+       be driven beyond 0.37 to 1.6 times I_r. That was wrong, because it took the DACs and the
+       input one at a time.
+     - ``ringdown`` bench at every corner (model centre, transistor centre, ``model_error_pct``);
+       ``model`` bench (``ring_span_low``, ``ring_span_high``)
    * - R6
      - Minimum-size ring inverters alone give 0.75 to 2% of rest mismatch a ring.
      - serious
@@ -174,8 +177,62 @@ the lock of a pair's halves (L1) and the crossings of the corners (X1).
        picked at ff with passives high); figures in the design notes
    * - F10
      - Settled tones need about 1.3 ms, and the start-up deck ran 600 us at a tight tolerance at
-       every corner, outside every budget.
+       every corner, outside every budget. Later, a CI run on a machine with slower cores passed
+       the time-outs of the model, ring-down, tone, power and start-up benches, which had been set
+       at about twice their times on a faster machine.
      - medium
      - The channel runs at 0.7 s of CPU a simulated microsecond with the logic co-simulated; the
-       start-up deck holds the logic in reset as its pin cells alone and runs 520 us on KLU.
+       start-up deck holds the logic in reset as its pin cells alone and runs 200 us on KLU. The
+       tone fit takes the filter's free mode beside the two tones after one time constant of
+       settling, so the tone run is 0.764 ms. Every time-out is at least three times the bench's
+       time in the clean-clone CI run, and every ngspice run prints its CPU time.
      - run times in the design notes; CI wall time
+   * - F11
+     - A burst at ten times full scale takes a pair-A ring to about 0.14 and 1.86 times its rest
+       current, beyond the model's ring tables (0.37 to 1.6 times), which the reader extended with
+       straight lines, and beyond every transistor run. A ring that stopped there while its DAC
+       held it starved would freeze the loop.
+     - serious
+     - The model's table runs add every DAC at ±31 with the input at ±1.2 V, each extreme from its
+       own operating point, so each ring's table reaches the currents that the channel can put on
+       its node, and the table reader stops a run on a current past its table's end. The ``vco``
+       bench runs every DAC at ±31 with the input at ±1 V at every corner and prints the cascode and starving headroom
+       of the high rings and the frequency and clock edges of the low rings. A ring or a clock
+       that stops fails it.
+     - ``model`` bench at every corner (table spans, recovery runs); ``vco`` bench at every corner
+       (rows ``overload_edge`` and ``overload_cascode``); ``make burst`` (the burst on transistors
+       at tt against the model)
+   * - M1
+     - The README put the 0.49 uW of the logic's pin cells inside the analog power. They are on
+       vddd.
+     - minor
+     - The README and the datasheet give the pin cells' power beside the analog figure.
+     - ``power`` bench (``analog_uw``, ``pin_cells_uw``)
+   * - M2
+     - The transconductor's comments gave a 30 nA reference and a 120 nA tail, against 36 units and
+       72 units a side in its netlist.
+     - minor
+     - The comments give the netlist's units and their current at tt.
+     - reading of ``cells/transconductor.spice``
+   * - M3
+     - The trim had little reserve. Slow picked 14, and the crossing of fast devices with high
+       passives needed 15.
+     - serious
+     - Shorter bias resistor strips raise every bias current by about 17%, which moves code 8 up
+       the range that the corners need. The picked code must lie in 1 to 14.
+     - row ``trim_reserve`` at every corner; ``make crossings`` runs the model bench at the five
+       crossings
+   * - M4
+     - The restored clock's slowest edge at tt, 1.42 ns, was within 6% of the kit clock buffer's
+       1.5 ns.
+     - medium
+     - Two more inverters sharpen the restorer's output, with clk still rising with a0.
+     - rows ``restorer_edge`` and ``overload_edge`` at every corner (at most 70% of the limit)
+   * - M5
+     - The channel runs at reltol 1e-3 read the slow centre about 1.6% low, and the model's tables
+       share that tolerance, so the agreement row cannot see it. Slow devices at 1.4 V and 70 C
+       were never run.
+     - medium
+     - One slow ring-down with its model tables at reltol 1e-4 is a make target, and the crossing
+       ss, 1.4 V, 70 C joins the other four.
+     - ``make ringdown-tight``, ``make crossings``; figures in the design notes
