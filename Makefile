@@ -71,7 +71,7 @@ pair-lock: $(LOGIC) layout
 	$(SIGNOFF) sim -j $(JOBS) long/long.toml lock --corner tt,slow,fast --out build/signoff/long-lock
 
 crossings: $(LOGIC) layout
-	$(SIGNOFF) sim -j $(JOBS) long/long.toml vco startup \
+	$(SIGNOFF) sim -j $(JOBS) long/long.toml vco startup model \
 	  --corner ss_1v4_hot,ss_1v8_cold,ff_1v4_hot,ss_passives_low,ff_passives_high --out build/signoff/long-crossings
 
 # datasheet plots (doc/response.png, doc/ringdown.png) from the last sign-off run's model and

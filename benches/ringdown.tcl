@@ -4,11 +4,14 @@ foreach part {measure fixture channel model} {
     source [file join $here .. tcl $part.tcl]
 }
 
-# 120 mV keeps both states inside +-20 counts at the worst corner.
-set step_v 0.12
-set step_at 12e-6
-# 2.4 periods of the centre, over which a Q of 3 rings down to a tenth
-set record 600e-6
+# The step and the record are the model's own ring-down's. 120 mV keeps both states inside
+# +-20 counts at the worst corner.
+set step_v $model::step_v
+set step_at $model::step_at
+set record $model::record
+# At ngspice's default reltol of 1e-3 the solver's own error pulls the halves of a pair together
+# and reads the centre 3 to 4% low at slow, so the channel runs at 1e-4.
+set tolerance "reltol=1e-4"
 
 set picked [model::pick [model::compile]]
 set code [dict get $picked code]
@@ -18,7 +21,7 @@ set high [expr {0.6 + $step_v / 2}]
 set low [expr {0.6 - $step_v / 2}]
 set stop [expr {$step_at + $record}]
 lassign [channel::run ringdown $code [list "pwl(0 0.6 $step_at 0.6 $rise $high)"] \
-               [list "pwl(0 0.6 $step_at 0.6 $rise $low)"] $stop] edges codes
+               [list "pwl(0 0.6 $step_at 0.6 $rise $low)"] $stop $tolerance] edges codes
 
 lassign [channel::states $edges [expr {$step_at + 2e-6}] [expr {$stop - 2e-6}] 1e-6] times xa xb
 set result [fit::ringdown $times $xa]

@@ -5,8 +5,9 @@ namespace eval channel {
     variable release 5e-6
 }
 
-# Whole channel at a trim code with the given input sources; returns clock edges.
-proc channel::run {name code input_plus input_minus stop} {
+# Whole channel at a trim code with the given input sources; returns clock edges. extra holds
+# further simulator options, for example a tighter reltol.
+proc channel::run {name code input_plus input_minus stop {extra {}}} {
     variable release
     set wave [file join [spice::env SIGNOFF_DIR] $name.wave]
     set lines [spice::preamble]
@@ -14,7 +15,7 @@ proc channel::run {name code input_plus input_minus stop} {
     lappend lines {*}[fixture::channel $code $input_plus $input_minus $release]
     set bits [file join [spice::env SIGNOFF_DIR] $name.bits]
     set codes {v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)}
-    lappend lines [spice::options] {*}[spice::control] \
+    lappend lines [spice::options 20 $extra] {*}[spice::control] \
         "save v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn) $codes" "tran 20n $stop" \
         "wrdata $wave v(clk_ap) v(clk_an) v(clk_bp) v(clk_bn)" "wrdata $bits $codes" "quit" ".endc"
     spice::run $name $lines {}

@@ -38,7 +38,8 @@ namespace eval model {
     # ring-down of the model, as the transistor bench steps its input
     variable step_v 0.12
     variable step_at 12e-6
-    variable record 600e-6
+    # 1.6 periods of the centre, over which a Q of 3 rings down to a fifth
+    variable record 400e-6
 }
 
 # Segments of a table run, each {aa ba ab vin}.
