@@ -59,30 +59,35 @@ proc model::segments {} {
 # Segments of the two overload runs, one for each sign of the input: the input alone at the
 # knee, then every DAC at full scale with the input beyond the hold run's peak. Each run starts
 # from its own operating point because after an input step the transconductor's starved side
-# takes tens of microseconds to fall towards its DC current. The codes take the sign whose DACs
-# move pair A's plus ring the same way as the input, read from the tables.
+# takes tens of microseconds to fall towards its DC current. Each of DACs AA and BA takes the
+# sign that moves pair A's plus ring the same way as the input, read from its own table, so the
+# runs reach the extremes even of a channel whose DAC is wired the other way round. DAC AB
+# follows BA.
 proc model::overload_segments {tables} {
     variable knee
     variable full_code
     variable overload_input
     set input_effect [lindex [dict get $tables transconductor] end 1]
-    set code_effect 0.0
+    if {$input_effect == 0.0} {
+        error "the input leaves pair A's plus ring unmoved"
+    }
     foreach dac {aa ba} {
         set rows [dict get $tables dac_$dac]
         if {[lindex $rows end 0] != $full_code} {
             error "table dac_$dac ends before code $full_code"
         }
-        set code_effect [expr {$code_effect + [lindex $rows end 1]}]
+        set effect [lindex $rows end 1]
+        if {$effect == 0.0} {
+            error "DAC $dac leaves pair A's plus ring unmoved"
+        }
+        set sign($dac) [expr {$input_effect * $effect > 0 ? 1 : -1}]
     }
-    if {$input_effect == 0.0 || $code_effect == 0.0} {
-        error "the input or the DACs leave pair A's plus ring unmoved"
-    }
-    set sign [expr {$input_effect * $code_effect > 0 ? 1 : -1}]
     set result {}
     foreach side {1 -1} {
-        set code [expr {$side * $sign * $full_code}]
+        set aa [expr {$side * $sign(aa) * $full_code}]
+        set ba [expr {$side * $sign(ba) * $full_code}]
         lappend result [list [list 0 0 0 [expr {$side * $knee}]] \
-                            [list $code $code $code [expr {$side * $overload_input}]]]
+                            [list $aa $ba $ba [expr {$side * $overload_input}]]]
     }
     return $result
 }

@@ -181,6 +181,13 @@ test overload-1 {each overload run pairs the input's sign with the codes that mo
     list [model::overload_segments [overload_tables 1]] [model::overload_segments [overload_tables -1]]
 } -result {{{{0 0 0 0.4} {-31 -31 -31 1.2}} {{0 0 0 -0.4} {31 31 31 -1.2}}} {{{0 0 0 0.4} {31 31 31 1.2}} {{0 0 0 -0.4} {-31 -31 -31 -1.2}}}}
 
+test overload-3 {a damping DAC wired the other way round takes its own sign} -body {
+    set crossed [overload_tables 1]
+    dict set crossed dac_aa [lreverse [lmap row [dict get $crossed dac_aa] {
+        list [expr {-[lindex $row 0]}] {*}[lrange $row 1 2]}]]
+    model::overload_segments $crossed
+} -result {{{0 0 0 0.4} {31 -31 -31 1.2}} {{0 0 0 -0.4} {-31 31 31 -1.2}}}
+
 test overload-2 {DAC tables that stop short of full scale, or an input that moves nothing, fail} -body {
     set short [overload_tables 1]
     dict set short dac_ba {{-16 7.2e-8 -7.2e-8} {0 0.0 0.0} {16 -7.2e-8 7.2e-8}}
@@ -188,7 +195,7 @@ test overload-2 {DAC tables that stop short of full scale, or an input that move
     dict set dead transconductor {{-0.15 0.0 0.0} {0.0 0.0 0.0} {0.15 0.0 0.0}}
     list [catch {model::overload_segments $short} message] $message \
         [catch {model::overload_segments $dead} message] $message
-} -result {1 {table dac_ba ends before code 31} 1 {the input or the DACs leave pair A's plus ring unmoved}}
+} -result {1 {table dac_ba ends before code 31} 1 {the input leaves pair A's plus ring unmoved}}
 
 # Rings at 1 MHz and 300 nA, each measured at rest alone; pair A's may lose 75 nA to the
 # transconductor and 1.5 and 4.5 nA a code to DACs AA and BA, pair B's 4.5 nA a code to DAC AB.
