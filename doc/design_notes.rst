@@ -524,6 +524,76 @@ The solver's tolerance lowers the ring-down's centre
    and the datasheet says so beside them. This is the pull between the halves of a pair that the
    lock runs showed (see "The pull between the halves was the solver's").
 
+Ring tables stopped short of an overload
+   A burst at ten times full scale drives pair A's rings to about 0.14 and 1.86 times their rest
+   current, while the ring tables ended at about 0.37 and 1.6 times (every DAC at ±31 with the
+   input at 0, or the input at ±1 V with the DACs at 0), and the reader extrapolated the end
+   segments. Two overload runs at the picked code now hold every DAC at full scale together with
+   the input at ±1.2 V, beyond the hold run's peak of 1.1 V. The codes take the sign that moves
+   pair A's plus ring the same way as the input, read from the tables, so both rings of pair A
+   reach both extremes. In the ``model`` run below the ring tables span 0.121 to 1.880 times the
+   rest current at tt, 0.144 to 1.848 at slow and 0.103 to 1.898 at fast. The reader now stops
+   the run on a value past a table's end. Near the ends the model adds rows measured in
+   different segments, and those sums came within 0.56 nA of the ring tables' ends at every
+   corner, so a value past an end by up to 0.2% of the span (1.0 to 1.2 nA for pair A) reads as
+   the end value and anything further fails.
+
+The transconductor's starved side takes tens of microseconds
+   In a fixture run at tt and trim code 8 that held each segment for 20 us, the transconductor's
+   outputs settled with a time constant of about 2 us after a 50 mV step. After a 1 V step the
+   side that turns off carried 39 nA 2 to 4 us later, 19 nA at 6 to 8 us, 7 nA at 18 to 20 us
+   and 3 nA at 38 to 40 us, against 0.03 nA at DC, because the starved folding diode discharges
+   its mirrors' gates through its own falling current. The single table run read that side at
+   ±1 V over 3 to 10 us, about 19 nA, so the model's overload drive fell about 12% short of a
+   long overload's. Each overload run therefore starts from its own operating point with the input
+   alone at ±0.4 V, where the starved side carries 1.2 nA at DC, and steps to the overload from
+   there. With the full drive the burst now reaches the clamp (31 counts for 730 us at tt) and
+   the hold reaches 26 counts, against 29 and 23 counts before.
+
+Restored clock too coarse for the ring tables
+   At the fixture's trtol of 20 the solver steps across the restored clock's edge, so an edge
+   time is off by several nanoseconds, and a ring's frequency scattered by up to 0.7% over a 3 us
+   window and 0.3% over 7 us. The ring tables' slopes come from points about 25 nA apart near
+   rest, and the model's centre followed that scatter: on the waveforms of the run above, tables
+   from clock edges over the single run's windows gave 4.087 kHz and Q 2.98, and phase crossings
+   over long windows 4.141 kHz and Q 2.93. A ring's frequency now comes from the rising zero crossings
+   of the difference between two adjacent phases, whose edges take about 100 ns, and a 3 us
+   window of them agrees with a long one within about 0.05%.
+
+Meter ripple at the beat of a pair
+   The meters on a pair's summing nodes carry a ripple at the beat between its two rings, about
+   ±0.15 nA at tt and ±1 nA at slow. On the waveforms of the 20 us segments, windows shorter
+   than a beat period left up to 0.04 in the model's Q at slow and fast, mostly through the
+   damping DAC's small currents, so a window with a code now also spans a beat of each pair,
+   which makes the ±4 windows about 11 us long. At slow the rings also
+   take about 10 us to settle from the operating point, so the rest segment, the reference of
+   every row, settles 10 us and averages 8 us. A segment with the input alone gives no ring
+   points, because the transconductor still drifts through its window, and feeds only the
+   transconductor's table.
+
+Table runs: time and agreement
+   A table run is now a short run at rest, which sizes the windows, and a run of thirteen
+   segments: 130 us at tt and code 8 (7.7 and 122.5 us), against 150 us for the single run. Run
+   side by side on this machine they took 60.5 s of CPU and 61.6 s of wall time, against 65.6 s
+   and 66.4 s. A first cut with windows of three crossings alone and no rest segment in the
+   table run took 100 us, but left the model's Q up to 0.07 off at slow and fast. The two
+   overload runs add 78 to 101 us to the ``model`` bench only, so the bench costs more than
+   before while the pick that the ``ringdown`` and ``tones`` benches run costs a little less.
+   In ``signoff sim ... model --corner tt,slow,fast -j 2`` (extracted pair, schematic blocks) the
+   bench took 314, 374 and 297 s of wall time on a machine shared with other runs, against 201,
+   268 and 224 s for the single-run bench with ``-j 3``.
+
+   References for the model's centre came from fixture runs that held each segment for 20 us
+   and took phase crossings and meter means over its last 12 us. Against them the model's
+   centre at the picked codes (7, 13 and 6) lies within 0.55% and its Q within 0.013, where the
+   single run was off by +0.28%, -2.6% and -0.72% at its codes (7, 14 and 6) and by 0.10 in Q
+   at slow. At slow the pick now stops at code 13, its third code, although the model there
+   points to 14. The ``ringdown`` bench at slow then read 3.808 kHz and Q 3.08 on transistors,
+   with the model 3.3% above, against 3.903 kHz and 0.58% at code 14 before (about 1.6% of that
+   gap is the solver's, see "The solver's tolerance lowers the ring-down's centre"). The model's
+   centre also follows the size of its input step, up by 0.46% from 60 to 120 mV at tt on the
+   same tables, which is why it steps its input as the ``ringdown`` bench does.
+
 Run time
 --------
 

@@ -84,15 +84,29 @@ step and an edge falls exactly where the integral crosses a cycle. A DAC adds to
 rings of its pair the currents of its table at the code that the RTL drives, and the
 transconductor does the same from its table of the differential input.
 
-The tables come from one VCO fixture run of 150 us at a trim code (`tcl/model.tcl`): every DAC
-at codes 0, ±4, ±8, ±16 and ±31, then the input at ±50 mV, ±150 mV and ±1 V. Each output of the
-DACs and the transconductor reaches its summing node through an ammeter, wired as
-`cells/channel.spice` wires the block, so each ring's table is indexed by the total current added
-to its node. At the corner, the model's own ring-down at code 8 gives the centre, the trim law
-(20 + code)/28 of the bias picks the code nearest 4 kHz, the blocks are simulated again at that
-code, and the pick is made once more. One pick costs two or three fixture runs, about 4 minutes.
+The tables come from two VCO fixture runs at a trim code (`tcl/model.tcl`). A short run at rest
+measures every ring's rest frequency and current, and sizes the windows of a table run of
+thirteen segments: rest, every DAC at codes ±4, ±8, ±16 and ±31, then the input alone at ±50 mV
+and ±150 mV. Each window holds three rising crossings of its slowest ring and, where a DAC holds
+a code, a beat between the two rings of each pair, and the two runs take about 130 us together.
+Each output of the DACs and the transconductor reaches its summing node through an ammeter, wired
+as `cells/channel.spice` wires the block, so each ring's table is indexed by the total current
+added to its node. A ring's frequency comes from the zero crossings of the difference between
+two of its phases. At the corner, the model's own ring-down at code 8 gives the centre, the trim
+law (20 + code)/28 of the bias picks the code nearest 4 kHz, the blocks are simulated again at
+that code, and the pick is made once more. One pick costs two or three table runs, about a
+minute of CPU each.
 
-The `model` bench prints the picked code, the model's centre and Q, the selectivity at octave
+The `model` bench then adds two overload runs at the picked code, one for each sign of the input.
+Each starts from its own operating point with the input alone at ±0.4 V and then holds every DAC
+at full scale with the input at ±1.2 V, so each ring of pair A reaches both of its extremes,
+about 0.12 and 1.88 times its rest current at tt. The model reads a table only between its ends.
+A value past an end by up to 0.2% of the table's span reads as the end value, and anything
+further stops the run. The design notes give the runs behind these figures.
+
+The `model` bench prints the picked code, the span of the ring tables (`ring_span_low` and
+`ring_span_high`, the lowest and highest total current of any ring over its rest current), the
+simulated time of the table and overload runs, the model's centre and Q, the selectivity at octave
 settings 1 and 8 (framed energy of a full-scale tone at the centre over one at ten times the
 centre, each from the second frame after the tone starts), the spur margin at octave setting 8
 (full-scale tone on the 2,048-point spectrum of the state at 40.96 kHz), and the recovery from a
