@@ -24,7 +24,7 @@ namespace eval model {
     variable margin 1.1
     # f(I) of a ring grows as about I^0.83 (design notes, "Rest frequency against ring gain")
     variable ring_exponent 0.83
-    # the specification's lowest rest frequency at trim code 8, which sizes the first window
+    # the specification's lowest rest frequency at trim code 8, which sizes the short run at rest
     variable rest_floor 0.7e6
     # each ring's starving device mirrors its pair's bias input four times (cells/vco_pair.spice)
     variable sink_ratio 4
