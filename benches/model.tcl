@@ -12,7 +12,7 @@ set frame [expr {512.0 / 32768.0}]
 set word_delay 1.5e-3
 
 set vvp [model::compile]
-set picked [model::overload [model::pick $vvp]]
+set picked [model::pick $vvp]
 set code [dict get $picked code]
 set tables [dict get $picked plusargs]
 set centre [dict get $picked centre_hz]

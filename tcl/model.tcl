@@ -630,13 +630,12 @@ proc model::equations {tables} {
 proc model::at_code {vvp code} {
     set measured [model::measure $code]
     set segments [dict get $measured segments]
-    set tables [model::tables $segments [fixture::wiring]]
-    set plusargs [model::write_tables $tables [file join [spice::env SIGNOFF_DIR] tables_$code]]
-    set fitted [model::ringdown $vvp $plusargs ringdown_$code]
+    set result [model::overload [dict create code $code segments $segments \
+        tables [model::tables $segments [fixture::wiring]] table_s [dict get $measured time]]]
+    set fitted [model::ringdown $vvp [dict get $result plusargs] ringdown_$code]
     set unit [expr {[dict get [lindex $segments 0] currents ref_ab] / 8.0}]
-    return [dict create code $code segments $segments tables $tables plusargs $plusargs \
-                table_s [dict get $measured time] centre_hz [dict get $fitted centre_hz] \
-                q [dict get $fitted q] unit_a $unit]
+    return [dict merge $result [dict create centre_hz [dict get $fitted centre_hz] \
+                q [dict get $fitted q] unit_a $unit]]
 }
 
 # Trim pick: the model's centre at code 8, the code whose centre the bias's trim law puts
@@ -660,8 +659,10 @@ proc model::pick {vvp} {
     return [dict replace [dict get $visited $code] first_code $first_code]
 }
 
-# Overload runs at the picked code (model::overload_segments), sized from its tables. Returns
-# the pick with the tables of all its segments, written over its own, and the overload runs'
+# Overload runs at a trim code (model::overload_segments), sized from the tables of its table
+# run. Every code that the pick visits takes them, because a channel that runs away (a DAC wired
+# the wrong way round) reaches the overload currents in the pick's own ring-down. Returns the
+# dict with the tables of all its segments, written to the run folder, and the overload runs'
 # simulated time.
 proc model::overload {picked} {
     set code [dict get $picked code]

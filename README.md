@@ -227,7 +227,8 @@ means that everything that failed is on the pending list.
 | `make flow` | the channel logic through the OpenROAD flow, with its slack, routing and power figures |
 | `make ringdown`, `make tones`, `make tones-fast` | long single-corner runs |
 | `make plots` | the datasheet's response and ring-down plots, from the last sign-off run |
-| `make pair-lock`, `make crossings` | the runs too long for CI, from `long/long.toml` |
+| `make pair-lock`, `make crossings`, `make burst` | the runs too long for CI, from `long/long.toml` |
+| `make ringdown-tight` | the slow ring-down with its model tables at reltol 1e-4, from `long/tight.toml` |
 | `.ci/run` | what CI runs: tool check, `make logic`, `make check` |
 
 The benches are in `benches/`. Command benches (`vco.tcl`, `ringdown.tcl`, `tones.tcl`,
