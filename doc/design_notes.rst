@@ -41,49 +41,38 @@ Rest frequency over the corners
    at tt), all in ``signoff run`` of the commit that drew the pair.
 
 Crossings
-   ``make crossings`` ran the ``vco`` and ``startup`` benches once at four crossings of the
-   corners (extracted pair, 9 minutes on eight cores). Every ring oscillates and the bias starts
-   at each of them:
+   ``make crossings`` runs the ``vco``, ``startup`` and ``model`` benches once at five crossings
+   of the corners. On the extracted pair with the raised bias and the four-inverter restorer
+   (``make crossings JOBS=3``, 20 minutes on three cores while other runs shared the machine),
+   every ring oscillates at rest and at both overload extremes, the bias starts, and the model
+   picks a code with a spare at each end:
 
-   ================================  ===========  ===========  =============  ==============
-   Crossing                          Lowest ring  Ratio to tt  Start-up       Copy sink Vds
-   ================================  ===========  ===========  =============  ==============
-   ss, 1.8 V, 0 C                    0.938 MHz    0.936        42.6 us        0.52 V
-   ff, 1.4 V, 70 C                   1.025 MHz    1.022        45.0 us        0.59 V
-   ss, 1.4 V, 0 C, passives low      1.122 MHz    1.121        39.4 us        0.098 V
-   ff, 1.8 V, 70 C, passives high    0.777 MHz    0.775        52.2 us        1.01 V
-   ================================  ===========  ===========  =============  ==============
+   ================================  =======  ======  ========  ========  ====  ========  ========
+   Crossing                          Lowest   Ratio   Start-up  Copy      Code  Low ring  Least
+                                     ring     to tt             sink Vds        at the    cascode
+                                                                                extreme
+   ================================  =======  ======  ========  ========  ====  ========  ========
+   ss, 1.4 V, 70 C, passives high    0.900    0.786   50.7 us   0.43 V    12    0.154     0.32 V
+   ss, 1.8 V, 0 C                    1.067    0.937   38.4 us   0.50 V    5     0.158     0.54 V
+   ff, 1.4 V, 70 C                   1.162    1.020   40.8 us   0.58 V    3     0.198     0.39 V
+   ss, 1.4 V, 0 C, passives low      1.266    1.114   35.7 us   0.084 V   2     0.244     0.13 V
+   ff, 1.8 V, 70 C, passives high    0.881    0.774   47.1 us   1.00 V    10    0.120     0.77 V
+   ================================  =======  ======  ========  ========  ====  ========  ========
 
-   The resistor sets the bias current, so the passives move the rest frequency more than the
-   transistors do. With passives high at ff the ratio falls below the 0.83 of the plan's spread
-   budget. We ran the ``ringdown`` bench at both passive crossings
-   (``signoff sim long/long.toml ringdown --corner ff_passives_high,ss_passives_low``). With
-   passives high the search takes code 15, the last one, and the channel rings at 3.911 kHz with
-   a Q of 3.10; with passives low it takes code 5 and rings at 3.877 kHz with a Q of 3.07. Both
-   rows are met, but at ff with passives high no code is left in reserve. With passives low at ss
-   the copy sink is back at 98 mV, about 4 kT/q, and the cascodes keep 0.15 V at the DAC clamp.
-   The restored clock's slowest edge, with the two-inverter buffer of that time, was 1.15 ns
-   against 1.5 ns at ff, 1.4 V and 70 C.
+   Frequencies are in MHz. The resistor sets the bias current, so the passives move the rest
+   frequency more than the transistors do, and with passives high the ratio falls below the 0.83
+   of the plan's spread budget, which the trim still takes back. The model's centre at the picked
+   code lies within 2% of 4 kHz at every crossing and its framed selectivity at octave setting 1
+   reads 25.1 to 25.4 dB. The restored clock's slowest edge is at most 0.10 of the kit buffer's
+   limit at rest and 0.15 at the low extreme (ff, 1.4 V, 70 C). With passives low at ss the copy
+   sink of the bias has only 84 mV across it, about 3.6 kT/q (98 mV before the bias was raised),
+   and the cascodes keep 0.13 V at the high extreme. Those two are the thinnest margins of the
+   crossings and are not rows.
 
-   The ``vco`` bench with the overload extremes ran alone at five crossings, ss, 1.4 V and 70 C
-   with passives high among them (``signoff sim -j 2 long/long.toml vco --corner ...``, extracted
-   pair, about 2 to 2.5 minutes a crossing, two at a time). Every ring oscillates at rest and at
-   both extremes:
-
-   ================================  ===========  ================  =========  ===============  =============
-   Crossing                          Lowest ring  Pair A low, high  Low ring   Low rise, ratio  Least cascode
-   ================================  ===========  ================  =========  ===============  =============
-   ss, 1.4 V, 70 C                   0.791 MHz    0.123 and 1.873   0.133 MHz  7.06 ns, 0.71    0.34 V
-   ss, 1.8 V, 0 C                    0.940 MHz    0.108 and 1.885   0.136 MHz  3.11 ns, 0.31    0.55 V
-   ff, 1.4 V, 70 C                   1.025 MHz    0.123 and 1.874   0.172 MHz  2.98 ns, 1.99    0.41 V
-   ss, 1.4 V, 0 C, passives low      1.122 MHz    0.141 and 1.853   0.213 MHz  9.43 ns, 0.94    0.15 V
-   ff, 1.8 V, 70 C, passives high    0.776 MHz    0.096 and 1.900   0.104 MHz  2.66 ns, 1.77    0.79 V
-   ================================  ===========  ================  =========  ===============  =============
-
-   The ratio is over the max_transition of the Liberty of the crossing's process, 10 ns for ss
-   and 1.5 ns for ff, whatever the supply. At rest the ratio is 0.31, 0.17, 0.75, 0.29 and 0.45.
-   At ss, 1.4 V and 70 C, where the clock-edge run once stopped, the summing nodes sit at 0.86 V
-   and the rings rest at 0.791 to 0.799 MHz.
+   Before the bias was raised, the ``ringdown`` bench at the two passive crossings took code 15,
+   the last one, with passives high (3.911 kHz, Q 3.10) and code 5 with passives low (3.877 kHz,
+   Q 3.07), and ss, 1.4 V, 70 C was never run. The ring-down was not run at the crossings this
+   time.
 
 The pull between the halves was the solver's
    The two rings of a pair seemed to lock to one frequency when their currents differed by less
@@ -176,24 +165,27 @@ Overload extremes
    output on the summing node. In one check at tt the four starving fingers of ring ap carried
    228.2 nA at rest and 228.3 nA at the extreme, against 228.9 nA from the bias meter.
 
-   At the low end the restored clock rises more slowly than the kit clock buffer allows at every
-   corner, while at rest it stays inside:
+   With the two-inverter restorer the restored clock of a low ring rose more slowly than the kit
+   clock buffer allows at every corner (2.21, 11.9 and 2.15 ns at tt, slow and fast, 1.48, 1.19
+   and 1.43 times the limit), because its phases slew on a tenth to a seventh of the rest current.
+   The four-inverter restorer (see "Restored clock edge into the logic") and the raised bias
+   bring every corner inside 70% of the limit:
 
    ======  ==================  =========  ========  ==============  =============  =============
-   Corner  Pair A low, high    Low ring   Low rise  Over the limit  Same at rest   Least cascode
+   Corner  Pair A low, high    Low ring   Low edge  Over the limit  Same at rest   Least cascode
    ======  ==================  =========  ========  ==============  =============  =============
-   tt      0.117 and 1.880     0.158 MHz  2.21 ns   1.48            0.90           0.48 V
-   slow    0.139 and 1.855     0.162 MHz  11.9 ns   1.19            0.41           0.18 V
-   fast    0.099 and 1.896     0.138 MHz  2.15 ns   1.43            0.40           0.76 V
+   tt      0.118 and 1.877     0.183 MHz  0.18 ns   0.12            0.10           0.46 V
+   slow    0.141 and 1.854     0.186 MHz  0.37 ns   0.04            0.03           0.17 V
+   fast    0.100 and 1.895     0.160 MHz  0.14 ns   0.09            0.07           0.74 V
    ======  ==================  =========  ========  ==============  =============  =============
 
    These are the ``overload_*`` and ``restorer_transition_ratio`` figures of ``signoff sim
-   signoff/bandpass.toml vco --corner tt,slow,fast`` (extracted pair, the other blocks on their
-   schematics). The slowest edge is always the rise of pair A's low ring, whose phases slew on a
-   tenth to a seventh of the rest current; its fall takes 0.64 to 1.8 ns. The limit is 1.5 ns in
-   the tt and ff Liberty and 10 ns in the ss 1.40 V one. Pair B's low ring, at about half its rest
-   current, rises in 1.7, 5.3 and 0.8 ns. At the high end the starving devices keep at least
-   0.52, 0.55 and 0.47 V. The low-end edges are not fixed yet.
+   signoff/bandpass.toml vco --corner tt,slow,fast`` on the extracted pair with the other blocks
+   on their schematics, and the clean-clone CI run gave the same. The limit is 1.5 ns in the tt
+   and ff Liberty and 10 ns in the ss 1.40 V one. At the high end the starving devices keep at
+   least 0.53, 0.56 and 0.48 V. The rows ``overload_edge`` (at most 0.7 of the limit) and
+   ``overload_cascode`` (at least 0.1 V, about the cascode's saturation voltage at 1.9 times its
+   rest current) hold these at every corner.
 
    Each extreme starts from its own operating point. In a first run that stepped the input from
    0 to +1 V and on to −1 V, the transconductor's cut-off half went on sinking a current that fell
@@ -668,18 +660,40 @@ The trim search's centre read 4.4% high at slow
 The solver's tolerance lowers the ring-down's centre
    The same slow ring-down at code 13 with reltol 1e-4 instead of ngspice's 1e-3 gave 3.869 kHz
    and Q 3.01 against 3.808 kHz and Q 3.08, 1.6% higher, and took 1,824 s of CPU against about
-   450 s. The channel benches stay at 1e-3 to fit CI, so their centres read about 1.6% low at slow,
-   and the datasheet says so beside them. This is the pull between the halves of a pair that the
-   lock runs showed (see "The pull between the halves was the solver's").
+   450 s. The channel benches stayed at 1e-3 to fit CI, so their centres read about 1.6% low at
+   slow. This is the pull between the halves of a pair that the lock runs showed (see "The pull
+   between the halves was the solver's"). The ``ringdown`` bench now runs the channel at 1e-4 (see
+   the next note), and the ``tones`` bench stays at 1e-3, because its selectivity is a ratio of two
+   tones and has a margin of over 10 dB.
+
+Model agreement at slow
+   With the raised bias and the tables from phase crossings, the slow ring-down at 1e-3 read
+   3.760 kHz at code 8 against the model's 3.895 kHz and 3.873 kHz at code 9 against 4.033 kHz,
+   3.6 and 4.1% apart, so the centre row missed once and the agreement row once. Three effects
+   add up. The old tables' ring gain was 2.6% low at slow (see "Table runs: time and agreement"),
+   which had hidden the rest of the gap. The solver's tolerance takes 1.6% off the transistors'
+   centre: ``make ringdown-tight`` (slow, code 8, tables and channel at 1e-4) read 3.821 kHz
+   against the model's 3.934 kHz, 2.97% apart, in 1,715 s of channel CPU. About 3% remains that
+   the static tables do not see, and we have not found its cause. It is largest at slow (1.5% at
+   tt and 2.0% at fast at 1e-3, transistors below the model at every corner). The ``ringdown``
+   bench therefore runs the channel at reltol 1e-4 over a record of 400 us (1.6 periods) instead
+   of 1e-3 over 600 us, and the model's own ring-down uses the same record. At slow it then read
+   3.947 kHz and Q 3.05 at code 9 against the model's 4.039 kHz, 2.3% apart, in 1,288 s of
+   channel CPU (``signoff sim ... ringdown --corner slow``, extracted pair, schematic blocks).
 
 Ring tables stopped short of an overload
    A burst at ten times full scale drives pair A's rings to about 0.14 and 1.86 times their rest
    current, while the ring tables ended at about 0.37 and 1.6 times (every DAC at ±31 with the
    input at 0, or the input at ±1 V with the DACs at 0), and the reader extrapolated the end
-   segments. Two overload runs at the picked code now hold every DAC at full scale together with
-   the input at ±1.2 V, beyond the hold run's peak of 1.1 V. The codes take the sign that moves
-   pair A's plus ring the same way as the input, read from the tables, so both rings of pair A
-   reach both extremes. In the ``model`` run below the ring tables span 0.121 to 1.880 times the
+   segments. Two overload runs at every code that the pick visits now hold every DAC at full
+   scale together with the input at ±1.2 V, beyond the hold run's peak of 1.1 V. Each of DACs AA
+   and BA takes the sign that moves pair A's plus ring the same way as the input, read from its
+   own table, so both rings of pair A reach both extremes. The overload runs first ran only at
+   the picked code, after the pick. With the planted fault that crosses the damping DAC's outputs,
+   the pick's own ring-down then ran away past its tables at code 8 and the bench stopped without
+   a figure. With the overload runs at every visited code, and each DAC's sign its own, the same
+   fault reads 0 dB of selectivity at tt (``signoff sim ... model --corner tt`` on a patched
+   copy). In the ``model`` run below the ring tables span 0.121 to 1.880 times the
    rest current at tt, 0.144 to 1.848 at slow and 0.103 to 1.898 at fast. The reader now stops
    the run on a value past a table's end. Near the ends the model adds rows measured in
    different segments, and those sums came within 0.56 nA of the ring tables' ends at every
@@ -725,8 +739,7 @@ Table runs: time and agreement
    side by side on this machine they took 60.5 s of CPU and 61.6 s of wall time, against 65.6 s
    and 66.4 s. A first cut with windows of three crossings alone and no rest segment in the
    table run took 100 us, but left the model's Q up to 0.07 off at slow and fast. The two
-   overload runs add 78 to 101 us to the ``model`` bench only, so the bench costs more than
-   before while the pick that the ``ringdown`` and ``tones`` benches run costs a little less.
+   overload runs add 78 to 101 us at every code that the pick visits, about 50 s of CPU a code.
    In ``signoff sim ... model --corner tt,slow,fast -j 2`` (extracted pair, schematic blocks) the
    bench took 314, 374 and 297 s of wall time on a machine shared with other runs, against 201,
    268 and 224 s for the single-run bench with ``-j 3``.
@@ -735,8 +748,8 @@ Table runs: time and agreement
    and took phase crossings and meter means over its last 12 us. Against them the model's
    centre at the picked codes (7, 13 and 6) lies within 0.55% and its Q within 0.013, where the
    single run was off by +0.28%, -2.6% and -0.72% at its codes (7, 14 and 6) and by 0.10 in Q
-   at slow. At slow the pick now stops at code 13, its third code, although the model there
-   points to 14. The ``ringdown`` bench at slow then read 3.808 kHz and Q 3.08 on transistors,
+   at slow. Before the bias was raised, the pick at slow stopped at code 13, its third code,
+   although the model there pointed to 14. The ``ringdown`` bench at slow then read 3.808 kHz and Q 3.08 on transistors,
    with the model 3.3% above, against 3.903 kHz and 0.58% at code 14 before (about 1.6% of that
    gap is the solver's, see "The solver's tolerance lowers the ring-down's centre"). The model's
    centre also follows the size of its input step, up by 0.46% from 60 to 120 mV at tt on the
