@@ -712,6 +712,16 @@ The transconductor's starved side takes tens of microseconds
    there. With the full drive the burst now reaches the clamp (31 counts for 730 us at tt) and
    the hold reaches 26 counts, against 29 and 23 counts before.
 
+Burst on transistors
+   ``make burst`` ran a burst on the whole channel at tt, octave setting 1 and trim code 3: ten
+   times full scale at the model's centre (3.996 kHz) for 250 us, then a full-scale tone for
+   250 us, which is the model bench's 2 ms burst at octave setting 8 in the loop's own time. The
+   largest \|xA\| and \|xB\| reached 32.0 and 39.8 counts on transistors against 31.5 and 39.6 in
+   the model on the same input, past the clamp but far inside the counters' range, and both
+   states left the clamp 96 us after the burst against 89 us in the model. The codes followed
+   the rings throughout, and the channel run took 403 s of CPU for 512 us (extracted pair,
+   schematic blocks).
+
 Restored clock too coarse for the ring tables
    At the fixture's trtol of 20 the solver steps across the restored clock's edge, so an edge
    time is off by several nanoseconds, and a ring's frequency scattered by up to 0.7% over a 3 us
