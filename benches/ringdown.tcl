@@ -10,8 +10,10 @@ set step_v $model::step_v
 set step_at $model::step_at
 set record $model::record
 # At ngspice's default reltol of 1e-3 the solver's own error pulls the halves of a pair together
-# and reads the centre 3 to 4% low at slow, so the channel runs at 1e-4.
-set tolerance "reltol=1e-4"
+# and reads the slow centre 1.6% low, where the model's agreement has the least margin, so slow
+# devices run at 1e-4, which costs about three times the CPU time. At tt and fast the 1e-3 runs
+# agree with the model within 2%, and 1e-4 there would take CI past its time.
+set tolerance [expr {[spice::env SIGNOFF_PROCESS] eq "ss" ? "reltol=1e-4" : ""}]
 
 set picked [model::pick [model::compile]]
 set code [dict get $picked code]

@@ -662,9 +662,9 @@ The solver's tolerance lowers the ring-down's centre
    and Q 3.01 against 3.808 kHz and Q 3.08, 1.6% higher, and took 1,824 s of CPU against about
    450 s. The channel benches stayed at 1e-3 to fit CI, so their centres read about 1.6% low at
    slow. This is the pull between the halves of a pair that the lock runs showed (see "The pull
-   between the halves was the solver's"). The ``ringdown`` bench now runs the channel at 1e-4 (see
-   the next note), and the ``tones`` bench stays at 1e-3, because its selectivity is a ratio of two
-   tones and has a margin of over 10 dB.
+   between the halves was the solver's"). The ``ringdown`` bench now runs slow devices at 1e-4
+   (see the next note), and the ``tones`` bench stays at 1e-3, because its selectivity is a ratio
+   of two tones and has a margin of over 10 dB.
 
 Model agreement at slow
    With the raised bias and the tables from phase crossings, the slow ring-down at 1e-3 read
@@ -676,10 +676,13 @@ Model agreement at slow
    against the model's 3.934 kHz, 2.97% apart, in 1,715 s of channel CPU. About 3% remains that
    the static tables do not see, and we have not found its cause. It is largest at slow (1.5% at
    tt and 2.0% at fast at 1e-3, transistors below the model at every corner). The ``ringdown``
-   bench therefore runs the channel at reltol 1e-4 over a record of 400 us (1.6 periods) instead
-   of 1e-3 over 600 us, and the model's own ring-down uses the same record. At slow it then read
-   3.947 kHz and Q 3.05 at code 9 against the model's 4.039 kHz, 2.3% apart, in 1,288 s of
-   channel CPU (``signoff sim ... ringdown --corner slow``, extracted pair, schematic blocks).
+   bench therefore runs slow devices at reltol 1e-4, and every corner over a record of 400 us
+   (1.6 periods) instead of 600 us, with the model's own ring-down over the same record. At slow
+   it then read 3.947 kHz and Q 3.05 at code 9 against the model's 4.039 kHz, 2.3% apart, in
+   1,288 s of channel CPU (``signoff sim ... ringdown --corner slow``, extracted pair, schematic
+   blocks). A clean-clone CI run with every corner at 1e-4 took 29 and 32 minutes for the tt and
+   fast ring-downs, which on a machine with cores three times slower would take CI past its
+   120 minutes, so tt and fast stay at 1e-3.
 
 Ring tables stopped short of an overload
    A burst at ten times full scale drives pair A's rings to about 0.14 and 1.86 times their rest
