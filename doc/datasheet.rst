@@ -64,12 +64,13 @@ energy.
 Characterisation
 ----------------
 
-The figures below come from the clean-clone CI run of commit 103b63e (``.ci/run``), which ended
+The figures below come from the clean-clone CI run of commit 561bf4f (``.ci/run``), which ended
 SIGNOFF PASS, with the VCO pair extracted from its layout and the bias, transconductor, DACs and
 the logic's pin cells on their schematics, while the rest of the logic ran event-driven in Icarus.
 The model rows are the model's own figures, built from tables of the same corner's transistor
 runs, and the logic rows come from Icarus and the routed logic. The corners are tt (1.6 V, 27 C),
-slow (ss, 1.4 V, 0 C, high passives) and fast (ff, 1.8 V, 70 C, low passives).
+slow (ss, 1.4 V, 0 C, high passives) and fast (ff, 1.8 V, 70 C, low passives). Rows marked
+"ours" are the project's own, past the specification.
 
 .. list-table::
    :header-rows: 1
@@ -83,123 +84,149 @@ slow (ss, 1.4 V, 0 C, high passives) and fast (ff, 1.8 V, 70 C, low passives).
      - Netlist
    * - Ring rest frequency, lowest of four, code 8
      - ≥ 0.7 MHz
-     - 1.002 MHz
-     - 0.876 MHz
-     - 0.998 MHz
+     - 1.139 MHz
+     - 0.992 MHz
+     - 1.134 MHz
      - extracted pair
    * - Ring gain over its tt value, worst ring
      - 0.75 to 1.25
      - 1
-     - 0.903
+     - 0.905
      - 0.972
      - extracted pair
    * - Rings oscillating, 30 samples at 27 C
      - 4
-     -
+     - 
      - 4 in every sample
-     -
+     - 
      - extracted pair
    * - Rest mismatch of a pair, worst of 30 samples at 27 C
      - ≤ 3%
-     -
-     - 1.70%
-     -
+     - 
+     - 1.90%
+     - 
      - extracted pair
    * - Centre frequency, ring-down, octave setting 1
      - 3.76 to 4.24 kHz
      - 3.950 kHz
-     - 3.903 kHz
-     - 3.930 kHz
+     - 3.947 kHz
+     - 4.034 kHz
      - extracted pair
    * - Q, ring-down, octave setting 1
      - 2 to 4
-     - 2.99
-     - 3.15
-     - 3.08
+     - 3.00
+     - 3.05
+     - 2.94
      - extracted pair
    * - Model centre against the ring-down's
      - ≤ 4%
-     - 2.04%
-     - 0.58%
-     - 0.74%
+     - 1.17%
+     - 2.32%
+     - 1.32%
      - model and extracted pair
    * - Selectivity, 4 kHz over 40 kHz tone, octave setting 1
      - ≥ 20 dB
-     - 30.6 dB
-     -
-     -
+     - 30.4 dB
+     - 
+     - 
      - extracted pair
-   * - Analog power, 1.8 V, code 15
+   * - Analog power on vdda, 1.8 V, code 15
      - ≤ 8 uW
-     - 6.28 uW
-     -
-     -
+     - 7.44 uW
+     - 
+     - 
      - extracted pair
    * - Bias start-up settling, code 8
      - ≤ 500 us
-     - 43.6 us
-     - 47.5 us
-     - 42.4 us
+     - 39.4 us
+     - 43.1 us
+     - 38.4 us
      - bias schematic
    * - Selectivity, framed energy, octave setting 1
      - ≥ 20 dB
      - 25.3 dB
-     - 25.7 dB
+     - 25.4 dB
      - 25.3 dB
      - model
    * - Selectivity, framed energy, octave setting 8
      - ≥ 20 dB
-     - 25.3 dB
-     - 25.5 dB
-     - 25.3 dB
+     - 25.0 dB
+     - 25.4 dB
+     - 25.4 dB
      - model
    * - Spur margin within 20 kHz, octave setting 8 (stretch)
      - ≥ 40 dB
-     - 42.2 dB
      - 41.7 dB
-     - 41.8 dB
+     - 43.1 dB
+     - 42.0 dB
      - model
    * - Logic bench failures in its checks
      - 0 in ≥ 1,000
      - 0 in 2,252,750
-     -
-     -
+     - 
+     - 
      - RTL
    * - Unknown output bits after reset
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - RTL and gate netlist
    * - Setup and hold slack at ss_n40C_1v40, 5% derate
      - ≥ 0
      - 23.30 ns and 0.641 ns
-     -
-     -
+     - 
+     - 
      - routed logic
    * - Setup and hold slack at ff_n40C_1v95, 5% derate
      - ≥ 0
      - 46.23 ns and 0.189 ns
-     -
-     -
+     - 
+     - 
      - routed logic
    * - Routing violations
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - routed logic
+   * - Trim code picked (ours)
+     - 1 to 14
+     - 3
+     - 9
+     - 3
+     - model
+   * - Restored clock's slowest edge at rest over the buffer's limit (ours)
+     - ≤ 0.7
+     - 0.105
+     - 0.028
+     - 0.071
+     - extracted pair
+   * - The same at the low overload extreme (ours)
+     - ≤ 0.7
+     - 0.122
+     - 0.037
+     - 0.090
+     - extracted pair
+   * - Starving cascode Vds at the high overload extreme (ours)
+     - ≥ 0.1 V
+     - 0.46 V
+     - 0.17 V
+     - 0.74 V
+     - extracted pair
 
-The ring-down runs at ngspice's default tolerance. One slow ring-down at reltol 1e-4 read 1.6%
-higher than at the default, so the transistor centres above read about that much low at slow.
-The spur margin is a stretch row and gates nothing.
+The ring-down runs at reltol 1e-4 at slow and at ngspice's default 1e-3 at tt and fast. At 1e-3
+the transistor centre reads about 1.6% low at slow and about 0.5% low at tt and fast, against
+runs at 1e-4 of the same circuits. The analog power is the vdda supply alone; the logic's pin
+cells draw another 0.56 uW from vddd. The spur margin is a stretch row and gates nothing.
 
 Trim
 ~~~~
 
 The model picks each corner's trim code from its own ring-down on tables measured at that corner,
 simulates the blocks again at the picked code and picks once more. The ring-down and tone runs on
-transistors use the same pick.
+transistors use the same pick. The bias resistor is sized so that the pick keeps a spare code at
+each end at every corner and at the five crossings of ``make crossings`` (codes 2 to 12).
 
 .. list-table::
    :header-rows: 1
@@ -209,32 +236,28 @@ transistors use the same pick.
      - slow
      - fast
    * - First pick, from code 8
-     - 7
-     - 12
-     - 6
+     - 4
+     - 9
+     - 4
    * - Trim code used
-     - 7
-     - 14
-     - 6
+     - 3
+     - 9
+     - 3
    * - Loop DAC unit at that code
-     - 4.41 nA
-     - 5.31 nA
-     - 4.35 nA
+     - 4.39 nA
+     - 5.28 nA
+     - 4.48 nA
    * - Model centre and Q
-     - 4.031 kHz, 2.95
-     - 3.926 kHz, 2.85
-     - 3.959 kHz, 2.95
-   * - Loop delay, ring edge to code, both pairs
-     - 26.6 ns
-     - 26.9 ns
-     - 26.4 ns
+     - 3.996 kHz, 2.92
+     - 4.039 kHz, 2.95
+     - 4.088 kHz, 2.94
 
 Frequency response
 ~~~~~~~~~~~~~~~~~~
 
 .. image:: response.png
 
-The model's response at tt and trim code 7, with a full-scale input, at every octave setting. Each
+The model's response at tt and trim code 3, with a full-scale input, at every octave setting. Each
 point is the amplitude of pair A's continuous state fitted over two periods after five time
 constants (``doc/plots.tcl`` on the CI run's folder, which ``make plots`` runs on the last local
 sign-off run). The peak of about 15 counts at every setting
@@ -245,7 +268,7 @@ Ring-down
 
 .. image:: ringdown.png
 
-Pair A's state after a 120 mV input step at tt and trim code 7, on transistors (extracted VCO
+Pair A's state after a 120 mV input step at tt and trim code 3, on transistors (extracted VCO
 pair, other blocks on their schematics) and in the model at the same code, from the same CI run.
 
 Overload
@@ -253,23 +276,28 @@ Overload
 
 The model bench holds 1 V at the input for 20 ms and, in a second run, bursts a tone at ten times
 full scale for 2 ms, each followed by a full-scale tone, at octave setting 8, where the loop is
-slowest. At every corner the states stay at most 23 counts under the held input and 29 under the
-burst, never reach the clamp after either, and the first whole frame after the overload reads
-within 0.12 dB of the settled tone's energy.
+slowest. At every corner the states stay at most 26 counts under the held input and reach the
+clamp under the burst, leave it 650 to 710 us after the burst, and the first whole frame after
+the overload reads within 0.17 dB of the settled tone's energy. The model's ring tables reach the
+currents that such an overload puts on a summing node (0.10 to 1.90 times the rest current), and
+the model stops on any current outside them. On transistors at tt (``make burst``, octave setting
+1, the same burst in the loop's own time) the largest states reached 32.0 and 39.8 counts against
+the model's 31.5 and 39.6.
 
 Layout
 ~~~~~~
 
 .. image:: vco_pair_layout.png
 
-The VCO pair is drawn by ``layout/vco_pair.tcl`` in Magic: 115.2 by 39.6 um (4,592 um²), DRC clean
-and LVS matched in the same CI run (``signoff/vco_pair.toml``). Fed from a kit mirror with the
-current pair B takes, the pair alone rests at 1.000, 0.846 and 1.027 MHz at tt, slow and fast.
+The VCO pair is drawn by ``layout/vco_pair.tcl`` in Magic: 125.2 by 39.6 um (4,959 um²), DRC
+clean and LVS matched in the same CI run (``signoff/vco_pair.toml``).
+Fed from a kit mirror with the current pair B takes, the pair alone rests at 0.999, 0.846 and
+1.027 MHz at tt, slow and fast.
 
 Logic power
 ~~~~~~~~~~~
 
-OpenROAD's power report on the routed channel logic at tt_025C_1v80 gives 10.0 uW, with the
+OpenROAD's power report on the routed channel logic at tt_025C_1v80 gives 11.4 uW, with the
 activity of a co-simulated channel run at tt, 1.8 V, trim code 15 and idle inputs replayed into
 the routed netlist (``flow`` bench). It is an estimate, not a measured supply current, and about
-seven times the plan's 1.5 uW. The routed block holds 1,405 cells in 13,816 um².
+eight times the plan's 1.5 uW. The routed block holds 1,405 cells in 13,816 um².

@@ -674,8 +674,9 @@ Model agreement at slow
    which had hidden the rest of the gap. The solver's tolerance takes 1.6% off the transistors'
    centre: ``make ringdown-tight`` (slow, code 8, tables and channel at 1e-4) read 3.821 kHz
    against the model's 3.934 kHz, 2.97% apart, in 1,715 s of channel CPU. About 3% remains that
-   the static tables do not see, and we have not found its cause. It is largest at slow (1.5% at
-   tt and 2.0% at fast at 1e-3, transistors below the model at every corner). The ``ringdown``
+   the static tables do not see, and we have not found its cause. It is largest at slow (at tt and fast the
+   gap is 1.2 and 1.3% at 1e-3 and 0.8 and 0.7% at 1e-4, transistors below the model at every
+   corner, in the two clean-clone CI runs below). The ``ringdown``
    bench therefore runs slow devices at reltol 1e-4, and every corner over a record of 400 us
    (1.6 periods) instead of 600 us, with the model's own ring-down over the same record. At slow
    it then read 3.947 kHz and Q 3.05 at code 9 against the model's 4.039 kHz, 2.3% apart, in
@@ -856,6 +857,43 @@ Clean-clone CI run with the model, the logic bench and the flow
    and the logic bench 1.8. A work-tree run of the same circuits that shared the machine with two
    other sign-off runs took 42.5 minutes, and its power run and fast start-up run passed their
    time-outs of 5 and 20 minutes, so those are now 10 and 30 minutes.
+
+Clean-clone CI runs after the overload and trim changes
+   A CI run on a machine of our kind whose cores were 2.5 to 4 times slower passed the time-outs
+   of the model, ring-down, tone, power and start-up benches, which had been set at about twice
+   their times here. Every time-out is now at least three times the bench's time in the
+   clean-clone run below, and every ngspice run prints its CPU time (``NAME_cpu_s``), which
+   ``spec/values.csv`` keeps. The tone run was cut from 1.264 to 0.764 ms and the start-up run
+   from 520 to 200 us, and the ring-down's record from 600 to 400 us.
+
+   ``.ci/run`` of commit cd42ed5 in a fresh clone (empty HOME, CI=true, every core for signoff)
+   ran every ring-down at reltol 1e-4 and took 46.6 minutes (2,798 s from ``make logic``),
+   SIGNOFF PASS for both configurations. Its ring-downs took 29, 25 and 32 minutes at tt, slow
+   and fast, of which the channel runs took 1,364, 1,258 and 1,529 s of CPU for 412 us, 3.3, 3.1
+   and 3.7 s a simulated microsecond. That is too long for a machine three times slower, so tt
+   and fast went back to 1e-3. ``.ci/run`` of commit 561bf4f then took about 35 minutes
+   (about 2,100 s from ``make logic``), SIGNOFF PASS for both configurations. Bench times, from the run
+   folders' file times, with the CPU time a simulated microsecond of each bench's longest
+   ngspice run:
+
+   ==========================  ===================  ==============================  =========
+   Bench                       Time in CI           Longest run, CPU a simulated us  Time-out
+   ==========================  ===================  ==============================  =========
+   ``ringdown``                13, 26, 14 min            3.1 s (slow, 1e-4); 0.9 s (tt, fast)                          90 min
+   ``tones``                   17.7 min          0.84 s (tones, 764 us, tt)       60 min
+   ``model``                   5.2 to 8.8 min         0.48 s (table run, 130 us)       30 min
+   ``flow``                    5.5 min           1.2 s (activity run, 150 us)     25 min
+   ``startup``                 2.6 to 6.0 min         (a plain deck, 200 us)           25 min
+   ``power``                   2.9 min          1.16 s (150 us, 1.8 V, code 15)  12 min
+   ``vco``                     1.4 to 1.9 min           0.5 to 0.7 s (rest run, 26 us)   15 min
+   ``vco_gain``                0.5 to 1.0 min          0.6 s (48 us)                    8 min
+   ``mismatch``, a sample      11 to 19 s of CPU    0.5 to 0.8 s (23 us)             8 min
+   ``logic``                   1.9 min          (Icarus only)                    8 min
+   ==========================  ===================  ==============================  =========
+
+   The faults run after the specification's rows, as signoff schedules them, and took
+   several hundred s, the model bench of the crossed damping DAC the longest. The longest chain is the
+   slow ring-down (the model's pick, then 412 us of the channel at 1e-4).
 
 Counter logic alone
    The flip-flop gate netlist alone, driven by four clocks near 1 MHz, cost 2.6 to 3.3 s of CPU a

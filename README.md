@@ -157,56 +157,68 @@ The VCO pair is drawn (`layout/vco_pair.tcl`, picture in `doc/vco_pair_layout.pn
 transistor bench runs on its extracted netlist. The bias, transconductor, DACs and the logic's pin
 cells are schematics with estimated wire loads, and the counter logic runs event-driven in Icarus.
 The corners are those of the specification: tt (1.6 V, 27 C), slow (ss, 1.4 V, 0 C) and fast (ff,
-1.8 V, 70 C). VCO figures are at trim code 8, filter figures at the code the model picks (7, 14
-and 6). The figures come from the clean-clone CI run of commit 103b63e (`.ci/run`, 30 minutes),
-which ended SIGNOFF PASS for both configurations, and match the work-tree runs of the same
-circuits figure for figure. CI writes the same table to `build/signoff/bandpass/spec/table.md`.
-The datasheet (`doc/datasheet.rst`) holds every row with its netlist, the trim, the frequency
-response and the ring-down. The margin is the distance to the nearer limit at the worst corner.
+1.8 V, 70 C). VCO figures are at trim code 8, filter figures at the code the model picks (3, 9
+and 3). The figures come from the clean-clone CI run of commit 561bf4f (`.ci/run`, about 35 minutes),
+which ended SIGNOFF PASS for both configurations. CI writes the same table to
+`build/signoff/bandpass/spec/table.md`. The datasheet (`doc/datasheet.rst`) holds every row with
+its netlist, the trim, the frequency response and the ring-down. The margin is the distance to
+the nearer limit at the worst corner.
 
 | Row | Limit | tt | slow | fast | Margin |
 |---|---|---|---|---|---|
-| VCO rest frequency, lowest ring, code 8 | ≥ 0.7 MHz | 1.002 MHz | 0.876 MHz | 0.998 MHz | 25% |
-| Rest frequency over tt (plan: 0.83 to 1.33) | | 1 | 0.868 | 0.995 | |
-| VCO gain over its tt value, worst ring | 0.75 to 1.25 | 1 (2.75 kHz/nA) | 0.903 | 0.972 | 0.153 |
+| VCO rest frequency, lowest ring, code 8 | ≥ 0.7 MHz | 1.139 MHz | 0.992 MHz | 1.134 MHz | 42% |
+| Rest frequency over tt (plan: 0.83 to 1.33) | | 1 | 0.864 | 0.995 | |
+| VCO gain over its tt value, worst ring | 0.75 to 1.25 | 1 (2.66 kHz/nA) | 0.905 | 0.972 | 0.155 |
 | Rings oscillating, 30 mismatch samples, 27 C | ≥ 4 | | 4 in every sample | | met |
-| Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 1.70% | | 1.30 points |
-| Centre frequency, ring-down | 3.76 to 4.24 kHz | 3.950 kHz | 3.903 kHz | 3.930 kHz | 3.8% at slow |
-| Q, ring-down | 2 to 4 | 2.99 | 3.15 | 3.08 | 0.85 |
-| Model centre against the ring-down | ≤ 4% | 2.04% | 0.58% | 0.74% | 1.96 points |
-| Selectivity on transistors, 4 kHz over 40 kHz tone | ≥ 20 dB | 30.6 dB | | | 10.6 dB |
-| Analog power, 1.8 V, code 15 | ≤ 8 uW | 6.28 uW | | | 1.72 uW |
-| Bias start-up settling, code 8 | ≤ 500 us | 43.6 us | 47.5 us | 42.4 us | 452 us |
-| Selectivity in the model, framed energy, octave 1 | ≥ 20 dB | 25.3 dB | 25.7 dB | 25.3 dB | 5.3 dB |
-| Selectivity in the model, framed energy, octave 8 | ≥ 20 dB | 25.3 dB | 25.5 dB | 25.3 dB | 5.3 dB |
-| Spur margin in the model, octave 8 (stretch) | ≥ 40 dB | 42.2 dB | 41.7 dB | 41.8 dB | 1.7 dB |
+| Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 1.90% | | 1.10 points |
+| Centre frequency, ring-down | 3.76 to 4.24 kHz | 3.950 kHz | 3.947 kHz | 4.034 kHz | 4.9% at fast |
+| Q, ring-down | 2 to 4 | 3.00 | 3.05 | 2.94 | 0.94 |
+| Model centre against the ring-down | ≤ 4% | 1.17% | 2.32% | 1.32% | 1.68 points |
+| Selectivity on transistors, 4 kHz over 40 kHz tone | ≥ 20 dB | 30.4 dB | | | 10.4 dB |
+| Analog power on vdda, 1.8 V, code 15 | ≤ 8 uW | 7.44 uW | | | 0.56 uW |
+| Bias start-up settling, code 8 | ≤ 500 us | 39.4 us | 43.1 us | 38.4 us | 457 us |
+| Selectivity in the model, framed energy, octave 1 | ≥ 20 dB | 25.3 dB | 25.4 dB | 25.3 dB | 5.3 dB |
+| Selectivity in the model, framed energy, octave 8 | ≥ 20 dB | 25.0 dB | 25.4 dB | 25.4 dB | 5.0 dB |
+| Spur margin in the model, octave 8 (stretch) | ≥ 40 dB | 41.7 dB | 43.1 dB | 42.0 dB | 1.7 dB |
 | Logic bench failures and checks | 0, ≥ 1,000 | 0 of 2,252,750 | | | met |
 | Unknown output bits after reset, RTL and gate netlist | 0 | 0 and 0 | | | met |
 | Flow setup and hold slack, ss_n40C_1v40, 5% derate | ≥ 0 | 23.30 ns, 0.641 ns | | | 0.641 ns |
 | Flow setup and hold slack, ff_n40C_1v95, 5% derate | ≥ 0 | 46.23 ns, 0.189 ns | | | 0.189 ns |
 | Flow routing violations | 0 | 0 | | | met |
 
-The ring-downs run at ngspice's default tolerance, and one slow ring-down at reltol 1e-4 read
-1.6% higher, so the transistor centres read about that much low at slow (design notes). The
-restored clock's slowest edge, 20 to 80%, was 1.42, 3.50 and 0.60 ns at tt, slow and fast in the
-same run against the kit clock buffer's 1.5, 10 and 1.5 ns; at tt the edge is within 0.08 ns of
-that limit, and it read 1.36 ns before the fixture's meters were added, so the measurement itself
-moves by about 5% with the solver's time steps. The pair alone (`signoff/vco_pair.toml`, kind
-analog: DRC, LVS, extraction and one row) rested at 1.000, 0.846 and 1.027 MHz in the same CI run.
+Rows of our own hold what the specification leaves open. They gate CI like the rows above.
 
+| Row | Limit | tt | slow | fast | Margin |
+|---|---|---|---|---|---|
+| Trim code that the model picks (`trim_reserve`) | 1 to 14 | 3 | 9 | 3 | 2 codes |
+| Restored clock's slowest edge over the kit buffer's limit, at rest (`restorer_edge`) | ≤ 0.7 | 0.105 (0.16 ns) | 0.028 (0.28 ns) | 0.071 (0.11 ns) | 0.60 |
+| The same at the low overload extreme (`overload_edge`) | ≤ 0.7 | 0.122 (0.18 ns) | 0.037 (0.37 ns) | 0.090 (0.14 ns) | 0.58 |
+| Starving cascode's Vds at the high overload extreme (`overload_cascode`) | ≥ 0.1 V | 0.46 V | 0.17 V | 0.74 V | 0.07 V |
+
+At the overload extremes (every DAC at −31 or +31 with the input at +1 or −1 V) pair A's rings
+carry 0.12 and 1.88 times their rest current at tt, 0.14 and 1.85 at slow and 0.10 and 1.90 at
+fast, and the lowest ring still runs at 0.16 to 0.19 MHz. The model's ring tables span the same
+range. The ring-down at slow runs at reltol 1e-4, because ngspice's default 1e-3 reads the slow
+centre about 1.6% low, and tt and fast stay at 1e-3 (design notes). The transistors' centre
+still lies below the model's at every corner. The pair alone (`signoff/vco_pair.toml`, kind
+analog: DRC, LVS, extraction and one row) rested at 0.999, 0.846 and 1.027 MHz at tt, slow and fast in the same CI run. Its bench feeds it from a fixed kit mirror, not from the bias, so the bias change does not show there.
+
+The analog power above is the vdda supply alone. The logic's pin cells draw another 0.56 uW
+from vddd in the same run, so the transistor cells of the channel draw 7.99 uW together.
 The channel logic goes through the stock OpenROAD flow on sky130hd (`make flow`, the `flow`
-bench) and is routed with no violations. Its power at tt_025C_1v80 is estimated at 10.0 uW by
+bench) and is routed with no violations. Its power at tt_025C_1v80 is estimated at 11.4 uW by
 OpenROAD's power report, with the activity of a co-simulated channel run at tt, 1.8 V, trim code
 15 and idle inputs, whose core inputs are replayed into the routed netlist in Icarus. That is an
-estimate, not a measured supply current, and it is about seven times the plan's 1.5 uW. It is to
-be read beside the 6.28 uW of analog power, of which 0.49 uW goes into the logic's pin cells on vddd.
+estimate, not a measured supply current, and it is about eight times the plan's 1.5 uW.
 
 Runs too long for CI are `make pair-lock` (pair A's halves across zero current difference at
-reltol 1e-5) and `make crossings` (the corners crossed with supply, temperature and passives);
-their results are in the design notes. `make plots` redraws the datasheet's response and
-ring-down plots from the last sign-off run with gnuplot.
+reltol 1e-5), `make crossings` (the corners crossed with supply, temperature and passives),
+`make burst` (ten times full scale on transistors against the model) and `make ringdown-tight`
+(the slow ring-down with its model tables at reltol 1e-4). Their results are in the design
+notes. `make plots` redraws the datasheet's response and ring-down plots from the last sign-off
+run with gnuplot.
 
-Open items are listed in `signoff/pending`, which CI prints; it holds none at present.
+Open items are listed in `signoff/pending`, which CI prints. It holds none at present.
 
 ## Building and testing
 
