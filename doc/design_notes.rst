@@ -871,8 +871,8 @@ Clean-clone CI runs after the overload and trim changes
    SIGNOFF PASS for both configurations. Its ring-downs took 29, 25 and 32 minutes at tt, slow
    and fast, of which the channel runs took 1,364, 1,258 and 1,529 s of CPU for 412 us, 3.3, 3.1
    and 3.7 s a simulated microsecond. That is too long for a machine three times slower, so tt
-   and fast went back to 1e-3. ``.ci/run`` of commit 561bf4f then took about 35 minutes
-   (about 2,100 s from ``make logic``), SIGNOFF PASS for both configurations. Bench times, from the run
+   and fast went back to 1e-3. ``.ci/run`` of commit 561bf4f then took 41 minutes
+   (2,471 s from ``make logic``), SIGNOFF PASS for both configurations. Bench times, from the run
    folders' file times, with the CPU time a simulated microsecond of each bench's longest
    ngspice run:
 

@@ -158,7 +158,7 @@ transistor bench runs on its extracted netlist. The bias, transconductor, DACs a
 cells are schematics with estimated wire loads, and the counter logic runs event-driven in Icarus.
 The corners are those of the specification: tt (1.6 V, 27 C), slow (ss, 1.4 V, 0 C) and fast (ff,
 1.8 V, 70 C). VCO figures are at trim code 8, filter figures at the code the model picks (3, 9
-and 3). The figures come from the clean-clone CI run of commit 561bf4f (`.ci/run`, about 35 minutes),
+and 3). The figures come from the clean-clone CI run of commit 561bf4f (`.ci/run`, 41 minutes),
 which ended SIGNOFF PASS for both configurations. CI writes the same table to
 `build/signoff/bandpass/spec/table.md`. The datasheet (`doc/datasheet.rst`) holds every row with
 its netlist, the trim, the frequency response and the ring-down. The margin is the distance to
