@@ -11,7 +11,7 @@ set step_at $model::step_at
 set record $model::record
 # At ngspice's default reltol of 1e-3 the solver's own error pulls the halves of a pair together
 # and reads the slow centre 1.6% low, where the model's agreement has the least margin, so slow
-# devices run at 1e-4, which costs about three times the CPU time. At tt and fast the 1e-3 runs
+# devices run at 1e-4, which costs about four times the CPU time a microsecond. At tt and fast the 1e-3 runs
 # agree with the model within 2%, and 1e-4 there would take CI past its time.
 set tolerance [expr {[spice::env SIGNOFF_PROCESS] eq "ss" ? "reltol=1e-4" : ""}]
 
