@@ -17,7 +17,7 @@ include layout/layout.mk
 LOGIC := $(COSIM_FILES) build/logic/counter_core.vvp
 
 .PHONY: all logic benches test check lock model ringdown tones tones-fast burst ringdown-tight long crossings \
-    pair-lock plots clean
+    pair-lock power-split plots clean
 
 all: logic benches
 
@@ -58,6 +58,11 @@ tones-fast:
 # the 10x burst on transistors at tt against the model (long/long.toml), about 15 minutes
 burst: $(LOGIC) layout
 	$(SIGNOFF) sim long/long.toml burst --corner tt --out build/signoff/long-burst
+
+# the idle channel's vdda current by block at tt, 1.8 V, code 15, with each ring and restorer of
+# the schematic pairs apart (long/long.toml), about 3 minutes
+power-split: $(LOGIC)
+	$(SIGNOFF) sim long/long.toml power_split --corner tt_1v8 --out build/signoff/long-power-split
 
 # the slow ring-down with its model tables at reltol 1e-4 (long/tight.toml), over an hour
 ringdown-tight: $(LOGIC) layout

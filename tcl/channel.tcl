@@ -149,3 +149,30 @@ proc channel::check_range {xa xb} {
     }
     return $clamped
 }
+
+# A copy of a subcircuit's text in which every instance whose first node is the given supply
+# takes it through a meter of its own (Vm_<instance>, 0 V), so that a run can split the supply
+# current by block. Returns {text instances}, the instances in their order in the text.
+proc channel::metered {text supply} {
+    set lines [split $text \n]
+    set ends [lsearch -regexp $lines {(?i)^\.ends\M}]
+    if {$ends < 0} {
+        error "no .ends in the subcircuit"
+    }
+    set instances {}
+    set result {}
+    foreach line [lrange $lines 0 [expr {$ends - 1}]] {
+        if {[regexp {^([Xx]\S*)\s+(\S+)(.*)$} $line -> name node rest] && $node eq $supply} {
+            set line "$name ${supply}_$name$rest"
+            lappend instances $name
+        }
+        lappend result $line
+    }
+    if {[llength $instances] == 0} {
+        error "no instance takes $supply first"
+    }
+    foreach name $instances {
+        lappend result "Vm_$name $supply ${supply}_$name 0"
+    }
+    return [list [join [concat $result [lrange $lines $ends end]] \n] $instances]
+}

@@ -362,4 +362,26 @@ test latency-3 {a code that never moves fails} -body {
     channel::latency {0 1e-6 2e-6} {3 3 3} {0.5e-6 1.5e-6} {}
 } -returnCodes error -match glob -result {*never changes*}
 
+# supply meters by block
+set metered_text {.subckt top vdda vssa in out
+Xone vdda vssa in mid first
+Xtwo vssa vdda mid out second
+Mthree out in vdda vdda pfet
+Xfour vdda vssa out
++ mid third
+.ends top}
+
+test metered-1 {each instance on the supply takes it through its own meter, in order} -body {
+    lassign [channel::metered $metered_text vdda] text instances
+    list $instances [lrange [split $text \n] 1 end]
+} -result {{Xone Xfour} {{Xone vdda_Xone vssa in mid first} {Xtwo vssa vdda mid out second} {Mthree out in vdda vdda pfet} {Xfour vdda_Xfour vssa out} {+ mid third} {Vm_Xone vdda vdda_Xone 0} {Vm_Xfour vdda vdda_Xfour 0} {.ends top}}}
+
+test metered-2 {a text without .ends fails} -body {
+    channel::metered [string map {.ends .end} $metered_text] vdda
+} -returnCodes error -match glob -result {*no .ends*}
+
+test metered-3 {a supply that no instance takes first fails} -body {
+    channel::metered $metered_text vddd
+} -returnCodes error -match glob -result {*no instance takes vddd*}
+
 cleanupTests
