@@ -17,7 +17,7 @@ include layout/layout.mk
 LOGIC := $(COSIM_FILES) build/logic/counter_core.vvp
 
 .PHONY: all logic benches test check lock model ringdown tones tones-fast burst ringdown-tight long crossings \
-    pair-lock plots clean
+    pair-lock logic-transistors plots clean
 
 all: logic benches
 
@@ -62,6 +62,11 @@ burst: $(LOGIC) layout
 # the slow ring-down with its model tables at reltol 1e-4 (long/tight.toml), over an hour
 ringdown-tight: $(LOGIC) layout
 	$(SIGNOFF) sim long/tight.toml ringdown_tight --corner slow --out build/signoff/long-tight
+
+# counter_core's gate netlist on the kit's transistors against its power estimate, on 10 us of a
+# co-simulated channel run at 1.8 V (long/gates.toml), about 15 minutes on one core
+logic-transistors: $(LOGIC) layout
+	$(SIGNOFF) sim long/gates.toml core_power --corner tt_1v8 --out build/signoff/long-gates
 
 # runs too long for CI (long/long.toml): the lock run of pair A at tt, slow and fast, about 30
 # minutes on three cores, and the crossings of the corners with each block's shortest bench
