@@ -22,6 +22,11 @@ set transition 0.6
 # each DAC select line, as the flow's constraints load it
 set line_load 15e-15
 set outputs {a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5}
+# The codes are compared every 10 ns, except within 40 ns after an input change, while the
+# transistors may still be settling.
+set sample_step 10.0
+set settle 40.0
+set least_samples 200
 set liberty_name sky130_fd_sc_hd__tt_025C_1v80.lib
 
 proc fail {message} {
@@ -103,9 +108,11 @@ foreach output $outputs {
     lappend lines "Cl_$output $output vssd [expr {$line_load * 1e15}]f"
 }
 set stop [format %.10g [expr {($to + 100.0) * 1e-9}]]
-lappend lines ".options method=gear klu" {*}[spice::control] "save i(vddd)" "tran 20n $stop" \
-    "meas tran iddd avg i(vddd) from=[replay::seconds $from] to=[replay::seconds $to]" \
-    {echo FIG iddd $&iddd} "quit" ".endc"
+set bits [file join $dir gates.bits]
+set codes [lmap output $outputs {string cat v($output)}]
+lappend lines ".options method=gear klu" {*}[spice::control] "save i(vddd) $codes" \
+    "tran 20n $stop" "meas tran iddd avg i(vddd) from=[replay::seconds $from] to=[replay::seconds $to]" \
+    {echo FIG iddd $&iddd} "wrdata $bits $codes" "quit" ".endc"
 set figures [spice::run gates $lines {iddd}]
 set transistor [expr {-[dict get $figures iddd] * $vddd}]
 
@@ -119,7 +126,20 @@ run [list iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s core_activity_tb -o $v
     [file join $spice::root logic core_activity_tb.sv] $netlist \
     [file join $verilog primitives.v] [file join $verilog sky130_fd_sc_hd.v]] \
     [file join $dir iverilog.log]
-run [list vvp -n $vvp +stimulus$stimulus +vcd$vcd +from$from +to$to] [file join $dir replay.log]
+set trace [file join $dir trace.txt]
+run [list vvp -n $vvp +stimulus$stimulus +vcd$vcd +trace$trace +from$from +to$to] \
+    [file join $dir replay.log]
+
+# The transistors must count as the replay does, or their current is not the estimate's case.
+lassign [channel::codes $bits $vddd] code_times code_a code_b
+set samples [replay::samples $events $from $to $sample_step $settle]
+if {[llength $samples] < $least_samples} {
+    fail "[llength $samples] code samples, fewer than $least_samples"
+}
+set mismatches [replay::code_mismatches $code_times $code_a $code_b \
+    [replay::read_trace [spice::slurp $trace]] $samples]
+spice::report code_samples [llength $samples]
+spice::report code_mismatches [llength $mismatches]
 
 # estimate
 # The synthesised netlist has no placement. OpenSTA gives its nets no wire of their own, and
@@ -146,3 +166,7 @@ set estimate [replay::total_power $text]
 spice::report transistor_uw [expr {$transistor * 1e6}]
 spice::report estimate_uw [expr {$estimate * 1e6}]
 spice::report estimate_over_transistor [expr {$estimate / $transistor}]
+if {[llength $mismatches] > 0} {
+    fail "the transistors' codes differ from the replay's at [llength $mismatches] samples, first\
+        [lindex $mismatches 0] (ns, transistor a b, replay a b)"
+}

@@ -3,7 +3,8 @@
 //
 // +stimulus<path> holds one line per change: the time in ns and one binary word of rst_n, oct1,
 // oct0, clk_ap, clk_an, clk_bp and clk_bn. +vcd<path> is the dump, and +from<ns> and +to<ns> its
-// window.
+// window. +trace<path> lists every change of the DAC select lines, as the time in ns and the
+// words a5..a0 and b5..b0.
 `timescale 1ns / 1ps
 module core_activity_tb;
 
@@ -14,6 +15,22 @@ module core_activity_tb;
   logic [7:0] gray_ap, gray_an;
 
   counter_core dut (.*);
+
+  // select line trace
+  reg [8*1024-1:0] trace_path;
+  integer trace = 0;
+
+  initial if ($value$plusargs("trace%s", trace_path)) begin
+    trace = $fopen(trace_path, "w");
+    if (trace == 0) begin
+      $display("core_activity_tb: cannot write %0s", trace_path);
+      $fatal(1);
+    end
+  end
+
+  always @({a5, a4, a3, a2, a1, a0, b5, b4, b3, b2, b1, b0})
+    if (trace != 0)
+      $fwrite(trace, "%0.3f %b %b\n", $realtime, {a5, a4, a3, a2, a1, a0}, {b5, b4, b3, b2, b1, b0});
 
   // window
   reg [8*1024-1:0] vcd_path;
@@ -30,6 +47,8 @@ module core_activity_tb;
     $dumpvars(0, dut);
     #(to_ns - from_ns);
     $dumpflush;
+    if (trace != 0)
+      $fclose(trace);
     $finish;
   end
 

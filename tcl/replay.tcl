@@ -200,3 +200,90 @@ proc replay::check_annotation {text} {
     }
     return $annotated
 }
+
+# Changes of the DAC select lines in the Icarus replay, as a list of {time_ns a b} with the
+# sign-magnitude codes; a word with an unknown bit gives the code x.
+proc replay::read_trace {text} {
+    set result {}
+    set last -1.0
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^\s*(\S+)\s+([01xz]{6})\s+([01xz]{6})\s*$} $line -> time a b] ||
+            ![string is double -strict $time]} {
+            replay::fail "garbled trace line: $line"
+        }
+        if {$time < $last} {
+            replay::fail "trace goes back in time at $time ns"
+        }
+        set last $time
+        lappend result [list $time [replay::code $a] [replay::code $b]]
+    }
+    if {[llength $result] == 0} {
+        replay::fail "the trace holds no changes"
+    }
+    return $result
+}
+
+# Sign-magnitude code of a word written sign first.
+proc replay::code {word} {
+    if {![regexp {^[01]+$} $word]} {
+        return x
+    }
+    scan [string range $word 1 end] %b magnitude
+    expr {[string index $word 0] eq "1" ? -$magnitude : $magnitude}
+}
+
+# Sample times from from_ns to to_ns every step_ns, leaving out those within settle_ns after
+# a change of any input.
+proc replay::samples {events from_ns to_ns step_ns settle_ns} {
+    set changes [lmap event [lrange $events 1 end] {lindex $event 0}]
+    set result {}
+    set index 0
+    set count [expr {int(floor(($to_ns - $from_ns) / $step_ns + 1e-9))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {double($from_ns) + $k * $step_ns}]
+        while {$index < [llength $changes] && [lindex $changes $index] < $t - $settle_ns} {
+            incr index
+        }
+        if {$index < [llength $changes] && [lindex $changes $index] <= $t} {
+            continue
+        }
+        lappend result $t
+    }
+    return $result
+}
+
+# Samples at which the transistors' codes (times in s, as channel::codes gives them) differ
+# from the replay's trace, as a list of {time_ns spice_a spice_b trace_a trace_b}. A sample
+# before either record starts, or one at an unknown code, fails.
+proc replay::code_mismatches {times a b trace samples} {
+    if {[llength $times] == 0 || [llength $times] != [llength $a] || [llength $times] != [llength $b]} {
+        replay::fail "no transistor codes to compare"
+    }
+    set result {}
+    set spice_index 0
+    set trace_index 0
+    set spice_last [expr {[llength $times] - 1}]
+    set trace_last [expr {[llength $trace] - 1}]
+    foreach t $samples {
+        set seconds [expr {$t * 1e-9}]
+        if {[lindex $times 0] > $seconds || [lindex $trace 0 0] > $t} {
+            replay::fail "no code at $t ns"
+        }
+        while {$spice_index < $spice_last && [lindex $times [expr {$spice_index + 1}]] <= $seconds} {
+            incr spice_index
+        }
+        while {$trace_index < $trace_last && [lindex $trace [expr {$trace_index + 1}] 0] <= $t} {
+            incr trace_index
+        }
+        lassign [lindex $trace $trace_index] -> trace_a trace_b
+        if {$trace_a eq "x" || $trace_b eq "x"} {
+            replay::fail "the replay's code is unknown at $t ns"
+        }
+        set spice_a [lindex $a $spice_index]
+        set spice_b [lindex $b $spice_index]
+        if {$spice_a != $trace_a || $spice_b != $trace_b} {
+            lappend result [list $t $spice_a $spice_b $trace_a $trace_b]
+        }
+    }
+    return $result
+}

@@ -162,4 +162,44 @@ test annotation-3 {a report without the counts fails} -body {
     replay::check_annotation [regsub -line {^vcd.*$} [read_case replay_power.rpt] {}]
 } -returnCodes error -match glob -result {*no activity annotation counts*}
 
+# select line trace and code comparison
+test trace-1 {codes are sign and magnitude, sign first} -body {
+    replay::read_trace "2.000 0xxxxx 000000\n2011.984 000011 100101\n2054.209 111111 011111\n"
+} -result {{2.000 x 0} {2011.984 3 -5} {2054.209 -31 31}}
+
+test trace-2 {a word of the wrong width fails} -body {
+    replay::read_trace "2.000 00000 000000\n"
+} -returnCodes error -match glob -result {*garbled trace line: 2.000 00000 000000}
+
+test trace-3 {a trace that goes back in time fails} -body {
+    replay::read_trace "20.000 000000 000000\n10.000 000001 000000\n"
+} -returnCodes error -match glob -result {*back in time at 10.000 ns}
+
+test trace-4 {an empty trace fails} -body {
+    replay::read_trace "\n"
+} -returnCodes error -match glob -result {*no changes*}
+
+test samples-1 {a grid without the times just after a change} -body {
+    replay::samples {{0.0 0010000} {100.0 0011000} {200.0 1010000}} 50 250 25 40
+} -result {50.0 75.0 150.0 175.0 250.0}
+
+test mismatch-1 {equal codes give no mismatch} -body {
+    set trace {{0.0 0 0} {100.0 3 -2} {300.0 4 -2}}
+    replay::code_mismatches {0 1.2e-7 3.1e-7} {0 3 4} {0 -2 -2} $trace {50.0 150.0 250.0 350.0}
+} -result {}
+
+test mismatch-2 {a code off by one at one sample, each pair in turn} -body {
+    set trace {{0.0 0 0} {100.0 3 -2} {300.0 4 -2}}
+    list [replay::code_mismatches {0 1.2e-7 3.1e-7} {0 2 4} {0 -2 -2} $trace {50.0 150.0 250.0 350.0}] \
+        [replay::code_mismatches {0 1.2e-7 3.1e-7} {0 3 4} {0 -2 2} $trace {50.0 150.0 250.0 350.0}]
+} -result {{{150.0 2 -2 3 -2} {250.0 2 -2 3 -2}} {{350.0 4 2 4 -2}}}
+
+test mismatch-3 {a sample before the transistor record fails} -body {
+    replay::code_mismatches {1e-7 2e-7} {0 0} {0 0} {{0.0 0 0}} {50.0}
+} -returnCodes error -match glob -result {*no code at 50.0 ns}
+
+test mismatch-4 {an unknown code in the replay fails} -body {
+    replay::code_mismatches {0 2e-7} {0 0} {0 0} {{0.0 x 0} {100.0 0 0}} {50.0}
+} -returnCodes error -match glob -result {*unknown at 50.0 ns}
+
 cleanupTests
