@@ -64,7 +64,7 @@ ringdown-tight: $(LOGIC) layout
 	$(SIGNOFF) sim long/tight.toml ringdown_tight --corner slow --out build/signoff/long-tight
 
 # counter_core's gate netlist on the kit's transistors against its power estimate, on 10 us of a
-# co-simulated channel run at 1.8 V (long/gates.toml), about 15 minutes on one core
+# co-simulated channel run at 1.8 V (long/gates.toml), about 10 minutes on one core
 logic-transistors: $(LOGIC) layout
 	$(SIGNOFF) sim long/gates.toml core_power --corner tt_1v8 --out build/signoff/long-gates
 

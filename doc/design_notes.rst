@@ -943,6 +943,58 @@ Logic power
    Because the replay uses unit delays, the glitches of the difference paths are only
    approximate, and the figure stays an estimate.
 
+Logic power against transistors
+   ``make logic-transistors`` (``signoff sim long/gates.toml core_power --corner tt_1v8``) checks
+   the estimate's method once against the kit's transistors, on ``counter_core`` alone. Yosys
+   writes the core's gate netlist from ``make logic`` as SPICE on the kit's cell netlists (388
+   cells, 68 of them ``dfrtp_1``). The ``power`` bench's case (trim code 15, inputs idle, the
+   extracted VCO pair and the other blocks on their schematics) runs at 1.8 V and 25 C, the
+   corner of the ``tt_025C_1v80`` Liberty, and the co-simulated core records its inputs. The 10 us from 100 us are replayed into the core in transistors as PWL sources with
+   1 ns ramps through the fixtures' poly resistor, after a lead of 3 us whose first 0.5 us hold
+   rst_n low, so that every flip-flop starts cleared. Each DAC select line carries 15 fF, as in the
+   flow's constraints. The mean current of vddd over the 10 us gives the transistor power. The
+   same stimulus drives the same gate netlist in Icarus, and OpenSTA reads the dump with that
+   Liberty, each ring's clock at its mean period in the window, a 0.6 ns input transition (the
+   ramp from 20 to 80%), the same loads and no wire. The transistors must drive the replay's
+   codes a and b at every sample, taken every 10 ns except within 40 ns of an input change, or
+   the bench fails.
+
+   In the window the rings ran at 711.5 to 726.5 ns, and the transistors matched the replay at
+   all 642 samples. The rows below come from that run. The last three are the same deck changed
+   by hand: held in reset (rst_n low throughout, so only the clocks move), with ngspice's
+   ``cshunt`` of 1 fF on every node, and at reltol 1e-4.
+
+   ==========================================  ===========  ========  =========================
+   Case                                        Transistors  Estimate  Estimate over transistors
+   ==========================================  ===========  ========  =========================
+   Counters running                            6.59 uW      8.08 uW   1.23
+   Held in reset                               2.30 uW      4.56 uW   1.98
+   Counters running, 1 fF on every node        8.10 uW      8.08 uW   1.00
+   Counters running, reltol 1e-4               6.55 uW      8.08 uW   1.23
+   ==========================================  ===========  ========  =========================
+
+   The estimate splits into 4.33 uW in flip-flops, 3.03 uW in gates and 0.72 uW in the four
+   clock root buffers and their nets. With the counters held it reads twice the transistors'
+   draw, and the flip-flops' clock pins make 3.84 uW of its 4.56 uW. The kit's cell netlists
+   carry no junction or wire capacitance, and 1 fF on every node, our usual estimate of it,
+   brings the transistors up to the estimate, so that missing capacitance is the likely cause.
+   The counting itself goes the other way: the running counters add 4.29 uW to the held case in
+   transistors and 3.53 uW in the estimate. The replay's kit models delay a flip-flop by 1 ns and
+   a gate not at all, so a net changes at most once at any instant of the dump. The glitches of
+   the difference and clamp gates therefore never reach the estimate, while the transistors draw
+   them. The two errors nearly cancel, and on the bare cells the estimate reads 23% high. The
+   1 fF run's codes were not compared, because its deck saved only the supply current.
+
+   The check leaves out what the flow's 11.4 uW holds beyond the core: the routed design's clock
+   tree buffers and extracted wire capacitance, the logic's pin cells and the energy readout. It
+   tells how far the estimate's method can be trusted on the same cells, not what the routed
+   channel logic draws.
+
+   ``make logic-transistors`` took 8.4 minutes of wall time, 500 s of CPU and a peak of 2.2 GB
+   (``/usr/bin/time -v``): 119 s for the 111 us channel run that records the inputs and 372 s for
+   the 13.1 us of the gate netlist, about 28 s of CPU a simulated microsecond. The same deck
+   took 535 s of CPU with 1 fF on every node and 958 s at reltol 1e-4.
+
 Size and run time
    The routed block holds 1,405 cells, 230 of them flip-flops and 23 the RTL's kit cells, which
    stay unchanged through synthesis and the flow. They take 13,816 um² of cell area in a core of

@@ -209,14 +209,18 @@ The channel logic goes through the stock OpenROAD flow on sky130hd (`make flow`,
 bench) and is routed with no violations. Its power at tt_025C_1v80 is estimated at 11.4 uW by
 OpenROAD's power report, with the activity of a co-simulated channel run at tt, 1.8 V, trim code
 15 and idle inputs, whose core inputs are replayed into the routed netlist in Icarus. That is an
-estimate, not a measured supply current, and it is about eight times the plan's 1.5 uW.
+estimate, not a measured supply current, and it is about eight times the plan's 1.5 uW. On
+`counter_core` alone, with the same activity and no wire, the same method reads 8.08 uW against
+6.59 uW drawn by the kit's transistors (`make logic-transistors`), 23% high. The design notes
+give the parts of that difference.
 
 Runs too long for CI are `make pair-lock` (pair A's halves across zero current difference at
 reltol 1e-5), `make crossings` (the corners crossed with supply, temperature and passives),
-`make burst` (ten times full scale on transistors against the model) and `make ringdown-tight`
-(the slow ring-down with its model tables at reltol 1e-4). Their results are in the design
-notes. `make plots` redraws the datasheet's response and ring-down plots from the last sign-off
-run with gnuplot.
+`make burst` (ten times full scale on transistors against the model), `make ringdown-tight`
+(the slow ring-down with its model tables at reltol 1e-4) and `make logic-transistors`
+(`counter_core`'s gate netlist on the kit's transistors against its power estimate, from
+`long/gates.toml`). Their results are in the design notes. `make plots` redraws the
+datasheet's response and ring-down plots from the last sign-off run with gnuplot.
 
 Open items are listed in `signoff/pending`, which CI prints. It holds none at present.
 
@@ -241,6 +245,7 @@ means that everything that failed is on the pending list.
 | `make plots` | the datasheet's response and ring-down plots, from the last sign-off run |
 | `make pair-lock`, `make crossings`, `make burst` | the runs too long for CI, from `long/long.toml` |
 | `make ringdown-tight` | the slow ring-down with its model tables at reltol 1e-4, from `long/tight.toml` |
+| `make logic-transistors` | `counter_core` on the kit's transistors against OpenSTA's power estimate for the same activity, from `long/gates.toml` |
 | `.ci/run` | what CI runs: tool check, `make logic`, `make check` |
 
 The benches are in `benches/`. Command benches (`vco.tcl`, `ringdown.tcl`, `tones.tcl`,
