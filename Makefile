@@ -17,7 +17,7 @@ include layout/layout.mk
 LOGIC := $(COSIM_FILES) build/logic/counter_core.vvp
 
 .PHONY: all logic benches test check lock model ringdown tones tones-fast burst ringdown-tight long crossings \
-    pair-lock logic-transistors plots clean
+    pair-lock plots clean
 
 all: logic benches
 
@@ -65,8 +65,9 @@ ringdown-tight: $(LOGIC) layout
 
 # counter_core's gate netlist on the kit's transistors against its power estimate, on 10 us of a
 # co-simulated channel run at 1.8 V (long/gates.toml), about 10 minutes on one core
+.PHONY: logic-transistors
 logic-transistors: $(LOGIC) layout
-	$(SIGNOFF) sim long/gates.toml core_power --corner tt_1v8 --out build/signoff/long-gates
+	$(SIGNOFF) sim long/gates.toml core_power --corner tt_025C_1v80 --out build/signoff/long-gates
 
 # runs too long for CI (long/long.toml): the lock run of pair A at tt, slow and fast, about 30
 # minutes on three cores, and the crossings of the corners with each block's shortest bench

@@ -1,4 +1,4 @@
-# counter_core on the kit's transistors against OpenSTA's estimate, on one window of a co-simulated channel run
+# counter_core on the kit's transistors against OpenSTA's estimate for one window of a channel run
 set here [file dirname [info script]]
 foreach part {measure fixture channel replay} {
     source [file join $here .. tcl $part.tcl]
@@ -160,6 +160,10 @@ write_text $session "[join $script \n]\n"
 set log [file join $dir estimate.log]
 run [list sta -no_init -no_splash -exit $session] $log
 set text [spice::slurp $log]
+set error [lsearch -inline -regexp [split $text \n] {^(Error|Warning)}]
+if {$error ne ""} {
+    fail "$log: $error"
+}
 replay::check_annotation $text
 set estimate [replay::total_power $text]
 

@@ -944,7 +944,7 @@ Logic power
    approximate, and the figure stays an estimate.
 
 Logic power against transistors
-   ``make logic-transistors`` (``signoff sim long/gates.toml core_power --corner tt_1v8``) checks
+   ``make logic-transistors`` (``signoff sim long/gates.toml core_power --corner tt_025C_1v80``) checks
    the estimate's method once against the kit's transistors, on ``counter_core`` alone. Yosys
    writes the core's gate netlist from ``make logic`` as SPICE on the kit's cell netlists (388
    cells, 68 of them ``dfrtp_1``). The ``power`` bench's case (trim code 15, inputs idle, the
