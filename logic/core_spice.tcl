@@ -2,8 +2,12 @@
 yosys -import
 
 set kit_spice $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+# LOGIC_NETLIST and LOGIC_BUILD move the input and the output.
 set netlist build/logic/counter_logic.v
 set out_dir build/logic
+if {[info exists ::env(LOGIC_NETLIST)]} {
+    set netlist $::env(LOGIC_NETLIST)
+}
 if {[info exists ::env(LOGIC_BUILD)]} {
     set out_dir $::env(LOGIC_BUILD)
 }
