@@ -67,7 +67,7 @@ ringdown-tight: $(LOGIC) layout
 # co-simulated channel run at 1.8 V (long/gates.toml), about 10 minutes on one core
 .PHONY: logic-transistors
 logic-transistors: $(LOGIC) layout
-	$(SIGNOFF) sim long/gates.toml core_power --corner tt_025C_1v80 --out build/signoff/long-gates
+	$(SIGNOFF) sim long/gates.toml core_power --corner tt_025c_1v80 --out build/signoff/long-gates
 
 # runs too long for CI (long/long.toml): the lock run of pair A at tt, slow and fast, about 30
 # minutes on three cores, and the crossings of the corners with each block's shortest bench

@@ -70,6 +70,10 @@ run [list yosys -q -l [file join $dir core_spice.log] -c [file join $spice::root
 set logic [file join $spice::root build logic counter_logic.spice]
 set recording [file join $dir counter_logic_recording.spice]
 set record [file join $dir record.txt]
+# ngspice folds the case of d_cosim's arguments, so the record's path must have no capitals.
+if {[string tolower $record] ne $record} {
+    fail "the run folder $dir has capitals, which ngspice would fold in the record's path"
+}
 set text [spice::slurp $logic]
 if {[regsub {sim_args=\["([^"]+)"\]} $text "sim_args=\[\"\\1\" \"+activity$record\"\]" text] != 1} {
     fail "no single d_cosim model in $logic"
@@ -83,6 +87,9 @@ lappend lines {*}[fixture::channel $trim_code {0.6} {0.6} $channel::release]
 lappend lines [spice::options] {*}[spice::control] "save v(clk_ap)" "tran 20n $record_stop" \
     "quit" ".endc"
 spice::run record $lines {}
+if {![file exists $record]} {
+    fail "the co-simulated core wrote no input record"
+}
 
 # window
 set events [replay::window [replay::read_record [spice::slurp $record]] $window_from $window_to \

@@ -944,7 +944,7 @@ Logic power
    approximate, and the figure stays an estimate.
 
 Logic power against transistors
-   ``make logic-transistors`` (``signoff sim long/gates.toml core_power --corner tt_025C_1v80``) checks
+   ``make logic-transistors`` (``signoff sim long/gates.toml core_power --corner tt_025c_1v80``) checks
    the estimate's method once against the kit's transistors, on ``counter_core`` alone. Yosys
    writes the core's gate netlist from ``make logic`` as SPICE on the kit's cell netlists (388
    cells, 68 of them ``dfrtp_1``). The ``power`` bench's case (trim code 15, inputs idle, the
@@ -994,6 +994,14 @@ Logic power against transistors
    (``/usr/bin/time -v``): 119 s for the 111 us channel run that records the inputs and 372 s for
    the 13.1 us of the gate netlist, about 28 s of CPU a simulated microsecond. The same deck
    took 535 s of CPU with 1 fF on every node and 958 s at reltol 1e-4.
+
+Input record lost in a run folder with capitals
+   The first ``make logic-transistors`` on a corner named ``tt_025C_1v80`` stopped after its
+   channel run without an input record. ngspice folds the case of d_cosim's ``sim_args``, so the
+   shim opened ``tt_025c_1v80/record.txt``, found no such folder and recorded nothing. A short
+   deck with the path in an ``Upper_Dir`` wrote its record into ``upper_dir``. The corner is now
+   ``tt_025c_1v80``, and the bench fails before its channel run when the record's path has
+   capitals.
 
 Size and run time
    The routed block holds 1,405 cells, 230 of them flip-flops and 23 the RTL's kit cells, which
