@@ -990,8 +990,8 @@ Logic power against transistors
    tells how far the estimate's method can be trusted on the same cells, not what the routed
    channel logic draws.
 
-   ``make logic-transistors`` took 8.4 minutes of wall time, 500 s of CPU and a peak of 2.2 GB
-   (``/usr/bin/time -v``): 119 s for the 111 us channel run that records the inputs and 372 s for
+   ``make logic-transistors`` took 8.5 minutes of wall time, 508 s of CPU and a peak of 2.2 GB
+   (``/usr/bin/time -v``): 128 s for the 111 us channel run that records the inputs and 371 s for
    the 13.1 us of the gate netlist, about 28 s of CPU a simulated microsecond. The same deck
    took 535 s of CPU with 1 fF on every node and 958 s at reltol 1e-4.
 
