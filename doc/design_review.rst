@@ -236,3 +236,29 @@ channel added F11 and the lesser findings M1 to M5.
      - One slow ring-down with its model tables at reltol 1e-4 is a make target, and the crossing
        ss, 1.4 V, 70 C joins the other four.
      - ``make ringdown-tight``, ``make crossings``; figures in the design notes
+   * - F12
+     - The energy word is sized for whole counts, so it cannot hold a clamped square wave once the
+       readout adds each ring's phase within its cycle.
+     - serious
+     - Not built yet. It belongs to the fine-phase readout, which widens the sums and the word.
+     - nothing yet
+   * - F13
+     - A window node moves 5 to 20 ns before the count does, so a sample in that gap reads the new
+       fraction with the old count, a whole count wrong.
+     - serious
+     - Not built yet. It belongs to the fine-phase readout (a second count half a ring cycle away,
+       chosen by the decoded fraction).
+     - nothing yet
+   * - F14
+     - Entering or leaving the wake-up ADC mode while running leaves the filter in a drifted state,
+       and the frame that spans the change gives a false energy word.
+     - medium
+     - Not built yet. It belongs to the ADC mode (counters cleared through their synchronous
+       release, no ``frame_valid`` for the frame that spans a change).
+     - nothing yet
+   * - F16
+     - The area budget was smaller than the parts that the plan keeps.
+     - medium
+     - Not built yet. Only the VCO pair is drawn, and the area table belongs to the work that draws
+       the bias, the transconductor and the DACs.
+     - nothing yet
