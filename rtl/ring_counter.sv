@@ -1,72 +1,78 @@
-// Prescaled Gray counter of one ring half, clocked by the rising edges of that ring's clock.
+// Ripple counter of one ring half, so that only its first flip-flop runs at the ring's rate.
 //
-// rst_n clears everything at once and is released through two flip-flops in the ring's own
-// domain, as are the octave pins. A free-running 3-bit prescaler gives a count enable on every
-// D-th edge (D = 1, 2, 4, 8 for oct = 0..3), and the 8-bit Gray count advances once per enable,
-// so only one output bit moves per count and the count can be sampled from another domain.
+// Binary stage t[0] toggles on each rising edge of the ring's clock and t[i] on each falling
+// edge of t[i-1]. Gray bit i of the count changes exactly when t[i] rises, so h[i] toggles on
+// that edge and holds the Gray bit, and one bit of h moves per count while t still ripples. The
+// octave setting k (D = 2^k) picks bits k to k+7: count is t[k+7:k] and gray is {t[k+7], h[k+6:k]}.
 module ring_counter (
   input  logic       clock,
   input  logic       rst_n,
   input  logic [1:0] oct,
-  output logic [7:0] gray
+  output logic [7:0] gray,
+  output logic [7:0] count
 );
 
   // reset release
-  logic reset_meta, reset_n;
+  // The two flip-flops take falling edges of the ring's clock through a clock gate, which shuts
+  // once released is set, so they stop when the counter runs. The gate's enable is latched while
+  // the clock is low, as in a kit clock gate, so the gated clock cannot glitch when released or
+  // rst_n changes. Counting starts with the next rising edge.
+  logic reset_meta, released, release_enable, release_clock;
 
-  always_ff @(posedge clock or negedge rst_n)
-    if (!rst_n) {reset_n, reset_meta} <= 2'b00;
-    else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
+  always_latch
+    if (!clock) release_enable <= ~released;
+
+  assign release_clock = clock & release_enable;
+
+  always_ff @(negedge release_clock or negedge rst_n)
+    if (!rst_n) {released, reset_meta} <= 2'b00;
+    else        {released, reset_meta} <= {reset_meta, 1'b1};
+
+  // binary stages
+  logic [10:0] t;
+
+  always_ff @(posedge clock or negedge released)
+    if (!released) t[0] <= 1'b0;
+    else           t[0] <= ~t[0];
+
+  for (genvar i = 1; i < 11; i++) begin : binary_stage
+    always_ff @(negedge t[i - 1] or negedge released)
+      if (!released) t[i] <= 1'b0;
+      else           t[i] <= ~t[i];
+  end
+
+  // Gray stages
+  logic [9:0] h;
+
+  for (genvar i = 0; i < 10; i++) begin : gray_stage
+    always_ff @(posedge t[i] or negedge released)
+      if (!released) h[i] <= 1'b0;
+      else           h[i] <= ~h[i];
+  end
 
   // octave synchroniser
-  // Cleared by rst_n itself rather than the released reset, so the octave is valid by the
-  // first counting edge.
+  // It takes the falling edges of the release clock and then those of t[2], every eighth count,
+  // so the octave is valid by the first counting edge and costs little afterwards. Until release
+  // t[2] rests low, and after it the release clock rests low, so the OR cannot glitch. Cleared by
+  // rst_n itself, like the release flip-flops.
   logic [1:0] oct_meta, oct_sync;
+  logic       octave_clock;
 
-  always_ff @(posedge clock or negedge rst_n)
+  assign octave_clock = release_clock | t[2];
+
+  always_ff @(negedge octave_clock or negedge rst_n)
     if (!rst_n) {oct_sync, oct_meta} <= 4'b0000;
     else        {oct_sync, oct_meta} <= {oct_meta, oct};
 
-  // prescaler
-  logic [2:0] phase;
-  logic [2:0] phase_mask;
-  logic       enable;
+  // octave select
+  assign count = (oct_sync == 2'd0) ? t[7:0]
+               : (oct_sync == 2'd1) ? t[8:1]
+               : (oct_sync == 2'd2) ? t[9:2]
+               :                      t[10:3];
 
-  always_comb
-    case (oct_sync)
-      2'd0:    phase_mask = 3'b000;
-      2'd1:    phase_mask = 3'b001;
-      2'd2:    phase_mask = 3'b011;
-      default: phase_mask = 3'b111;
-    endcase
-
-  assign enable = &(phase | ~phase_mask);
-
-  always_ff @(posedge clock or negedge reset_n)
-    if (!reset_n) phase <= 3'd0;
-    else          phase <= phase + 3'd1;
-
-  // Gray counter
-  // Gray bit i toggles when the binary count below it is all ones and binary bit i is zero,
-  // which is the one Gray bit that binary + 1 changes. The top bit needs only its carry.
-  function automatic logic [7:0] binary_of(logic [7:0] code);
-    binary_of[7] = code[7];
-    for (int i = 6; i >= 0; i--)
-      binary_of[i] = binary_of[i + 1] ^ code[i];
-  endfunction
-
-  function automatic logic [7:0] toggle_of(logic [7:0] binary);
-    logic carry;
-    carry = 1'b1;
-    for (int i = 0; i < 7; i++) begin
-      toggle_of[i] = carry & ~binary[i];
-      carry        = carry & binary[i];
-    end
-    toggle_of[7] = carry;
-  endfunction
-
-  always_ff @(posedge clock or negedge reset_n)
-    if (!reset_n)    gray <= 8'd0;
-    else if (enable) gray <= gray ^ toggle_of(binary_of(gray));
+  assign gray = (oct_sync == 2'd0) ? {t[7],  h[6:0]}
+              : (oct_sync == 2'd1) ? {t[8],  h[7:1]}
+              : (oct_sync == 2'd2) ? {t[9],  h[8:2]}
+              :                      {t[10], h[9:3]};
 
 endmodule

@@ -24,14 +24,16 @@ module counter_logic_tb;
   logic    clocks [4];
   realtime next_edge [4];
   realtime last_edge = -1000.0;
+  realtime last_either = -1000.0;
 
   task automatic ring(int r, int start, int period);
     next_edge[r] = start;
     #(start);
     forever begin
-      next_edge[r] = $realtime + period;
+      next_edge[r] = $realtime + 0.4 * period;
       clocks[r] = 1'b1;
       #(0.4 * period) clocks[r] = 1'b0;
+      next_edge[r] = $realtime + 0.6 * period;
       #(0.6 * period);
     end
   endtask
@@ -51,12 +53,12 @@ module counter_logic_tb;
   assign clk_bp = clocks[2];
   assign clk_bn = clocks[3];
 
-  // Wait for a time at which no ring edge lies within Quiet on either side, so that a pin
+  // Wait for a time at which no edge of a ring lies within Quiet on either side, so that a pin
   // change is seen on the same side of every edge by the RTL and by the slower gate netlist.
   task automatic quiet_point();
     bit busy;
     do begin
-      busy = ($realtime - last_edge) < Quiet;
+      busy = ($realtime - last_either) < Quiet;
       for (int r = 0; r < 4; r++)
         if (next_edge[r] - $realtime < Quiet) busy = 1;
       if (busy) #1;
@@ -64,11 +66,13 @@ module counter_logic_tb;
   endtask
 
   // reference model
-  // Per ring: the reset pipeline, the octave pipeline, the prescaler phase and the 8-bit count,
-  // and an unwrapped total for coverage. Every flip-flop takes the values from before the edge.
+  // Per ring: the reset and octave pipelines, which take the falling edges of the ring's clock
+  // until release and then the octave pipeline those of binary stage 2 (every eighth count), the
+  // edges counted since release, the count that the octave setting shows and an unwrapped total
+  // of that count for coverage. Every flip-flop takes the values from before the edge.
   logic       meta [4], released [4];
   logic [1:0] octave_first [4], octave_second [4];
-  int         phase [4];
+  longint     edges [4];
   int         count [4];
   longint     total [4];
 
@@ -78,27 +82,36 @@ module counter_logic_tb;
       released[r] = 1'b0;
       octave_first[r] = 2'd0;
       octave_second[r] = 2'd0;
-      phase[r] = 0;
+      edges[r] = 0;
       count[r] = 0;
       total[r] = 0;
     end
   endtask
 
-  task automatic reference_edge(int r);
-    int divide;
-    if (rst_n !== 1'b1) return;
-    divide = 1 << octave_second[r];
-    if (released[r]) begin
-      if (phase[r] % divide == divide - 1) begin
-        count[r] = (count[r] + 1) % 256;
-        total[r]++;
-      end
-      phase[r] = (phase[r] + 1) % 8;
-    end
-    released[r] = meta[r];
-    meta[r] = 1'b1;
+  task automatic octave_step(int r);
     octave_second[r] = octave_first[r];
     octave_first[r] = oct;
+  endtask
+
+  task automatic reference_show(int r);
+    total[r] = edges[r] >> octave_second[r];
+    count[r] = total[r] % 256;
+  endtask
+
+  task automatic reference_edge(int r);
+    if (rst_n !== 1'b1 || !released[r]) return;
+    edges[r]++;
+    if (edges[r] % 8 == 0) octave_step(r);
+    reference_show(r);
+  endtask
+
+  task automatic reference_fall(int r);
+    last_either = $realtime;
+    if (rst_n !== 1'b1 || released[r]) return;
+    released[r] = meta[r];
+    meta[r] = 1'b1;
+    octave_step(r);
+    reference_show(r);
   endtask
 
   function automatic int clamp(int plus, int minus);
@@ -158,13 +171,24 @@ module counter_logic_tb;
     gray_now[3] = dut.core.ring_bn.gray;
   end
 
-  // Every count moves one Gray bit; a reset may move several.
+  // Every count moves one Gray bit. A reset or a change of the octave setting may move several.
+  logic [1:0] octave_seen [4];
+  logic [1:0] octave_now [4];
+
+  always_comb begin
+    octave_now[0] = dut.core.ring_ap.oct_sync;
+    octave_now[1] = dut.core.ring_an.oct_sync;
+    octave_now[2] = dut.core.ring_bp.oct_sync;
+    octave_now[3] = dut.core.ring_bn.oct_sync;
+  end
+
   task automatic gray_step(int r, logic [7:0] value);
     if (value === gray_seen[r]) return;
-    if (rst_n === 1'b1)
+    if (rst_n === 1'b1 && octave_now[r] === octave_seen[r])
       check($sformatf("gray step of ring %0d (%b to %b)", r, gray_seen[r], value),
             bits_changed(gray_seen[r], value) == 1, 1);
     gray_seen[r] = value;
+    octave_seen[r] = octave_now[r];
   endtask
 
   always @(dut.core.ring_ap.gray) gray_step(0, dut.core.ring_ap.gray);
@@ -207,6 +231,7 @@ module counter_logic_tb;
     reference_edge(r);
     note_coverage();
     last_edge = $realtime;
+    last_either = $realtime;
   endtask
 
   always @(posedge clk_ap) on_edge(0, "ap");
@@ -214,20 +239,29 @@ module counter_logic_tb;
   always @(posedge clk_bp) on_edge(2, "bp");
   always @(posedge clk_bn) on_edge(3, "bn");
 
+  always @(negedge clk_ap) reference_fall(0);
+  always @(negedge clk_an) reference_fall(1);
+  always @(negedge clk_bp) reference_fall(2);
+  always @(negedge clk_bn) reference_fall(3);
+
   // reset and octave sequence
-  // The octave setting takes effect two edges after each change, and the model follows it, so
-  // a changed setting is checked while the rings keep running.
+  // A new octave setting reaches the counters within two falling edges of binary stage 2, 16
+  // edges of the slowest ring, and the model follows it, so a changed setting is checked while
+  // the rings keep running. The count moves to the new setting's bits at that point.
+  localparam int OctaveSettle = 5000;
+
   task automatic run_octave(int setting, int length_ns, bit reset_first);
     longint start [4];
     int     expected;
     quiet_point();
     oct = setting[1:0];
     if (reset_first) apply_reset();
+    #(OctaveSettle);
     for (int r = 0; r < 4; r++) start[r] = total[r];
     #(length_ns);
 
     // Independent of the model, each ring must count its edges divided by D, give or take
-    // the few edges lost to the change of setting or to the reset release.
+    // the few edges lost to the reset release.
     expected = length_ns / (PeriodAp << setting);
     check_near($sformatf("octave %0d count of ring A+", setting), total[0] - start[0], expected);
     expected = length_ns / (PeriodBn << setting);
@@ -245,6 +279,7 @@ module counter_logic_tb;
     for (int r = 0; r < 4; r++) begin
       check($sformatf("reset gray of ring %0d", r), gray_now[r], 0);
       gray_seen[r] = 8'd0;
+      octave_seen[r] = 2'd0;
     end
 `endif
     #(1000);
@@ -262,7 +297,10 @@ module counter_logic_tb;
       seen_wrap[p] = 1'b0;
     end
 `ifndef GATE_LEVEL
-    for (int r = 0; r < 4; r++) gray_seen[r] = 8'd0;
+    for (int r = 0; r < 4; r++) begin
+      gray_seen[r] = 8'd0;
+      octave_seen[r] = 2'd0;
+    end
 `endif
 
     // start in reset
