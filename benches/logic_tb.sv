@@ -110,18 +110,22 @@ module channel_logic_tb;
   endtask
 
   // ring reference
-  // Per ring: the reset pipeline, the octave pipeline, the prescaler phase and the 8-bit count,
-  // with the count before the last step and the time of that step for the readout's samples.
-  // Every flip-flop takes the values from before the edge.
+  // Per ring: the reset and octave pipelines, which take the falling edges of the ring's clock
+  // until release and then the octave pipeline those of binary stage 2 (every eighth count), the
+  // edges counted since release and the count that the octave setting shows, with the count
+  // before its last change and the time of that change for the readout's samples. A change of
+  // the octave setting moves the count to the new setting's bits. Every flip-flop takes the
+  // values from before the edge.
   localparam realtime Settle = 20.0;
   localparam realtime Quiet = 10.0;
 
   logic       meta [4], released [4];
   logic [1:0] octave_first [4], octave_second [4];
-  int         phase [4];
+  longint     edges [4];
   int         count [4], count_before [4];
   realtime    stepped_at [4];
   realtime    last_edge [4];
+  realtime    last_fall [4];
   realtime    last_edge_any = -1e9;
 
   task automatic reference_clear();
@@ -130,29 +134,42 @@ module channel_logic_tb;
       released[r] = 1'b0;
       octave_first[r] = 2'd0;
       octave_second[r] = 2'd0;
-      phase[r] = 0;
+      edges[r] = 0;
       count[r] = 0;
       count_before[r] = 0;
       stepped_at[r] = -1e9;
     end
   endtask
 
-  task automatic reference_edge(int r);
-    int divide_now;
-    if (rst_n !== 1'b1) return;
-    divide_now = 1 << octave_second[r];
-    if (released[r]) begin
-      if (phase[r] % divide_now == divide_now - 1) begin
-        count_before[r] = count[r];
-        count[r] = (count[r] + 1) % 256;
-        stepped_at[r] = $realtime;
-      end
-      phase[r] = (phase[r] + 1) % 8;
-    end
-    released[r] = meta[r];
-    meta[r] = 1'b1;
+  task automatic octave_step(int r);
     octave_second[r] = octave_first[r];
     octave_first[r] = oct;
+  endtask
+
+  task automatic reference_show(int r);
+    int shown;
+    shown = (edges[r] >> octave_second[r]) % 256;
+    if (shown != count[r]) begin
+      count_before[r] = count[r];
+      count[r] = shown;
+      stepped_at[r] = $realtime;
+    end
+  endtask
+
+  task automatic reference_edge(int r);
+    if (rst_n !== 1'b1 || !released[r]) return;
+    edges[r]++;
+    if (edges[r] % 8 == 0) octave_step(r);
+    reference_show(r);
+  endtask
+
+  task automatic reference_fall(int r);
+    last_fall[r] = $realtime;
+    if (rst_n !== 1'b1 || released[r]) return;
+    released[r] = meta[r];
+    meta[r] = 1'b1;
+    octave_step(r);
+    reference_show(r);
   endtask
 
   function automatic int raw_of(int plus, int minus);
@@ -365,6 +382,11 @@ module channel_logic_tb;
   always @(posedge clk_bp) on_edge(2, "bp");
   always @(posedge clk_bn) on_edge(3, "bn");
 
+  always @(negedge clk_ap) reference_fall(0);
+  always @(negedge clk_an) reference_fall(1);
+  always @(negedge clk_bp) reference_fall(2);
+  always @(negedge clk_bn) reference_fall(3);
+
   // Mid-cycle, where the readout outputs have settled, frame_valid must follow the reference and
   // the energy word may change only with it.
   task automatic check_readout();
@@ -393,7 +415,7 @@ module channel_logic_tb;
   always @(negedge clk) check_readout();
 
   // sequence
-  // Pins change only at a point with no ring edge within Quiet on either side and mid-way
+  // Pins change only at a point with no edge of a ring within Quiet on either side and mid-way
   // between frame clock edges, so that the reference and the logic see the same side of every
   // edge.
   task automatic quiet_point();
@@ -402,7 +424,9 @@ module channel_logic_tb;
     do begin
       busy = 1'b0;
       for (int r = 0; r < 4; r++)
-        if ($realtime - last_edge[r] < Quiet || fraction_of(r) > 0.97) busy = 1'b1;
+        if ($realtime - last_edge[r] < Quiet || $realtime - last_fall[r] < Quiet ||
+            fraction_of(r) > 0.97 || (fraction_of(r) > 0.47 && fraction_of(r) < 0.53))
+          busy = 1'b1;
       if (busy) #1;
     end while (busy);
   endtask
@@ -438,7 +462,10 @@ module channel_logic_tb;
 
   initial begin
     $timeformat(-9, 2, " ns", 0);
-    for (int r = 0; r < 4; r++) last_edge[r] = -1e9;
+    for (int r = 0; r < 4; r++) begin
+      last_edge[r] = -1e9;
+      last_fall[r] = -1e9;
+    end
     for (int p = 0; p < 2; p++) raw_last[p] = 0;
     energy_largest = 0;
     ambiguous_samples = 0;
