@@ -111,9 +111,9 @@ module channel_logic_tb;
 
   // ring reference
   // Per ring: the reset and octave pipelines, which take the falling edges of the ring's clock
-  // until release and then the octave pipeline those of binary stage 2 (every eighth count), the
-  // edges counted since release and the count that the octave setting shows, with the count
-  // before its last change and the time of that change for the readout's samples. A change of
+  // until release and then the octave pipeline the rising edges of binary stage 2 (every eighth
+  // count), the edges counted since release and the count that the octave setting shows, with
+  // the count before its last change and the time of that change for the readout's samples. A change of
   // the octave setting moves the count to the new setting's bits. Every flip-flop takes the
   // values from before the edge.
   localparam realtime Settle = 20.0;
@@ -159,7 +159,7 @@ module channel_logic_tb;
   task automatic reference_edge(int r);
     if (rst_n !== 1'b1 || !released[r]) return;
     edges[r]++;
-    if (edges[r] % 8 == 0) octave_step(r);
+    if (edges[r] % 8 == 4) octave_step(r);
     reference_show(r);
   endtask
 

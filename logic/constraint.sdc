@@ -12,37 +12,54 @@ foreach ring $rings {
 create_clock -name clk -period 30517.578 [get_ports clk]
 
 # ripple stages
-# Each binary stage of a ring counter is a clock of its own at half the rate of the one before.
-# Stage 0 toggles on the ring's rising edge. Every later stage toggles on the falling edge of the
-# stage before, so it rises at that stage's second edge and falls at its fourth (-edges {2 4 6},
-# a divide by 2 from the falling edges). The stages are found by the names of their output nets,
-# which synthesis keeps from the RTL (ring_ap.t[3] and so on).
+# Each binary stage of a ring counter clocks the next stage and, in pair A, its Gray stage, at
+# half the rate of the stage before. Stage 0 toggles on the ring's rising edge. Every later stage
+# toggles on the falling edge of the stage before, so its clock rises at that clock's second edge
+# and falls at its fourth (-edges {2 4 6}, a divide by 2 from the falling edges). The stages are
+# found by the names of their output nets, which synthesis keeps from the RTL (ring_ap.t[3] and
+# so on), and the last one clocks nothing.
+#
+# We define each stage's clock on the clock pins that it drives rather than on its output. The
+# same output feeds the counts to the DAC lines and the readout, and the tree builder clones
+# every inverter that a clock reaches from its source, which fails where such an inverter drives
+# a kept line buffer. The octave synchroniser takes stage 2 through a gate and is timed on the
+# ring's own clock, which runs 8 times faster.
 proc ripple_stage {ring stage} {
     set nets [get_nets -quiet -regexp ".*ring_[string range $ring 4 end]\\.t\\\[$stage\\\]"]
-    set pins [get_pins -quiet -of_objects $nets -filter "direction == output"]
-    if {[llength $nets] != 1 || [llength $pins] != 1} {
+    set driver [get_pins -quiet -of_objects $nets -filter "direction == output"]
+    if {[llength $nets] != 1 || [llength $driver] != 1} {
         error "constraint.sdc: no single driver of ripple stage $stage of $ring"
     }
-    return $pins
+    set own [get_pins -quiet -of_objects [get_cells -of_objects $driver] \
+        -filter "direction == input && is_register_clock == 1"]
+    set driven [get_pins -quiet -of_objects $nets \
+        -filter "direction == input && is_register_clock == 1"]
+    if {[llength $own] != 1 || [llength $driven] == 0} {
+        error "constraint.sdc: ripple stage $stage of $ring is not a flip-flop that clocks others"
+    }
+    return [list $own $driven]
 }
 
-set ripple_stages 11
+set clocked_stages 10
 foreach ring $rings {
-    set master $ring
-    set source [get_ports $ring]
-    for {set stage 0} {$stage < $ripple_stages} {incr stage} {
-        set name ${ring}_t$stage
-        set output [ripple_stage $ring $stage]
+    for {set stage 0} {$stage < $clocked_stages} {incr stage} {
+        lassign [ripple_stage $ring $stage] own driven
         if {$stage == 0} {
-            create_generated_clock -name $name -source $source -master_clock $master \
-                -divide_by 2 $output
+            create_generated_clock -name ${ring}_t0 -source [get_ports $ring] -master_clock $ring \
+                -divide_by 2 $driven
         } else {
-            create_generated_clock -name $name -source $source -master_clock $master \
-                -edges {2 4 6} $output
+            create_generated_clock -name ${ring}_t$stage -source $own \
+                -master_clock ${ring}_t[expr {$stage - 1}] -edges {2 4 6} $driven
         }
-        set master $name
-        set source $output
     }
+}
+
+# octave gate
+# Stage 2 moves only once the release clock rests high, so the clock gating check that STA infers
+# where stage 2 meets the ring's clock at the octave synchroniser's gate does not apply. Stage 2
+# is launched on stage 1's clock, and no other path runs from that clock to the ring's own.
+foreach ring $rings {
+    set_false_path -from [get_clocks ${ring}_t1] -to [get_clocks $ring]
 }
 
 # Each ring counts in its own domain, and no register path joins two rings.

@@ -19,21 +19,20 @@ namespace eval flow {
     variable threads 3
     variable kit sky130A/libs.ref/sky130_fd_sc_hd
     variable rings {clk_ap clk_an clk_bp clk_bn}
+    variable sdc [file join $root logic constraint.sdc]
+    variable openroad openroad
 
-    # Liberty and the restorer's measured output transition (ns) at each corner
+    # Liberty and the restorer's measured output transition (ns) at each corner. The SDC holds the
+    # slow value, which the flow repairs with.
     variable corners {
         slow {sky130_fd_sc_hd__ss_n40C_1v40.lib 3.65}
         fast {sky130_fd_sc_hd__ff_n40C_1v95.lib 0.60}
         typical {sky130_fd_sc_hd__tt_025C_1v80.lib 1.36}
     }
 
-    # activity run: the power bench's case (1.8 V, trim code 15, inputs idle) and its window
-    variable supply 1.8
-    variable trim_code 15
-    variable stop 150e-6
-    variable window_start 100e-6
-    variable least_edges 20
 }
+
+source [file join $flow::root logic activity.tcl]
 
 proc flow::fail {message} {
     return -code error "flow.tcl: $message"
@@ -72,79 +71,20 @@ proc flow::run {command log} {
     }
 }
 
-# constraints
-proc flow::sdc {} {
-    variable rings
-    return [string map [list @RINGS@ $rings @SLOW@ [flow::ring_transition slow]] {
-# clocks
-# The rings rest near 1.0 MHz at trim code 8 and reach about 2.1 MHz (476 ns) at trim code 15
-# with a full DAC code at the fast corner. We constrain them at 200 ns (5 MHz), 2.4 times that
-# rate, so a ring that runs past its f(I) table still has margin.
-set ring_period 200.0
-set rings {@RINGS@}
-foreach ring $rings {
-    create_clock -name $ring -period $ring_period [get_ports $ring]
-}
-create_clock -name clk -period 30517.578 [get_ports clk]
-
-# Each ring counts in its own domain, and no register path joins two rings.
-set_clock_groups -asynchronous -group clk_ap -group clk_an -group clk_bp -group clk_bn
-
-# The restorer's measured output transition at slow (extracted VCO pair, vco bench). OpenSTA
-# keeps one input transition for every corner of a session, so the flow repairs with the slow
-# value at both corners; the fast corner is read afterwards in a session of its own with 0.60 ns.
-set_input_transition @SLOW@ [get_ports $rings]
-
-# Gray count crossing
-# Pair A's Gray counts reach the readout's synchronisers in the clk domain. The crossing is
-# asynchronous, but its skew must stay below one ring period, so that the readout never samples
-# two moving bits, and we bound it by that rather than cut it.
-set_max_delay $ring_period -ignore_clock_latency -from [get_clocks {clk_ap clk_an}] -to [get_clocks clk]
-set_false_path -hold -from [get_clocks {clk_ap clk_an}] -to [get_clocks clk]
-
-# DAC select lines
-# The difference and clamp from two rings' Gray counts to a and b is combinational and
-# asynchronous to both rings. We bound it at 50 ns from either ring's edge, about a tenth of the
-# fastest ring's period, so the code settles long before the next edge and adds about 1e-3 rad
-# of loop delay at 4 kHz. Each line carries the gates of the DACs it drives (about 5 fF each) and
-# its wire.
-set_max_delay 50.0 -from [get_clocks {clk_ap clk_an}] -to [get_ports {a[*]}]
-set_max_delay 50.0 -from [get_clocks {clk_bp clk_bn}] -to [get_ports {b[*]}]
-set_load 0.015 [get_ports {a[*] b[*]}]
-
-# energy readout
-# The bank reads energy and frame_valid on clk; we give the word half a period to get there.
-set_output_delay 15258.789 -clock clk -max [get_ports {energy[*] frame_valid}]
-set_output_delay 0.0 -clock clk -min [get_ports {energy[*] frame_valid}]
-set_load 0.005 [get_ports {energy[*] frame_valid}]
-
-# static pins
-# rst_n and oct enter every domain through two flip-flops, so their only bound is to reach every
-# domain within one ring period. Their driver, like clk's, is taken to be a kit buf_2.
-set static_pins [get_ports {rst_n oct[*]}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n oct[*] clk}]
-set_max_delay $ring_period -ignore_clock_latency -from $static_pins
-set_false_path -hold -from $static_pins
-
-# derates
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
-}]
-}
-
 # ORFS design configuration
-# Each ring's clock tree holds 17 sinks at about 1.2 MHz. The stock tree builder picks clkbuf_16
-# and sizes it down to clkbuf_4, which costs a fifth more logic power than a tree of clkbuf_2.
+# The stock tree builder picks clkbuf_16 and sizes it down to clkbuf_4, which cost a fifth more
+# logic power than a tree of clkbuf_2 when every ring clocked 17 flip-flops.
 proc flow::config {dir} {
     variable root
     variable top
     variable sources
     variable threads
+    variable sdc
     set lines [list \
         "export DESIGN_NAME = $top" \
         "export PLATFORM = sky130hd" \
         "export VERILOG_FILES = [join [lmap source $sources {file join $root $source}]]" \
-        "export SDC_FILE = [file join $dir constraint.sdc]" \
+        "export SDC_FILE = $sdc" \
         "export CORE_UTILIZATION = 35" \
         "export PLACE_DENSITY = 0.55" \
         "export ABC_AREA = 1" \
@@ -249,126 +189,12 @@ proc flow::route_violations {text} {
     return [lindex $found end]
 }
 
-# Pins that took their activity from the dump, which must be every pin but those of antenna
-# diodes: the netlist that the flow writes for simulation leaves the diodes out.
-proc flow::check_annotation {text} {
-    if {![regexp -line {^vcd\s+(\d+)\s*$} $text -> annotated] ||
-        ![regexp -line {^unannotated\s+(\d+)\s*$} $text -> left]} {
-        flow::fail "no activity annotation counts in the power report"
-    }
-    set pins {}
-    if {[regexp {Unannotated pins:\n((?:[ \t]+\S+\n?)*)} $text -> listed]} {
-        set pins [regexp -all -inline {\S+} $listed]
-    }
-    if {[llength $pins] != $left} {
-        flow::fail "the power report lists [llength $pins] of its $left pins without activity"
-    }
-    set missing [lsearch -all -inline -not -glob $pins */DIODE]
-    if {$annotated == 0 || [llength $missing] > 0} {
-        flow::fail "[llength $missing] pins have no activity from the dump, $annotated have"
-    }
-}
-
-# Total power (W) from the Total row of report_power.
-proc flow::total_power {text} {
-    set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
-    set found [regexp -all -inline -line "^Total\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+100\\.0%\\s*$" $text]
-    if {[llength $found] != 5} {
-        flow::fail "no single Total row in the power report"
-    }
-    return [lindex $found 4]
-}
-
-# Stimulus lines for activity_tb from the input record of the co-simulated core: the time in ns
-# and the word rst_n oct1 oct0 clk_ap clk_an clk_bp clk_bn. Each ring must rise at least least
-# times from start_ns on. Returns the stimulus text, the last change's time and each ring's mean
-# period (ns) from start_ns on.
-proc flow::stimulus {record start_ns least} {
-    variable rings
-    set order [list rst_n oct1 oct0 {*}$rings]
-    set lines [split [string trim $record] \n]
-    if {![regexp {^inputs\s+(.+)$} [lindex $lines 0] -> names]} {
-        flow::fail "the input record has no header"
-    }
-    set names [regexp -all -inline {\S+} $names]
-    if {[lsort $names] ne [lsort $order]} {
-        flow::fail "the input record holds {$names}, not {$order}"
-    }
-    set positions [lmap name $order {lsearch -exact $names $name}]
-    set edges [dict create]
-    foreach ring $rings {
-        dict set edges $ring {}
-    }
-    set previous [dict create]
-    set last -1.0
-    set text {}
-    foreach line [lrange $lines 1 end] {
-        if {![regexp {^\s*(\S+)\s+([01xz]+)\s*$} $line -> time word] ||
-            ![string is double -strict $time] || [string length $word] != [llength $names]} {
-            flow::fail "garbled input record line: $line"
-        }
-        if {$time < $last} {
-            flow::fail "input record goes back in time at $time ns"
-        }
-        set last $time
-        set pins [join [lmap position $positions {string index $word $position}] {}]
-        foreach ring $rings index {3 4 5 6} {
-            if {$time >= $start_ns && [dict exists $previous $ring] &&
-                [dict get $previous $ring] eq "0" && [string index $pins $index] eq "1"} {
-                dict lappend edges $ring $time
-            }
-            dict set previous $ring [string index $pins $index]
-        }
-        append text "$time $pins\n"
-    }
-    set periods [dict create]
-    dict for {ring times} $edges {
-        set count [llength $times]
-        if {$count < $least || $count < 2} {
-            flow::fail "$ring rose $count times from $start_ns ns on, fewer than $least"
-        }
-        dict set periods $ring [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
-    }
-    return [list $text $last $periods]
-}
-
-# The power bench's channel with the co-simulated core recording its inputs.
-proc flow::activity_run {dir record} {
-    variable root
-    variable supply
-    variable trim_code
-    variable stop
-    foreach part {measure fixture channel} {
-        uplevel #0 [list source [file join $root tcl $part.tcl]]
-    }
-    set logic [file join $root build logic counter_logic.spice]
-    set recording [file join $dir counter_logic_recording.spice]
-    set text [flow::read_text $logic]
-    if {[regsub {sim_args=\["([^"]+)"\]} $text "sim_args=\[\"\\1\" \"+activity$record\"\]" text] != 1} {
-        flow::fail "no single d_cosim model in $logic"
-    }
-    flow::write_text $recording $text
-
-    # The bench's corner is tt at 1.6 V; the later parameters take the supplies to 1.8 V.
-    set lines [lmap line [spice::preamble] {
-        expr {$line eq ".include $logic" ? ".include $recording" : $line}
-    }]
-    lappend lines ".param vdd=$supply" ".param vddd=$supply"
-    lappend lines ".include [file join $root cells channel.spice]"
-    lappend lines {*}[fixture::channel $trim_code {0.6} {0.6} $channel::release]
-    lappend lines [spice::options] {*}[spice::control] "save v(clk_ap)" "tran 20n $stop" \
-        "quit" ".endc"
-    spice::run activity $lines {}
-}
-
 proc flow::main {} {
     variable root
     variable flow_home
     variable top
-    variable stop
-    variable window_start
-    variable least_edges
-    variable kit
+    variable sdc
+    variable openroad
     foreach name {PDK_ROOT SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             flow::fail "$name is not set: run the flow bench through signoff (make flow)"
@@ -389,9 +215,7 @@ proc flow::main {} {
     }
 
     # configuration
-    set sdc [file join $dir constraint.sdc]
     set kept [file join $dir kept.txt]
-    flow::write_text $sdc [flow::sdc]
     flow::write_text [file join $dir config.mk] [flow::config $dir]
     flow::write_text [file join $dir keep.tcl] [flow::keep_hook $kept]
 
@@ -418,39 +242,8 @@ proc flow::main {} {
     }
     puts "route_violations = [flow::route_violations [flow::read_text [file join $logs 5_2_route.log]]]"
 
-    # activity from a co-simulated channel run, replayed into the routed netlist
-    set record [file join $dir activity.txt]
-    flow::activity_run $dir $record
-    set start_ns [expr {$window_start * 1e9}]
-    lassign [flow::stimulus [flow::read_text $record] $start_ns $least_edges] stimulus last_ns periods
-    flow::write_text [file join $dir stimulus.txt] $stimulus
-    set verilog [file join $::env(PDK_ROOT) $kit verilog]
-    set vvp [file join $dir activity.vvp]
-    flow::run [list iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s activity_tb -o $vvp \
-        [file join $root logic activity_tb.sv] [file join $results 6_final.v] \
-        [file join $verilog primitives.v] [file join $verilog sky130_fd_sc_hd.v]] \
-        [file join $dir iverilog.log]
-    set vcd [file join $dir activity.vcd]
-    flow::run [list vvp -n $vvp +stimulus[file join $dir stimulus.txt] +vcd$vcd \
-        +from$start_ns +to$last_ns] [file join $dir replay.log]
-
-    # power at typical
-    # OpenSTA gives clock pins the rate of their SDC clock, not the dump's, so the session sets
-    # each ring's clock to the mean period of the run.
-    set clocks [lmap {ring period} $periods {
-        format "create_clock -name %s -period %.3f \[get_ports %s\]" $ring $period $ring
-    }]
-    set script [file join $dir typical.tcl]
-    flow::write_text $script [flow::session $results $sdc typical $kept [list \
-        {*}$clocks "set_propagated_clock \[all_clocks\]" \
-        "read_vcd -scope activity_tb/dut $vcd" "report_activity_annotation -report_unannotated" \
-        "report_power -digits 6"]]
-    set log [file join $dir typical.log]
-    flow::run [list $openroad -exit -no_init -threads 1 $script] $log
-    set text [flow::read_text $log]
-    flow::check_kept $text $expected
-    flow::check_annotation $text
-    puts "logic_power_uw = [format %.4g [expr {[flow::total_power $text] * 1e6}]]"
+    # logic and channel power
+    activity::estimate $dir $results $sdc $kept $expected
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

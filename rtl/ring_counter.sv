@@ -13,16 +13,17 @@ module ring_counter (
 );
 
   // reset release
-  // The two flip-flops take falling edges of the ring's clock through a clock gate, which shuts
-  // once released is set, so they stop when the counter runs. The gate's enable is latched while
-  // the clock is low, as in a kit clock gate, so the gated clock cannot glitch when released or
-  // rst_n changes. Counting starts with the next rising edge.
-  logic reset_meta, released, release_enable, release_clock;
+  // The two flip-flops take falling edges of the ring's clock through an OR gate, which holds
+  // their clock high once released is set, so they stop when the counter runs. released changes
+  // just after a falling edge, and a latch that is open only while the clock is high passes it to
+  // the gate at the next rising edge, so the gate's output never glitches, even when rst_n falls.
+  // Counting starts with that rising edge.
+  logic reset_meta, released, release_hold, release_clock;
 
   always_latch
-    if (!clock) release_enable <= ~released;
+    if (clock) release_hold <= released;
 
-  assign release_clock = clock & release_enable;
+  assign release_clock = clock | release_hold;
 
   always_ff @(negedge release_clock or negedge rst_n)
     if (!rst_n) {released, reset_meta} <= 2'b00;
@@ -51,14 +52,15 @@ module ring_counter (
   end
 
   // octave synchroniser
-  // It takes the falling edges of the release clock and then those of t[2], every eighth count,
-  // so the octave is valid by the first counting edge and costs little afterwards. Until release
-  // t[2] rests low, and after it the release clock rests low, so the OR cannot glitch. Cleared by
-  // rst_n itself, like the release flip-flops.
+  // It takes the falling edges of the release clock and then the rising edges of t[2], every
+  // eighth count, so the octave is valid by the first counting edge and costs little afterwards.
+  // t[2] rests low until release, and the release clock rests high from the first counting edge
+  // on, well before t[2] first rises, so the gate cannot glitch. Cleared by rst_n itself, like
+  // the release flip-flops.
   logic [1:0] oct_meta, oct_sync;
   logic       octave_clock;
 
-  assign octave_clock = release_clock | t[2];
+  assign octave_clock = release_clock & ~t[2];
 
   always_ff @(negedge octave_clock or negedge rst_n)
     if (!rst_n) {oct_sync, oct_meta} <= 4'b0000;

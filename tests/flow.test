@@ -57,71 +57,17 @@ test route-3 {a count that is not a number fails} -body {
     flow::route_violations [read_case flow_route_garbled.txt]
 } -returnCodes error -match glob -result {*no violation count*}
 
-# power
-test power-1 {total power from report_power} -body {
-    flow::total_power [read_case flow_power.rpt]
-} -result 3.637988e-05
-
-test power-2 {a report without its Total row fails} -body {
-    flow::total_power [read_case flow_power_garbled.rpt]
-} -returnCodes error -match glob -result {*no single Total row*}
-
-test power-3 {every pin annotated from the dump passes} -body {
-    flow::check_annotation [read_case flow_power.rpt]
-} -result {}
-
-test power-4 {an antenna diode left without activity passes} -body {
-    flow::check_annotation [read_case flow_power_diode.rpt]
-} -result {}
-
-test power-5 {a logic pin left without activity fails} -body {
-    flow::check_annotation [string map {ANTENNA_1/DIODE _2373_/CLK} [read_case flow_power_diode.rpt]]
-} -returnCodes error -match glob -result {*1 pins have no activity from the dump, 4653 have}
-
-test power-6 {a count of pins without activity that the list does not hold fails} -body {
-    flow::check_annotation [string map {{unannotated     1} {unannotated     2}} [read_case flow_power_diode.rpt]]
-} -returnCodes error -match glob -result {*lists 1 of its 2 pins*}
-
-# input record
-test record-1 {the stimulus orders the pins rst_n oct1 oct0, then the rings} -body {
-    lindex [split [lindex [flow::stimulus [read_case flow_record.txt] 5100 3] 0] \n] 1
-} -result {5010.250 1010000}
-
-test record-2 {the last change's time ends the window} -body {
-    lindex [flow::stimulus [read_case flow_record.txt] 5100 3] 1
-} -result 7800.000
-
-test record-3 {the mean period of each ring from the window on} -body {
-    lindex [flow::stimulus [read_case flow_record.txt] 5100 3] 2
-} -result {clk_ap 1000.0 clk_an 1000.0 clk_bp 1000.0 clk_bn 1100.0}
-
-test record-4 {each ring must rise often enough} -body {
-    flow::stimulus [read_case flow_record.txt] 5100 4
-} -returnCodes error -match glob -result {*clk_ap rose 3 times from 5100 ns on, fewer than 4*}
-
-test record-5 {rises before the window do not count} -body {
-    flow::stimulus [read_case flow_record.txt] 5250 3
-} -returnCodes error -match glob -result {*clk_ap rose 2 times*}
-
-test record-6 {a word of the wrong width fails} -body {
-    flow::stimulus [read_case flow_record_garbled.txt] 0 0
-} -returnCodes error -match glob -result {*garbled input record line: 5200.000 110100}
-
-test record-7 {a record without its header fails} -body {
-    flow::stimulus [join [lrange [split [read_case flow_record.txt] \n] 1 end] \n] 0 0
-} -returnCodes error -match glob -result {*no header*}
-
-test record-8 {a record that goes back in time fails} -body {
-    flow::stimulus "inputs rst_n oct0 oct1 clk_ap clk_an clk_bp clk_bn\n10.0 0000000\n9.0 1000000\n" 0 0
-} -returnCodes error -match glob -result {*back in time at 9.0 ns*}
-
 # constraints
-test sdc-1 {the slow transition goes into the SDC, derates both ways} -body {
-    set sdc [flow::sdc]
-    list [regexp -line {^set_input_transition 3.65 } $sdc] \
+test sdc-1 {the SDC holds the slow ring transition and derates both ways} -body {
+    set sdc [flow::read_text $flow::sdc]
+    list [regexp -line "^set_input_transition [flow::ring_transition slow] " $sdc] \
         [regexp -line {^set_timing_derate -early 0.95$} $sdc] \
         [regexp -line {^set_timing_derate -late 1.05$} $sdc]
 } -result {1 1 1}
+
+test config-2 {the flow reads the SDC from the repository} -body {
+    regexp -line "^export SDC_FILE = [file join $flow::root logic constraint.sdc]$" [flow::config /build]
+} -result 1
 
 test config-1 {slow corner on the ss Liberty, fast on the ff, both in the flow} -body {
     set config [flow::config /build]

@@ -67,9 +67,9 @@ module counter_logic_tb;
 
   // reference model
   // Per ring: the reset and octave pipelines, which take the falling edges of the ring's clock
-  // until release and then the octave pipeline those of binary stage 2 (every eighth count), the
-  // edges counted since release, the count that the octave setting shows and an unwrapped total
-  // of that count for coverage. Every flip-flop takes the values from before the edge.
+  // until release and then the octave pipeline the rising edges of binary stage 2 (every eighth
+  // count), the edges counted since release, the count that the octave setting shows and an
+  // unwrapped total of that count for coverage. Every flip-flop takes the values from before the edge.
   logic       meta [4], released [4];
   logic [1:0] octave_first [4], octave_second [4];
   longint     edges [4];
@@ -101,7 +101,7 @@ module counter_logic_tb;
   task automatic reference_edge(int r);
     if (rst_n !== 1'b1 || !released[r]) return;
     edges[r]++;
-    if (edges[r] % 8 == 0) octave_step(r);
+    if (edges[r] % 8 == 4) octave_step(r);
     reference_show(r);
   endtask
 
