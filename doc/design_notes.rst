@@ -511,6 +511,72 @@ Counter style
    a count at every instant. So ω0·τ is 7e-4, the predicted Q moves from 3.018 to 3.024, and the
    ring-down at tt measured 3.07.
 
+Ripple counters
+   Each ring half now counts in a ripple counter, so only its first flip-flop runs at the ring's
+   rate. Binary stage t0 toggles on every rising edge of the ring's clock, and stage ti on every
+   falling edge of t(i−1), up to t10. The 8-bit Gray count that the readout needs comes from a
+   second set of toggle flip-flops. Gray bit i of a count is ti xor t(i+1), and it changes
+   exactly when ti rises, because a count step raises one binary bit and clears the bits below
+   it. So hi, toggled by the rising edge of ti, holds Gray bit i, and only one h bit moves per
+   count however long the carry takes to ripple through t. For example, the step from 7 to 8
+   clears t0, t1 and t2 one after the other and then raises t3, which toggles h3 alone.
+
+   The octave setting k (D = 2^k) picks bits k to k+7 instead of enabling a prescaler: the
+   binary count is t(k+7)..tk and the Gray count is {t(k+7), h(k+6)..hk}. The DAC path takes the
+   binary bits directly, so the state passes through wrong values while a carry ripples. At the
+   slow Liberty corner the whole ripple, difference and clamp take about 26 ns before layout,
+   inside the 50 ns bound on the DAC lines that the constraints apply from the ring's edge, ripple
+   included. Pair B's Gray stages have no reader and synthesis removes them.
+
+   rst_n clears everything at once. Its release reaches the counter through two flip-flops on
+   the ring's falling edges, clocked through an OR gate with a latch that is open while the clock
+   is high. Once released is set, the latch passes it at the next rising edge and the gate holds
+   the clock high, so those flip-flops stop. The latch changes only while the clock is high, when
+   the OR output is high already, so the gate cannot glitch, even when rst_n falls. Counting
+   starts with the rising edge after release, half a ring period earlier than with the old
+   synchroniser on rising edges. The octave pins pass two flip-flops clocked by the same release
+   clock and afterwards by the rising edges of t2, through a gate that t2 can reach only once the
+   release clock rests high. The octave is therefore valid by the first counting edge, and
+   afterwards a new setting takes effect within 16 ring edges. A change of setting moves the
+   count to the new bits at once, so the state jumps to about its old value scaled by the ratio of
+   the divisions, and several Gray bits move together. The pins are static in use. The reference
+   counters of the logic bench and of the counter testbench follow the jump, and the counter
+   testbench leaves out its one-bit Gray step check where the setting changed.
+
+   Per ring the counter holds 11 binary stages, 10 Gray stages (pair A only), two release and four
+   octave flip-flops and one latch. Clock pins at the ring's rate are t0's, the latch's and the
+   two gates' inputs, against 15 flip-flops before.
+
+Release gate in the equivalence proof
+   The first release gate was an AND of the ring's clock with the inverted released flag, as
+   the flag changes only while the clock is low. The equivalence proof left 28 cells unproven,
+   every one of them in the release and octave flip-flops. ``clk2fflogic`` turns a flip-flop's
+   output into a function of its present clock, and with the clock gated by the flip-flop's own
+   output that loop has two consistent solutions, so the gold and gate sides could each take the
+   other one. A latch between the flag and the gate breaks the loop, because its output does not
+   follow the flag during the phase in which the gate passes edges.
+
+Release gate with a latch open while the clock is low
+   With that latch in front of the AND gate, the proof passed, but STA reported 0.00 ns setup
+   slack on every release latch, because the flag arrives while the latch is open and borrows
+   time. That would have made the flow's worst setup slack read zero. The gate is now an OR with
+   a latch open while the clock is high, which the flag reaches half a ring period before the
+   latch opens (95 ns of slack at the slow Liberty corner before layout).
+
+Ripple clocks reaching the DAC path
+   The first constraints defined each ripple stage's generated clock on the stage's output. CTS
+   then stopped at its first step (``repair_clock_inverters``, ODB-0370 on ``line_a5``), because
+   it clones every inverter that a clock reaches from its source, and through the binary counts
+   the clocks reached the difference and clamp logic, where an inverter drives a kept line
+   buffer. Each stage's clock is now defined on the clock pins that the stage drives, so the
+   counts leave the stage as data.
+
+Clock gating check on the octave gate
+   With the ripple clocks in place, STA found a hold violation of −97.9 ns at the gate where t2
+   meets the release clock. It infers a clock gating check there, but t2 moves only once the
+   release clock rests high. The constraints cut the paths from stage 1's clock, which launches
+   t2, to the ring's own clock, and no other path runs between them.
+
 Time reversals from the co-simulator
    When ngspice rejects a step after the logic has run to its end, Icarus cannot step back, and
    its shim prints "Error: time reversal" and waits for ngspice to catch up. In the 0.6 ms
@@ -582,12 +648,10 @@ Logic bench run
    near 1 MHz and 2.25 million checks), and the rest into synthesis and the two reset runs.
 
 Planted prescaler fault
-   The planted fault swaps the prescaler's decode of octave codes 1 and 2, so settings 2 and 4
-   divide by 4 and 2. In ``signoff run signoff/bandpass.toml --only faults -j 3`` its patched run
-   of the logic bench counted 932,462 failures in 2,252,750 checks. That run gave no verdict,
-   because the clean run of the whole specification that it compares against got one core and
-   passed its 60-minute limit. The clean-clone CI run of commit 103b63e caught it, with the two
-   other faults.
+   The planted fault (``prescaler_decode``, named after the prescaler that the counters had
+   before) now swaps the octave select of codes 1 and 2, so settings 2 and 4 take bits 2 to 9 and
+   1 to 8. On a patched copy of the tree, ``signoff sim signoff/bandpass.toml logic`` counted
+   709,960 failures in 2,252,750 checks, where the unpatched logic bench counted none.
 
 Filter on transistors
 ---------------------

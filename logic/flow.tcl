@@ -73,7 +73,9 @@ proc flow::run {command log} {
 
 # ORFS design configuration
 # The stock tree builder picks clkbuf_16 and sizes it down to clkbuf_4, which cost a fifth more
-# logic power than a tree of clkbuf_2 when every ring clocked 17 flip-flops.
+# logic power than a tree of clkbuf_2 when every ring clocked 17 flip-flops. Only the readout's
+# clk gets a tree now. Each ring's root buffer drives its four clock pins directly, and left to
+# itself the builder put three buffers on each ripple stage's few loads.
 proc flow::config {dir} {
     variable root
     variable top
@@ -93,6 +95,7 @@ proc flow::config {dir} {
         "export FAST_LIB_FILES = [flow::library fast]" \
         "export HOLD_SLACK_MARGIN = 0.1" \
         "export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2" \
+        "export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 -clk_nets clk" \
         "export DONT_BUFFER_PORTS = 1" \
         "export POST_SYNTH_TCL = [file join $dir keep.tcl]" \
         "export NUM_CORES = $threads"]

@@ -17,7 +17,7 @@ and current DACs driven by those counts close the loop. The octave setting (1, 2
                                ▼                            │
                           vco_pair B ──clk (±)──► counters ──► xB ─┴──► dac BA
 
- bias with trim[3:0] feeds every analog block; octave[1:0] sets the prescalers ahead of the counters
+ bias with trim[3:0] feeds every analog block; octave[1:0] picks which bits of the counters count
 ```
 
 The loop is
@@ -58,7 +58,7 @@ the channel's subcircuit.
 | `cells/dac.spice` | 6-bit sign-magnitude DAC, unit iref/8, units of clear bits parked on a summing node |
 | `cells/channel.spice` | top level; instantiates the counter logic |
 | `rtl/counter_logic.sv` | the kit cells that face the analog blocks: a clock buffer on each restorer clock, a buffer on each DAC select line and logic pin |
-| `rtl/counter_core.sv`, `rtl/ring_counter.sv`, `rtl/pair_state.sv` | clock tree roots, prescalers, 8-bit Gray counters of flip-flops, difference modulo 256 and clamp |
+| `rtl/counter_core.sv`, `rtl/ring_counter.sv`, `rtl/pair_state.sv` | clock tree roots, ripple counters with a Gray stage on each bit, octave select, difference modulo 256 and clamp |
 | `rtl/channel_logic.sv` | the whole channel logic: `counter_logic` and the energy readout of pair A |
 | `rtl/energy_readout.sv` | Gray count synchronisers on clk, frame sums of x and x², shift-and-add squarer, energy word |
 | `model/channel_model.sv` | real-number model of the channel around the channel logic's RTL |
