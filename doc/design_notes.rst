@@ -577,6 +577,15 @@ Clock gating check on the octave gate
    release clock rests high. The constraints cut the paths from stage 1's clock, which launches
    t2, to the ring's own clock, and no other path runs between them.
 
+Clock trees on the ripple stages
+   In the first flow run with the ripple counters, the stock tree builder built a tree on every
+   ripple stage and gate output that carries a clock, three ``clkbuf_2`` for two to four loads,
+   89 trees in all. The cell area grew from 14,450 to 16,673 um² in that step, and detailed
+   routing started with 1,608 violations and took over 5 minutes an iteration on two cores, so
+   the run was stopped in its fourth iteration. The flow now asks for a tree on clk alone
+   (``CTS_ARGS`` with ``-clk_nets clk``). In the next ``flow`` bench run the area after the tree
+   step was 14,652 um², and routing ended with no violation after five iterations.
+
 Time reversals from the co-simulator
    When ngspice rejects a step after the logic has run to its end, Icarus cannot step back, and
    its shim prints "Error: time reversal" and waits for ngspice to catch up. In the 0.6 ms

@@ -25,23 +25,23 @@ module counter_core (
   sky130_fd_sc_hd__clkbuf_2 root_bn (.A(clk_bn), .X(clock_bn));
 
   // counters
-  // Pair B's Gray counts have no reader, so synthesis removes their stages.
+  // The states take the Gray counts rather than the binary stages, whose carry would run through
+  // the difference and clamp as a train of wrong codes.
   logic [1:0] oct;
   logic [7:0] gray_bp, gray_bn;
-  logic [7:0] count_ap, count_an, count_bp, count_bn;
 
   assign oct = {oct1, oct0};
 
-  ring_counter ring_ap (.clock(clock_ap), .rst_n, .oct, .gray(gray_ap), .count(count_ap));
-  ring_counter ring_an (.clock(clock_an), .rst_n, .oct, .gray(gray_an), .count(count_an));
-  ring_counter ring_bp (.clock(clock_bp), .rst_n, .oct, .gray(gray_bp), .count(count_bp));
-  ring_counter ring_bn (.clock(clock_bn), .rst_n, .oct, .gray(gray_bn), .count(count_bn));
+  ring_counter ring_ap (.clock(clock_ap), .rst_n, .oct, .gray(gray_ap));
+  ring_counter ring_an (.clock(clock_an), .rst_n, .oct, .gray(gray_an));
+  ring_counter ring_bp (.clock(clock_bp), .rst_n, .oct, .gray(gray_bp));
+  ring_counter ring_bn (.clock(clock_bn), .rst_n, .oct, .gray(gray_bn));
 
   // states
   logic [5:0] a, b;
 
-  pair_state pair_a (.count_p(count_ap), .count_n(count_an), .state(a));
-  pair_state pair_b (.count_p(count_bp), .count_n(count_bn), .state(b));
+  pair_state pair_a (.gray_p(gray_ap), .gray_n(gray_an), .state(a));
+  pair_state pair_b (.gray_p(gray_bp), .gray_n(gray_bn), .state(b));
 
   assign {a5, a4, a3, a2, a1, a0} = a;
   assign {b5, b4, b3, b2, b1, b0} = b;

@@ -3,13 +3,12 @@
 // Binary stage t[0] toggles on each rising edge of the ring's clock and t[i] on each falling
 // edge of t[i-1]. Gray bit i of the count changes exactly when t[i] rises, so h[i] toggles on
 // that edge and holds the Gray bit, and one bit of h moves per count while t still ripples. The
-// octave setting k (D = 2^k) picks bits k to k+7: count is t[k+7:k] and gray is {t[k+7], h[k+6:k]}.
+// octave setting k (D = 2^k) picks bits k to k+7, so the Gray count is {t[k+7], h[k+6:k]}.
 module ring_counter (
   input  logic       clock,
   input  logic       rst_n,
   input  logic [1:0] oct,
-  output logic [7:0] gray,
-  output logic [7:0] count
+  output logic [7:0] gray
 );
 
   // reset release
@@ -67,11 +66,6 @@ module ring_counter (
     else        {oct_sync, oct_meta} <= {oct_meta, oct};
 
   // octave select
-  assign count = (oct_sync == 2'd0) ? t[7:0]
-               : (oct_sync == 2'd1) ? t[8:1]
-               : (oct_sync == 2'd2) ? t[9:2]
-               :                      t[10:3];
-
   assign gray = (oct_sync == 2'd0) ? {t[7],  h[6:0]}
               : (oct_sync == 2'd1) ? {t[8],  h[7:1]}
               : (oct_sync == 2'd2) ? {t[9],  h[8:2]}
