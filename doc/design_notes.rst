@@ -514,19 +514,22 @@ Counter style
 Ripple counters
    Each ring half now counts in a ripple counter, so only its first flip-flop runs at the ring's
    rate. Binary stage t0 toggles on every rising edge of the ring's clock, and stage ti on every
-   falling edge of t(i−1), up to t10. The 8-bit Gray count that the readout needs comes from a
-   second set of toggle flip-flops. Gray bit i of a count is ti xor t(i+1), and it changes
-   exactly when ti rises, because a count step raises one binary bit and clears the bits below
-   it. So hi, toggled by the rising edge of ti, holds Gray bit i, and only one h bit moves per
-   count however long the carry takes to ripple through t. For example, the step from 7 to 8
-   clears t0, t1 and t2 one after the other and then raises t3, which toggles h3 alone.
+   falling edge of t(i−1), up to t10. The 8-bit Gray count comes from a second set of toggle
+   flip-flops. Gray bit i of a count is ti xor t(i+1), and it changes exactly when ti rises,
+   because a count step raises one binary bit and clears the bits below it. So hi, toggled by the
+   rising edge of ti, holds Gray bit i, and only one h bit moves per count however long the carry
+   takes to ripple through t. For example, the step from 7 to 8 clears t0, t1 and t2 one after the
+   other and then raises t3, which toggles h3 alone.
 
-   The octave setting k (D = 2^k) picks bits k to k+7 instead of enabling a prescaler: the
-   binary count is t(k+7)..tk and the Gray count is {t(k+7), h(k+6)..hk}. The DAC path takes the
-   binary bits directly, so the state passes through wrong values while a carry ripples. At the
-   slow Liberty corner the whole ripple, difference and clamp take about 26 ns before layout,
-   inside the 50 ns bound on the DAC lines that the constraints apply from the ring's edge, ripple
-   included. Pair B's Gray stages have no reader and synthesis removes them.
+   The octave setting k (D = 2^k) picks bits k to k+7 instead of enabling a prescaler, so the Gray
+   count is {t(k+7), h(k+6)..hk}. Both pairs' states decode their Gray counts, as before. The
+   binary stages could feed the difference directly, but then the state runs through a train of
+   wrong codes while a carry ripples (from 127 to 128 it passes 126, 124, 120 and on to 0). Both
+   versions went through the ``flow`` bench once (routed logic, pin cells in transistors in the
+   activity run). With the binary stages the logic estimate was 7.96 uW and the pin cells drew 0.73
+   uW, with the Gray counts 7.00 and 0.54 uW. The Gray decode is longer, and the worst setup slack
+   at the slow Liberty corner fell from 21.7 to 12.5 ns, on the DAC lines' 50 ns bound from the
+   ring's edge, ripple included.
 
    rst_n clears everything at once. Its release reaches the counter through two flip-flops on
    the ring's falling edges, clocked through an OR gate with a latch that is open while the clock
@@ -543,9 +546,9 @@ Ripple counters
    counters of the logic bench and of the counter testbench follow the jump, and the counter
    testbench leaves out its one-bit Gray step check where the setting changed.
 
-   Per ring the counter holds 11 binary stages, 10 Gray stages (pair A only), two release and four
-   octave flip-flops and one latch. Clock pins at the ring's rate are t0's, the latch's and the
-   two gates' inputs, against 15 flip-flops before.
+   Per ring the counter holds 11 binary stages, 10 Gray stages, two release and four octave
+   flip-flops and one latch. Only t0, the latch and the two gates take the ring's clock, against
+   15 flip-flops before.
 
 Release gate in the equivalence proof
    The first release gate was an AND of the ring's clock with the inverted released flag, as
@@ -660,7 +663,7 @@ Planted prescaler fault
    The planted fault (``prescaler_decode``, named after the prescaler that the counters had
    before) now swaps the octave select of codes 1 and 2, so settings 2 and 4 take bits 2 to 9 and
    1 to 8. On a patched copy of the tree, ``signoff sim signoff/bandpass.toml logic`` counted
-   709,960 failures in 2,252,750 checks, where the unpatched logic bench counted none.
+   709,958 failures in 2,252,750 checks, where the unpatched logic bench counted none.
 
 Filter on transistors
 ---------------------
