@@ -12,17 +12,17 @@ foreach ring $rings {
 create_clock -name clk -period 30517.578 [get_ports clk]
 
 # ripple stages
-# Each binary stage of a ring counter clocks the next stage and, in pair A, its Gray stage, at
-# half the rate of the stage before. Stage 0 toggles on the ring's rising edge. Every later stage
+# Each binary stage of a ring counter clocks the next stage and its own Gray stage, at half the
+# rate of the stage before. Stage 0 toggles on the ring's rising edge. Every later stage
 # toggles on the falling edge of the stage before, so its clock rises at that clock's second edge
 # and falls at its fourth (-edges {2 4 6}, a divide by 2 from the falling edges). The stages are
 # found by the names of their output nets, which synthesis keeps from the RTL (ring_ap.t[3] and
 # so on), and the last one clocks nothing.
 #
 # We define each stage's clock on the clock pins that it drives rather than on its output. The
-# same output feeds the counts to the DAC lines and the readout, and the tree builder clones
-# every inverter that a clock reaches from its source, which fails where such an inverter drives
-# a kept line buffer. The octave synchroniser takes stage 2 through a gate and is timed on the
+# same output feeds the top bit of a count to the DAC path and the readout, and the tree
+# builder clones every inverter that a clock reaches from its source, which fails where such an
+# inverter drives a kept line buffer. The octave synchroniser takes stage 2 through a gate and is timed on the
 # ring's own clock, which runs 8 times faster.
 proc ripple_stage {ring stage} {
     set nets [get_nets -quiet -regexp ".*ring_[string range $ring 4 end]\\.t\\\[$stage\\\]"]

@@ -95,7 +95,8 @@ proc flow::config {dir} {
         "export FAST_LIB_FILES = [flow::library fast]" \
         "export HOLD_SLACK_MARGIN = 0.1" \
         "export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2" \
-        "export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 -clk_nets clk" \
+        "export CTS_ARGS = -sink_clustering_enable -repair_clock_nets\
+            -buf_list sky130_fd_sc_hd__clkbuf_2 -clk_nets clk" \
         "export DONT_BUFFER_PORTS = 1" \
         "export POST_SYNTH_TCL = [file join $dir keep.tcl]" \
         "export NUM_CORES = $threads"]

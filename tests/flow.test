@@ -76,6 +76,12 @@ test config-1 {slow corner on the ss Liberty, fast on the ff, both in the flow} 
         [regexp -line {^export FAST_LIB_FILES = \S+/sky130_fd_sc_hd__ff_n40C_1v95.lib$} $config]
 } -result {1 1 1}
 
+test config-3 {the tree builder is given clk alone, with clkbuf_2} -body {
+    set config [flow::config /build]
+    list [regexp -line {^export CTS_ARGS = .*-clk_nets clk$} $config] \
+        [regexp -line {^export CTS_ARGS = .*-buf_list sky130_fd_sc_hd__clkbuf_2 } $config]
+} -result {1 1}
+
 test session-1 {each corner's session reads its own Liberty and ring transition} -body {
     lmap corner {slow fast typical} {
         set text [flow::session /results /c.sdc $corner /kept.txt {}]
