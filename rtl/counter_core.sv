@@ -25,6 +25,8 @@ module counter_core (
   sky130_fd_sc_hd__clkbuf_2 root_bn (.A(clk_bn), .X(clock_bn));
 
   // counters
+  // The states take the Gray counts rather than the binary stages, whose carry would run through
+  // the difference and clamp as a train of wrong codes.
   logic [1:0] oct;
   logic [7:0] gray_bp, gray_bn;
 
