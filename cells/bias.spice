@@ -8,10 +8,11 @@
 XMrep replica replica vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30 mult=30
 
 * resistor
-* Ten strips of 395 um (4.0 Mohm) carry the replica's voltage, about 205 nA at tt. The length
-* puts the trim code that the model picks between 2 and 12 at every corner and crossing, so a
-* spare code is left at each end of the range (457 um left slow at code 14 and the crossing of
-* fast devices with high passives at 15).
+* Twenty strips of 395 um (8.0 Mohm) carry the replica's voltage, about 100 nA at tt. The length
+* of a strip puts the trim code that the model picks between 2 and 12 at every corner and
+* crossing, so a spare code is left at each end of the range (457 um left slow at code 14 and the
+* crossing of fast devices with high passives at 15). Twice the ten strips that once set the
+* same units halves the core's own current, with half the copy and core units below.
 XR1 vdda rstrip1 vssa sky130_fd_pr__res_high_po_0p35 l=395
 XR2 rstrip1 rstrip2 vssa sky130_fd_pr__res_high_po_0p35 l=395
 XR3 rstrip2 rstrip3 vssa sky130_fd_pr__res_high_po_0p35 l=395
@@ -21,16 +22,27 @@ XR6 rstrip5 rstrip6 vssa sky130_fd_pr__res_high_po_0p35 l=395
 XR7 rstrip6 rstrip7 vssa sky130_fd_pr__res_high_po_0p35 l=395
 XR8 rstrip7 rstrip8 vssa sky130_fd_pr__res_high_po_0p35 l=395
 XR9 rstrip8 rstrip9 vssa sky130_fd_pr__res_high_po_0p35 l=395
-XR10 rstrip9 rbottom vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR10 rstrip9 rstrip10 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR11 rstrip10 rstrip11 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR12 rstrip11 rstrip12 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR13 rstrip12 rstrip13 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR14 rstrip13 rstrip14 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR15 rstrip14 rstrip15 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR16 rstrip15 rstrip16 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR17 rstrip16 rstrip17 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR18 rstrip17 rstrip18 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR19 rstrip18 rstrip19 vssa sky130_fd_pr__res_high_po_0p35 l=395
+XR20 rstrip19 rbottom vssa sky130_fd_pr__res_high_po_0p35 l=395
 
 * copy pair
 * Equal currents per unit give equal Vsg, so rbottom follows replica. Low-Vt devices at W/L = 80
 * a core unit, with wells on their sources, hold copy about 0.2 V above vssa at slow, 1.4 V and
-* code 0, so the copy sink below stays saturated.
+* code 0, so the copy sink below stays saturated. Twelve units take the resistor's current at the
+* density of the four on the replica side, which carry a third of it.
 XMcopya copy copy replica replica sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
-XMcopyb core copy rbottom rbottom sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=24 mult=24
+XMcopyb core copy rbottom rbottom sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=12 mult=12
 
-* core mirror, 34 nA a unit
+* core mirror, 34 nA a unit, three units on the resistor's current and one for the copy side
 * Low-Vt keeps core under 0.4 V at slow. Each unit is a self-cascode (a wide top device on a
 * long bottom one), because the copy sink's drain follows vdda and a plain low-Vt mirror moves
 * 20% a volt at these densities.
@@ -40,12 +52,6 @@ XMcore2 coremid2 core vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1
 XMcorecas2 core core coremid2 vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMcore3 coremid3 core vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcorecas3 core core coremid3 vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMcore4 coremid4 core vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcorecas4 core core coremid4 vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMcore5 coremid5 core vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcorecas5 core core coremid5 vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMcore6 coremid6 core vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcorecas6 core core coremid6 vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMcopysink copymid core vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcopysinkcas copy core copymid vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -87,20 +93,22 @@ XMmaster master master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29
 * outputs, about 1.2 nA a unit at code 8
 * L=8 holds each output within 1.5% while its receiver moves over 0.3 to 0.9 V at 1.4 V.
 * The DACs carry no net current at code 0, so the starving devices take each ring's rest current
-* of 300 units (about 350 nA at tt): 4 x 57 units in pair A, beside the transconductor's 72, and
-* 4 x 75 in pair B.
-* ipa, 57 units
-XMipa ipa master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=57 mult=57
-* ipb, 75 units
-XMipb ipb master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=75 mult=75
-* iab, 36 units
-XMiab iab master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=36 mult=36
-* iba, 36 units
-XMiba iba master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=36 mult=36
-* iaa, 12 units
-XMiaa iaa master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 mult=12
-* igm, 36 units of the replica, untrimmed: the transconductor trims its own outputs
-XMigm igm replica vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=36 mult=36
+* of 180 units (about 210 nA at tt): 4 x 35 units in pair A, beside the transconductor's 42, and
+* 4 x 45 in pair B. The DAC references and igm keep the ratios 3:3:1 and 1 of the loop, at 21
+* units where the rings' 300 units once took 36, so the loop's centre falls by about 7% with the
+* ring's gain and leaves the trim codes that the model picks nearer the middle.
+* ipa, 35 units
+XMipa ipa master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=35 mult=35
+* ipb, 45 units
+XMipb ipb master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=45 mult=45
+* iab, 21 units
+XMiab iab master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=21 mult=21
+* iba, 21 units
+XMiba iba master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=21 mult=21
+* iaa, 7 units
+XMiaa iaa master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7
+* igm, 21 units of the replica, untrimmed: the transconductor trims its own outputs
+XMigm igm replica vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=21 mult=21
 
 * start-up sense
 * Two master units charge alive once the outputs run. Mhold keeps alive low while vdda ramps,
