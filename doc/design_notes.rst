@@ -115,6 +115,40 @@ Restorer power over budget
    second phase is gone with the latch counters, so the ``power`` bench at tt, 1.8 V and code 15
    gives 4.14 uW of analog power, against 5.50 uW with the latch counters and 5.4 uW in the plan.
 
+Analog power at 0.6 of the ring current
+   The channel drew 7.44 uW from vdda at tt, 1.8 V and code 15 (``power`` bench, extracted pair),
+   against 4.2 uW in the plan. A schematic run of the same case with a meter on every block
+   (150 us, mean over the last 50 us) put 1.79 uA in the four rings, 0.42 uA in the restorers,
+   0.66 uA in the DACs, 0.70 uA in the bias (0.33 in its core, 0.37 in its six outputs) and
+   0.22 uA in the transconductor. Every ring current, DAC unit and transconductor current follows
+   from the ring's node capacitance at a given rest frequency, so we cut that first. With 13.2 um²
+   of gate a stage instead of 24 the ring rests near the same frequency on 180 bias units instead
+   of 300, although the window gates and the wiring on each phase stay as they were: in a block
+   run at tt with a fixed 210 nA sink and 10 fF on each phase it ran at 1.18 MHz, against
+   1.24 MHz for the old ring on 350 nA, and its gain rose from 2.9 to 4.6 kHz/nA. The DAC
+   references and igm went from 36 to 21 units (iaa from 12 to 7), so the loop's centre falls by
+   about 7% at a given code and the trim picks move towards the middle of the range. The
+   transconductor's degeneration went from 2.1 to 3.75 Mohm, which brings G_m to 21/36 of its old
+   value with the smaller tails and keeps the counts per volt. Twice the resistor with half the
+   copy and core units takes the bias core from 0.33 to 0.22 uA.
+
+   The same schematic run then gave 1.08 uA in the rings, 0.40 uA in the restorers, 0.40 uA in
+   the DACs, 0.44 uA in the bias (0.22 in its core) and 0.13 uA in the transconductor, 4.41 uW in
+   all, and the ``power`` bench on the extracted pair 4.91 uW. That is still 0.7 uW over the plan.
+   The restorers are twice their budget of 0.2 uA and barely moved, and the bias with the
+   transconductor takes 0.57 uA against 0.4 uA (see the next note).
+
+Restorer current is its own load
+   The four restorers' current hardly follows the ring's, because it is the charge of their own
+   nodes at the ring rate. In a block run of one ring and its restorer at tt, 1.8 V and 1.4 MHz
+   with a meter on each stage, the five window nodes drew 26 nA, the first inverter 19 nA, the
+   next two 6 nA each and the output stage, which drives the kit clock buffer, 16 nA. Longer first
+   inverters (L = 1 and 2) drew 74 and 94 nA in all against 73 nA, because their gates load a0,
+   and minimum-length ones 121 nA in crowbar current. A high-Vt pfet in the first inverter is
+   nearly off before a0 is half-way up, which took that stage from 19 to 14 nA and the restorer to
+   67 nA. The rest is the full-swing charge of about 26 fF a cycle, which a restorer of this kind
+   cannot shed, so the restorers stay over their budget.
+
 Restored clock edge into the logic
    The ``vco`` bench prints the 20 to 80% rise and fall of every restored clock at the input of
    its kit clock buffer, against the buffer's maximum input transition in the Liberty nearest the
@@ -302,6 +336,18 @@ Layout picture
    Magic's ``plot pnm`` without a display drew only the contact layers, both from the GDS and from
    the cell as drawn, so the picture in ``doc/`` comes from KLayout's Python module
    (``make layout-picture``, ``layout/picture.py``), the one script of the project that is not Tcl.
+
+Starving fingers past the kit's longest model
+   At 0.6 of the old current a finger of the same 40 um² and the same inversion level needs
+   W/L = 0.06, about 1.55/26, but the kit's nfet models end at L = 20 and ngspice found no model
+   for it. Each finger is now two 1.55/13 devices in series that share their middle contact, and
+   the pair's reference finger is drawn the same way. The row grew from 20.3 to 26.6 um across.
+
+Latch-up tap distance across the wider row
+   With the old 2.9 um between the row and the centre's tap ring, the middle contacts of the wider
+   row would sit 15.7 um from a tap, past the 15 um of rule LU.2, and at 2.1 um (15.0 um) Magic
+   still flagged them. The tap ring now sits 1.6 um beyond the row, which leaves 14.5 um, and the
+   halves moved in with it.
 
 Extracted phases
    Each ring phase carries 11.2 to 13.4 fF of wiring in the extraction (``signoff run
