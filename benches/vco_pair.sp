@@ -9,7 +9,7 @@ Vddd vddd 0 dc {vddd}
 
 *** bias current
 * A kit pfet mirror whose reference is the resistor's current, held at the gate-source voltage
-* of XMsense by the follower XMfollow: I = Vgs/R, four times ibias, about 45 nA at tt as pair B
+* of XMsense by the follower XMfollow: I = Vgs/R, four times ibias, about 38 nA at tt as pair B
 * takes from the bias at trim code 8. We take this rather than a
 * resistor from vdda to the diode, because (vdda - Vsg)/R fell to 43 nA at slow (0.66 MHz on the
 * schematic), while Vgs/R stays within 10% over the corners, as the channel's ring-tracking
@@ -20,7 +20,7 @@ XMcopy sense ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 p
 XMout ibias ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsense sense top 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfollow ref sense top 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRref top 0 0 sky130_fd_pr__res_high_po_0p35 l=4620
+XRref top 0 0 sky130_fd_pr__res_high_po_0p35 l=5470
 
 *** device under test
 Xdut vdda 0 ibias sp sn clkp clkn vco_pair

@@ -93,22 +93,21 @@ XMmaster master master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29
 * outputs, about 1.2 nA a unit at code 8
 * L=8 holds each output within 1.5% while its receiver moves over 0.3 to 0.9 V at 1.4 V.
 * The DACs carry no net current at code 0, so the starving devices take each ring's rest current
-* of 180 units (about 210 nA at tt): 4 x 35 units in pair A, beside the transconductor's 42, and
-* 4 x 45 in pair B. The DAC references and igm keep the ratios 3:3:1 and 1 of the loop, at 21
-* units where the rings' 300 units once took 36, so the loop's centre falls by about 7% with the
-* ring's gain and leaves the trim codes that the model picks nearer the middle.
-* ipa, 35 units
-XMipa ipa master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=35 mult=35
-* ipb, 45 units
-XMipb ipb master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=45 mult=45
-* iab, 21 units
-XMiab iab master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=21 mult=21
-* iba, 21 units
-XMiba iba master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=21 mult=21
-* iaa, 7 units
-XMiaa iaa master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7
-* igm, 21 units of the replica, untrimmed: the transconductor trims its own outputs
-XMigm igm replica vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=21 mult=21
+* of 152 units (about 180 nA at tt): 4 x 29 units in pair A, beside the transconductor's 36, and
+* 4 x 38 in pair B. The DAC references and igm keep the ratios 3:3:1 and 1 of the loop, at 18
+* units where the rings' 300 units once took 36.
+* ipa, 29 units
+XMipa ipa master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=29 mult=29
+* ipb, 38 units
+XMipb ipb master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=38 mult=38
+* iab, 18 units
+XMiab iab master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18
+* iba, 18 units
+XMiba iba master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18
+* iaa, 6 units
+XMiaa iaa master vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 mult=6
+* igm, 18 units of the replica, untrimmed: the transconductor trims its own outputs
+XMigm igm replica vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18
 
 * start-up sense
 * Two master units charge alive once the outputs run. Mhold keeps alive low while vdda ramps,

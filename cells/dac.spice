@@ -18,7 +18,7 @@ Cw_ref iref vssa 20f
 Cw_pref pref vssa 20f
 
 * sink units
-* One unit is iref/8 (3.1 nA for a 25 nA reference). L=8 keeps the output resistance far above the
+* One unit is iref/8 (2.7 nA for a 21 nA reference). L=8 keeps the output resistance far above the
 * summing node's, and mult scales the mismatch draw with the number of units in each bit.
 XMn0 tn0 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn1 tn1 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

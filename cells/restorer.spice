@@ -41,12 +41,10 @@ XN8 a8 a2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * as fast as the ring falls, and b then falls over about 10 ns, so two more inverters sharpen
 * the edge before it reaches the logic. Four inversions keep clk rising with a0. The first two
 * inverters are 0.5 um long because their inputs are slow, which keeps their crowbar current
-* small. The first one's pfet is high-Vt, so it is nearly off before a0 is half-way up and the
-* crowbar of that slow edge goes (b drew 19 nA at 1.8 V and 1.4 MHz with a standard pfet, 14 nA
-* with this one, most of it b's own load). The last two see sharper edges and are minimum size. A 0.84 um output pfet, as the
+* small. The last two see sharper edges and are minimum size. A 0.84 um output pfet, as the
 * two-inverter buffer had, doubled the last stage's current at fast and the edge does not need
 * it. The output drives the kit clock buffer at the logic's edge, about 5 fF with wire.
-XPb b a0 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPb b a0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNb b a0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPc c b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNc c b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -2,14 +2,14 @@
 .subckt transconductor vdda vssa inp inn outp outn ibias trim0 trim1 trim2 trim3
 
 * tail reference
-* ibias is 21 units of the bias's untrimmed replica, about 25 nA at tt. Each tail is twice that,
-* 42 units a side. Only the output mirrors carry the trim, so G_m and the output limit (one whole
+* ibias is 18 units of the bias's untrimmed replica, about 21 nA at tt. Each tail is twice that,
+* 36 units a side. Only the output mirrors carry the trim, so G_m and the output limit (one whole
 * tail on one output at code 8) both follow (20 + code)/28 exactly.
 XMbn ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbf pdio ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The tails feed the two summing nodes apart, so their mismatch is the halves' own. Units of
 * 1.5/20 (60 um2 a tail) keep it near 0.3% of the ring current. They had been 2/16 at 72 units a
-* tail, and the narrower, longer unit keeps the inversion level at 42.
+* tail, and the narrower, longer unit keeps about the inversion level at 36.
 XMpd pdio pdio vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=20 m=1 mult=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMtp srcp pdio vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=20 m=2 mult=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMtn srcn pdio vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=20 m=2 mult=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
@@ -22,14 +22,14 @@ XMip dp inp srcp srcp sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.
 XMin dn inn srcn srcn sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * degeneration
-* 3.75 Mohm of the bias resistor's poly, about the pair's own 2/gm, sets G_m near 0.26 uS. G_m
-* is 21/36 of the 0.44 uS that 2.1 Mohm gave with tails of 72 units, as the damping unit is, so
-* the counts per volt (G_m over the damping unit) stay as they were. A full-scale 100 mV
-* input then moves about 26 nA, well inside the 84 units that the two tails carry.
-XRd1 srcp rd1 vssa sky130_fd_pr__res_high_po_0p35 l=1000
-XRd2 rd1 rd2 vssa sky130_fd_pr__res_high_po_0p35 l=1000
-XRd3 rd2 rd3 vssa sky130_fd_pr__res_high_po_0p35 l=1000
-XRd4 rd3 srcn vssa sky130_fd_pr__res_high_po_0p35 l=1000
+* 4.35 Mohm of the bias resistor's poly, about the pair's own 2/gm, sets G_m near 0.22 uS. That is
+* half the 0.44 uS that 2.1 Mohm gave with tails of 72 units, as the damping unit is, so the
+* counts per volt (G_m over the damping unit) stay as they were. A full-scale 100 mV input then
+* moves about 22 nA, well inside the 72 units that the two tails carry.
+XRd1 srcp rd1 vssa sky130_fd_pr__res_high_po_0p35 l=1160
+XRd2 rd1 rd2 vssa sky130_fd_pr__res_high_po_0p35 l=1160
+XRd3 rd2 rd3 vssa sky130_fd_pr__res_high_po_0p35 l=1160
+XRd4 rd3 srcn vssa sky130_fd_pr__res_high_po_0p35 l=1160
 
 * folding diodes
 XMdp dp dp vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 m=28 mult=28 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -105,8 +105,8 @@ proc rail {u1 u2 v} {
 set ntop 9.6
 set pbottom 15.8
 set vddrail 20.6
-set ring_wp 2.2
-set ring_wn 4.4
+set ring_wp 1.8
+set ring_wn 3.6
 
 # The phase tracks run over the pfet row, where the gate risers climb over the gates and the
 # outputs reach them on the drain strips, so no phase needs a long riser through the gap. Every
@@ -167,13 +167,12 @@ proc half {} {
 
     # clock inverters
     foreach u {48.5 51.0 53.5 56.0} in {a0 b c d} out {b c d clk} \
-        ptype {pfet_01v8_hvt pfet_01v8 pfet_01v8 pfet_01v8} \
         pfet {{w 0.42 l 0.5} {w 0.42 l 0.5} {w 0.42 l 0.15} {w 0.42 l 0.15}} \
         nfet {{w 0.42 l 0.5} {w 0.42 l 0.5} {w 0.42 l 0.15} {w 0.42 l 0.15}} {
         set pw [dict get $pfet w]
         set pl [dict get $pfet l]
         set nl [dict get $nfet l]
-        mos sky130_fd_pr__$ptype $u [expr {$pbottom + $pw / 2.0}] {*}$pfet topc 0 botc 1
+        mos sky130_fd_pr__pfet_01v8 $u [expr {$pbottom + $pw / 2.0}] {*}$pfet topc 0 botc 1
         mos sky130_fd_pr__nfet_01v8 $u [expr {$ntop - 0.21}] {*}$nfet topc 1 botc 0
         riser $u [expr {$ntop + 0.2}] [expr {$pbottom - 0.2}]
         set strip [expr {$pl / 2.0 + 0.145}]
@@ -181,7 +180,7 @@ proc half {} {
         set strip [expr {$nl / 2.0 + 0.145}]
         rect m1 [expr {$u - 1.03}] [expr {$ntop - 0.37}] [expr {$u - $strip}] [expr {$ntop - 0.05}]
         riser [expr {$u - 0.9}] [expr {$ntop - 0.37}] [expr {$pbottom + 0.37}]
-        riser [expr {$u + $pl / 2.0 + 0.145}] [expr {$pbottom + 0.25}] [expr {$vddrail + 0.2}]
+        riser [expr {$u + $pl / 2.0 + 0.145}] [expr {$pbottom + 0.1}] [expr {$vddrail + 0.2}]
         riser [expr {$u + $nl / 2.0 + 0.145}] 0.0 [expr {$ntop - 0.1}]
         lappend vias $u $in
         if {$out ne "clk"} {lappend vias [expr {$u - 0.9}] $out}
@@ -212,16 +211,8 @@ proc half {} {
     rail 7.6 57.41 -0.205
 }
 
-# Each starving finger is two devices in series, which share their middle contact, because the
-# kit's models end at L = 20. The row spans 2 x edge, and the centre's tap ring sits gap beyond
-# it, close enough that the middle contacts stay within 15 um of a tap. The halves' own tap rings
-# meet the centre's.
-set finger_w 1.55
-set finger_l 13.0
-set edge [expr {$finger_l + 0.29}]
-set gap 1.6
-set reach [expr {$edge + $gap}]
-set shift [expr {$reach - 8.01}]
+# The halves sit 5 um out, clear of the starving row's 20 um fingers.
+set shift 5.0
 foreach side {-1 1} {
     half
 }
@@ -230,24 +221,22 @@ set shift 0.0
 
 # Centre: cascodes over the vssa rail, the starving row above them
 # cascodes: plus ring, reference diode (folded in two), minus ring
-set cascode [expr {$reach - 4.01}]
-foreach u [list -$cascode $cascode] {
+foreach u {-9.0 9.0} {
     mos sky130_fd_pr__nfet_01v8_lvt $u 3.0 w 4 l 1 topc 1 botc 0
 }
 mos sky130_fd_pr__nfet_01v8_lvt 0.0 3.0 w 4 l 1 nf 2 topc 1 botc 0
-rect m1 [expr {-$cascode - 0.48}] 5.16 [expr {$cascode + 0.48}] 5.39
+rect m1 -9.48 5.16 9.48 5.39
 foreach u {-1.29 1.29} {
     rect m1 [expr {$u - 0.115}] 4.9 [expr {$u + 0.115}] 5.2
 }
 
 # drain lines on metal 2, left of the starving row
-set line_plus [expr {-$edge - 1.955}]
-set line_vbn [expr {-$edge - 1.355}]
-set line_minus [expr {-$edge - 0.755}]
+set line_plus -12.1
+set line_vbn -11.5
+set line_minus -10.9
 
 # Cascode sources climb to the drain lines, each on its own level so that no two paths cross.
-set inner [expr {$cascode - 0.645}]
-foreach {u level line} [list -$inner 6.0 $line_plus 0.0 6.6 $line_vbn $inner 7.2 $line_minus] {
+foreach {u level line} [list -8.355 6.0 $line_plus 0.0 6.6 $line_vbn 8.355 7.2 $line_minus] {
     via1 $u 3.0
     rect m2 [expr {$u - 0.13}] 3.0 [expr {$u + 0.13}] [expr {$level + 0.13}]
     rect m2 [expr {min($u, $line) - 0.13}] [expr {$level - 0.13}] [expr {max($u, $line) + 0.13}] [expr {$level + 0.13}]
@@ -256,19 +245,18 @@ foreach {u level line} [list -$inner 6.0 $line_plus 0.0 6.6 $line_vbn $inner 7.2
 # starving row, bottom to top: dummy A B B A D A B B A dummy
 # A fingers sink the plus ring, B fingers the minus ring, D is the reference diode. All
 # fingers face the same way; the dummies have every terminal on vssa. Drains are on the left
-# at -edge, sources on the right, and the gate strip runs along the top over both devices.
+# at -edge, sources on the right, and the gate strip runs along the top.
 set row {dummy A B B A D A B B A dummy}
+set finger_w 4.0
+set finger_l 20.0
 set pitch [expr {$finger_w + 0.8}]
 set first 9.0
-set device [expr {$finger_l / 2.0 + 0.145}]
+set edge [expr {$finger_l / 2.0 + 0.145}]
 set strip [expr {$finger_w / 2.0 + 0.275}]
 set top {}
 foreach finger $row index [lsearch -all $row *] {
     set v [expr {$first + $pitch * $index}]
-    foreach u [list -$device $device] {
-        mos sky130_fd_pr__nfet_01v8 $u $v w $finger_w l $finger_l topc 1 botc 0
-    }
-    rect m1 -0.345 [expr {$v + $strip - 0.115}] 0.345 [expr {$v + $strip + 0.115}]
+    mos sky130_fd_pr__nfet_01v8 0.0 $v w $finger_w l $finger_l topc 1 botc 0
     switch $finger {
         A - B {
             set line [expr {$finger eq "A" ? $line_plus : $line_minus}]
@@ -284,7 +272,6 @@ foreach finger $row index [lsearch -all $row *] {
     if {$finger eq "dummy"} {
         rect m1 [expr {$edge - 0.245}] [expr {$v + $strip - 0.115}] \
             [expr {$edge + 0.155}] [expr {$v + $strip + 0.115}]
-        rect m1 -0.115 [expr {$v + $finger_w / 2.0 - 0.1}] 0.115 [expr {$v + $strip + 0.115}]
     } else {
         rect m1 [expr {$line_vbn - 0.13}] [expr {$v + $strip - 0.115}] \
             [expr {0.245 - $edge}] [expr {$v + $strip + 0.115}]
@@ -298,21 +285,21 @@ foreach line [list $line_plus $line_vbn $line_minus] level {6.0 6.6 7.2} {
 
 # vssa bar over the sources, joined to the ring's right side
 set last [expr {$first + $pitch * ([llength $row] - 1)}]
+set reach [expr {$edge + 2.865}]
 rect m1 [expr {$edge + 0.115}] 8.0 $reach [expr {$last + $strip + 0.175}]
 rect mcon [expr {$reach - 0.29}] 8.2 [expr {$reach - 0.12}] [expr {$last + 1.2}]
 tapring p -$reach -0.205 $reach [expr {$last + $finger_w / 2.0 + 1.41}]
 rail -$reach $reach -0.205
 
 # vdda across the centre on metal 3
-set joint [expr {$reach + 0.99}]
-rect m3 [expr {-$joint - 0.2}] $vddrail [expr {$joint + 0.2}] [expr {$vddrail + 0.41}]
-foreach u [list -$joint $joint] {
+rect m3 -14.2 $vddrail 14.2 [expr {$vddrail + 0.41}]
+foreach u {-14.0 14.0} {
     via123 $u [expr {$vddrail + 0.205}]
 }
 
 # ports
 label_at ibias m1 2.5 5.275
-set shift [expr {$reach - 8.01}]
+set shift 5.0
 label_at vdda m1 20.0 [expr {$vddrail + 0.2}]
 label_at vssa m1 20.0 0.0
 set side -1
