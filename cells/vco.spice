@@ -4,7 +4,7 @@
 
 * ring stages
 * The gates are the node capacitance. 10.8 um2 of gate a stage, with the restorer's two window
-* gates on each phase and about 10 fF of drawn wiring, gives about 1.0 MHz at 152 units of the
+* gates on each phase and about 10 fF of drawn wiring, gives about 1.1 MHz at 152 units of the
 * bias (about 180 nA at tt), half the current that 24 um2 needed. The window gates and the
 * wiring do not shrink with the stage, so the gate area fell to 0.45 of its old value to hold the
 * frequency. LVT devices keep the rail near 0.6 V, so s stays well above the sinks' saturation
@@ -31,10 +31,11 @@ XC s vcas m vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 
 * starving device
 * Four fingers of 4/20 make 320 um2, because the starving devices carry most of the rest current
-* and set the halves' mismatch. At half the old current, fingers of 2/20 in a block run of the
-* pair at slow gave 0.75% rms a pair over 30 samples and two 1.55/13 in series 0.85%, against
-* 0.68% for the old ring on 2/20 fingers; these give 0.54%. They mirror the pair's 4/20 diode
-* by count. At 75 to 210 nA a ring they sit in weak inversion, saturated from about 0.1 V.
+* and set the halves' mismatch. In block runs of the pair at slow over 30 samples, 0.6 of the old
+* current gave 0.75% rms a pair on 2/20 fingers and 0.85% on two 1.55/13 in series, against 0.68%
+* for the old ring on 2/20 at its own current; 4/20 fingers at half the current give 0.54%. They
+* mirror the pair's 4/20 diode by count. Near the rest current (150 to 230 nA over the trim
+* range) they sit in weak inversion, saturated from about 0.1 V.
 XS0 m vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS1 m vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS2 m vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -115,28 +115,49 @@ Restorer power over budget
    second phase is gone with the latch counters, so the ``power`` bench at tt, 1.8 V and code 15
    gives 4.14 uW of analog power, against 5.50 uW with the latch counters and 5.4 uW in the plan.
 
-Analog power at 0.6 of the ring current
+Analog power at half the ring current
    The channel drew 7.44 uW from vdda at tt, 1.8 V and code 15 (``power`` bench, extracted pair),
    against 4.2 uW in the plan. A schematic run of the same case with a meter on every block
    (150 us, mean over the last 50 us) put 1.79 uA in the four rings, 0.42 uA in the restorers,
    0.66 uA in the DACs, 0.70 uA in the bias (0.33 in its core, 0.37 in its six outputs) and
    0.22 uA in the transconductor. Every ring current, DAC unit and transconductor current follows
-   from the ring's node capacitance at a given rest frequency, so we cut that first. With 13.2 um²
-   of gate a stage instead of 24 the ring rests near the same frequency on 180 bias units instead
-   of 300, although the window gates and the wiring on each phase stay as they were: in a block
-   run at tt with a fixed 210 nA sink and 10 fF on each phase it ran at 1.18 MHz, against
-   1.24 MHz for the old ring on 350 nA, and its gain rose from 2.9 to 4.6 kHz/nA. The DAC
-   references and igm went from 36 to 21 units (iaa from 12 to 7), so the loop's centre falls by
-   about 7% at a given code and the trim picks move towards the middle of the range. The
-   transconductor's degeneration went from 2.1 to 3.75 Mohm, which brings G_m to 21/36 of its old
-   value with the smaller tails and keeps the counts per volt. Twice the resistor with half the
-   copy and core units takes the bias core from 0.33 to 0.22 uA.
+   from the ring's node capacitance at a given rest frequency, so we cut that first. The window
+   gates and about 10 fF of wiring on each phase stay as they were, so the gate area has to fall
+   by more than the current. In block runs at tt with a fixed sink and 10 fF on each phase, the
+   old ring (24 um² a stage) ran at 1.24 MHz on 350 nA, one of 13.2 um² at 1.18 MHz on 210 nA
+   and one of 10.8 um² at 1.16 MHz on 175 nA, and the ring's gain rose from 2.9 kHz/nA to about
+   twice that.
 
-   The same schematic run then gave 1.08 uA in the rings, 0.40 uA in the restorers, 0.40 uA in
-   the DACs, 0.44 uA in the bias (0.22 in its core) and 0.13 uA in the transconductor, 4.41 uW in
-   all, and the ``power`` bench on the extracted pair 4.91 uW. That is still 0.7 uW over the plan.
-   The restorers are twice their budget of 0.2 uA and barely moved, and the bias with the
-   transconductor takes 0.57 uA against 0.4 uA (see the next note).
+   A first cut to 0.6 of the current (13.2 um², DAC references and igm at 21 units) gave 4.91 uW
+   in the ``power`` bench, but a worst pair mismatch of 2.62% (see "Pair mismatch at the lower
+   current"). The ring now takes 152 bias units instead of 300 on 10.8 um² of gate a stage, the
+   DAC references and igm take 18 units instead of 36 (iaa 6 instead of 12), and the
+   transconductor's degeneration went from 2.1 to 4.35 Mohm, which halves G_m with the tails and
+   keeps the counts per volt. Twice the bias resistor with half its copy and core units takes the
+   bias core from 0.33 to 0.22 uA. The same schematic run then gave 0.91 uA in the rings,
+   0.43 uA in the restorers, 0.34 uA in the DACs, 0.41 uA in the bias (0.22 in its core) and
+   0.11 uA in the transconductor, 3.95 uW in all, and the ``power`` bench on the extracted pair
+   4.48 uW. That is still 0.28 uW over the plan. The restorers are twice their budget and the
+   bias with the transconductor takes 0.52 uA against 0.4 uA. The extraction adds 2.9 to 5.4 fF
+   of wiring to each of the eight switching nodes of a restorer, about as much again as the
+   devices, which is most of the 0.53 uW between the schematic and the extracted run.
+
+   A third cut, to 0.42 of the current (9 um² a stage, DAC units of 15), was taken only as far as
+   block runs: the pair alone at slow gave 0.63% rms mismatch over 30 samples against 0.54% at
+   half the current, which on the ratio of the two ``mismatch`` runs points to about 2.1% in the
+   bench, past the 2.0% that keeps a point of margin. Wider fingers (6/20) did not help in the
+   same runs.
+
+Pair mismatch at the lower current
+   At 0.6 of the current, with each starving finger two 1.55/13 devices in series (the same
+   40 um² and inversion level, see "Starving fingers past the kit's longest model"), the
+   ``mismatch`` bench at slow gave a worst of 2.62% against 1.90% in the clean-clone CI run of the
+   old ring. Block runs of one pair at slow with a fixed sink, over the same 30 samples, put the
+   cause in the starving fingers and not in the smaller ring: rms 0.68% for the old pair, 0.85%
+   for the new ring on series fingers, 0.83% for the old ring on series fingers and 0.75% for the
+   new ring on single 2/20 fingers. Fingers of 3/20 gave 0.63% and 4/20 gave 0.54% at half the
+   current, so the pair now has four 4/20 fingers a ring (320 um²) and a 4/20 reference finger.
+   The ``mismatch`` bench then gave a worst of 1.82% (0.39% sigma over the samples).
 
 Restorer current is its own load
    The four restorers' current hardly follows the ring's, because it is the charge of their own
@@ -146,8 +167,11 @@ Restorer current is its own load
    inverters (L = 1 and 2) drew 74 and 94 nA in all against 73 nA, because their gates load a0,
    and minimum-length ones 121 nA in crowbar current. A high-Vt pfet in the first inverter is
    nearly off before a0 is half-way up, which took that stage from 19 to 14 nA and the restorer to
-   67 nA. The rest is the full-swing charge of about 26 fF a cycle, which a restorer of this kind
-   cannot shed, so the restorers stay over their budget.
+   67 nA, but the kit's high-Vt pfet of 0.42 by 0.45 to 0.6 um fails ngspice's parameter check in
+   the ss models (negative Dsub and Pclm), and the sign-off decks skip that check, so it would
+   have run at slow on a broken model. We kept the standard pfet. The rest is the full-swing
+   charge of about 26 fF a cycle, which a restorer of this kind cannot shed, so the restorers stay
+   over their budget.
 
 Restored clock edge into the logic
    The ``vco`` bench prints the 20 to 80% rise and fall of every restored clock at the input of
@@ -340,14 +364,12 @@ Layout picture
 Starving fingers past the kit's longest model
    At 0.6 of the old current a finger of the same 40 um² and the same inversion level needs
    W/L = 0.06, about 1.55/26, but the kit's nfet models end at L = 20 and ngspice found no model
-   for it. Each finger is now two 1.55/13 devices in series that share their middle contact, and
-   the pair's reference finger is drawn the same way. The row grew from 20.3 to 26.6 um across.
-
-Latch-up tap distance across the wider row
-   With the old 2.9 um between the row and the centre's tap ring, the middle contacts of the wider
-   row would sit 15.7 um from a tap, past the 15 um of rule LU.2, and at 2.1 um (15.0 um) Magic
-   still flagged them. The tap ring now sits 1.6 um beyond the row, which leaves 14.5 um, and the
-   halves moved in with it.
+   for it. We drew each finger as two 1.55/13 devices in series that shared their middle contact.
+   The row grew from 20.3 to 26.6 um across, and its middle contacts then sat 15.7 um from the
+   centre's tap ring, past the 15 um of rule LU.2, until the tap ring moved in to 1.6 um beyond
+   the row. The series fingers matched worse than single ones (see "Pair mismatch at the lower
+   current"), so the row is now single 4/20 fingers at a pitch of 4.8 um, as wide as the old one
+   and 21 um taller (7,619 um² for the pair against about 4,960 um²).
 
 Extracted phases
    Each ring phase carries 11.2 to 13.4 fF of wiring in the extraction (``signoff run

@@ -51,8 +51,8 @@ the channel's subcircuit.
 | File | Block |
 |---|---|
 | `cells/bias.spice` | ring-tracking self-biased reference (pfet replica of the ring's rail across 8.0 MΩ of high-resistance poly), start-up, trim segments, six outputs |
-| `cells/transconductor.spice` | degenerated low-Vt pfet pair, trimmed output mirrors, output limited by its two tails of 42 bias units each |
-| `cells/vco.spice` | five-stage current-starved ring between vdda and its summing node, 160 um² starving nfet (four fingers of two 1.55/13 devices in series) under a low-Vt cascode |
+| `cells/transconductor.spice` | degenerated low-Vt pfet pair, trimmed output mirrors, output limited by its two tails of 36 bias units each |
+| `cells/vco.spice` | five-stage current-starved ring between vdda and its summing node, 320 um² starving nfet under a low-Vt cascode |
 | `cells/restorer.spice` | window level restorer, no static current, one full-swing clock sharpened by four inverters |
 | `cells/vco_pair.spice` | the two rings of one integrator with their restorers and the shared starving diode; drawn by `layout/vco_pair.tcl` |
 | `cells/dac.spice` | 6-bit sign-magnitude DAC, unit iref/8, units of clear bits parked on a summing node |
