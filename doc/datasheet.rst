@@ -52,7 +52,7 @@ The band-pass state xA and the low-pass state xB follow
     dxA/dt = (K_v/D)·(G_m·v_in − 2·I_AA·xA − 2·I_u·xB),    dxB/dt = (K_v/D)·2·I_u·xA
 
 so the centre is 2·K_v·I_u/(2π·D) and Q = I_u/I_AA = 3. K_v is the ring gain (about
-2.7 kHz/nA at tt), I_u the loop DAC's unit (about 5.3 nA at code 8) and I_AA the damping DAC's unit. A
+5.1 kHz/nA at tt), I_u the loop DAC's unit (about 2.7 nA at code 8) and I_AA the damping DAC's unit. A
 full-scale tone at the centre gives about 15 counts peak in xA at every corner, inside the clamp
 at ±31. The trim scales every bias current by (20 + code)/28. The energy word is
 

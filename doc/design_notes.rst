@@ -145,8 +145,19 @@ Analog power at half the ring current
    A third cut, to 0.42 of the current (9 um² a stage, DAC units of 15), was taken only as far as
    block runs: the pair alone at slow gave 0.63% rms mismatch over 30 samples against 0.54% at
    half the current, which on the ratio of the two ``mismatch`` runs points to about 2.1% in the
-   bench, past the 2.0% that keeps a point of margin. Wider fingers (6/20) did not help in the
-   same runs.
+   bench, past the 2.0% that keeps a point of margin. With 6/20 fingers one of the 30 samples read
+   6.1% and the rest about as before, which we did not follow up.
+
+   On the extracted pair with the other blocks on their schematics (``signoff sim ... BENCH
+   --corner ...``, one bench and corner at a time), the lowest ring rests at 1.093, 0.970 and
+   1.087 MHz at tt, slow and fast (code 8), the ring gain is 5.07 kHz/nA at tt with a worst ratio
+   of 0.908 at slow and 0.977 at fast, and the model picks codes 4, 10 and 4. The ring-down at tt
+   (code 4) reads 3.909 kHz and Q 3.04, 1.36% below the model. The restored clock's slowest edge
+   stays at most 0.11 of the kit buffer's limit at rest and 0.13 at the low extreme, the cascodes
+   keep at least 0.23 V at the high extreme, and the bias settles in 30 us at slow and 26 us at
+   fast. The model's spur margin at octave setting 8 came down to 40.08, 40.62 and 40.01 dB at tt,
+   slow and fast, against 41.7, 43.1 and 42.0 dB before, which leaves almost nothing on that
+   stretch row; we have not looked for the cause.
 
 Pair mismatch at the lower current
    At 0.6 of the current, with each starving finger two 1.55/13 devices in series (the same

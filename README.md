@@ -25,8 +25,8 @@ The loop is
     dxA/dt = K_v·(G_m·v_in − 2·I_AA·xA − 2·I_u·xB)
     dxB/dt = K_v·2·I_u·xA
 
-so ω0 = 2·K_v·I_u and Q = I_u/I_AA = 3. With the extracted ring's gain K_v near 2.7 kHz/nA at a rest
-current of about 350 nA, the DAC unit is I_u = 5.3 nA and the damping unit I_AA = 1.8 nA at code 8. The trim scales every bias
+so ω0 = 2·K_v·I_u and Q = I_u/I_AA = 3. With the extracted ring's gain K_v near 5.1 kHz/nA at a rest
+current of about 180 nA, the DAC unit is I_u = 2.7 nA and the damping unit I_AA = 0.9 nA at code 8. The trim scales every bias
 current by (20 + code)/28, so code 8 is nominal and the range is −29% to +25%.
 
 ## Pins of the transistor-level channel
