@@ -8,11 +8,11 @@
 XMrep replica replica vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30 mult=30
 
 * resistor
-* Twenty strips of 395 um (8.0 Mohm) carry the replica's voltage, about 100 nA at tt. The length
-* of a strip puts the trim code that the model picks between 2 and 12 at every corner and
-* crossing, so a spare code is left at each end of the range (457 um left slow at code 14 and the
-* crossing of fast devices with high passives at 15). Twice the ten strips that once set the
-* same units halves the core's own current, with half the copy and core units below.
+* Twenty strips of 395 um (8.0 Mohm) carry the replica's voltage, about 100 nA at tt. The strip
+* length keeps a spare trim code at each end of the range (457 um left slow at code 14 and the
+* crossing of fast devices with high passives at 15), and the model now picks codes 4, 10 and 4
+* at tt, slow and fast. Twice the ten strips that once set the same units halves the core's own
+* current, with half the copy and core units below.
 XR1 vdda rstrip1 vssa sky130_fd_pr__res_high_po_0p35 l=395
 XR2 rstrip1 rstrip2 vssa sky130_fd_pr__res_high_po_0p35 l=395
 XR3 rstrip2 rstrip3 vssa sky130_fd_pr__res_high_po_0p35 l=395
