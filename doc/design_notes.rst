@@ -152,7 +152,8 @@ Analog power at half the ring current
    --corner ...``, one bench and corner at a time), the lowest ring rests at 1.093, 0.970 and
    1.087 MHz at tt, slow and fast (code 8), the ring gain is 5.07 kHz/nA at tt with a worst ratio
    of 0.908 at slow and 0.977 at fast, and the model picks codes 4, 10 and 4. The ring-down at tt
-   (code 4) reads 3.909 kHz and Q 3.04, 1.36% below the model. The restored clock's slowest edge
+   (code 4) reads 3.909 kHz and Q 3.04, 1.36% below the model, and at slow (code 10, reltol
+   1e-4) 3.912 kHz and Q 3.06, 2.33% below it. The restored clock's slowest edge
    stays at most 0.11 of the kit buffer's limit at rest and 0.13 at the low extreme, the cascodes
    keep at least 0.23 V at the high extreme, and the bias settles in 30 us at slow and 26 us at
    fast. The model's spur margin at octave setting 8 came down to 40.08, 40.62 and 40.01 dB at tt,
