@@ -115,6 +115,76 @@ Restorer power over budget
    second phase is gone with the latch counters, so the ``power`` bench at tt, 1.8 V and code 15
    gives 4.14 uW of analog power, against 5.50 uW with the latch counters and 5.4 uW in the plan.
 
+Analog power at half the ring current
+   The channel drew 7.44 uW from vdda at tt, 1.8 V and code 15 (``power`` bench, extracted pair),
+   against 4.2 uW in the plan. A schematic run of the same case with a meter on every block
+   (150 us, mean over the last 50 us) put 1.79 uA in the four rings, 0.42 uA in the restorers,
+   0.66 uA in the DACs, 0.70 uA in the bias (0.33 in its core, 0.37 in its six outputs) and
+   0.22 uA in the transconductor. Every ring current, DAC unit and transconductor current follows
+   from the ring's node capacitance at a given rest frequency, so we cut that first. The window
+   gates and about 10 fF of wiring on each phase stay as they were, so the gate area has to fall
+   by more than the current. In block runs at tt with a fixed sink and 10 fF on each phase, the
+   old ring (24 um² a stage) ran at 1.24 MHz on 350 nA, one of 13.2 um² at 1.18 MHz on 210 nA
+   and one of 10.8 um² at 1.16 MHz on 175 nA, and the ring's gain rose from 2.9 kHz/nA to about
+   twice that.
+
+   A first cut to 0.6 of the current (13.2 um², DAC references and igm at 21 units) gave 4.91 uW
+   in the ``power`` bench, but a worst pair mismatch of 2.62% (see "Pair mismatch at the lower
+   current"). The ring now takes 152 bias units instead of 300 on 10.8 um² of gate a stage, the
+   DAC references and igm take 18 units instead of 36 (iaa 6 instead of 12), and the
+   transconductor's degeneration went from 2.1 to 4.35 Mohm, which halves G_m with the tails and
+   keeps the counts per volt. Twice the bias resistor with half its copy and core units takes the
+   bias core from 0.33 to 0.22 uA. The same schematic run then gave 0.91 uA in the rings,
+   0.43 uA in the restorers, 0.34 uA in the DACs, 0.41 uA in the bias (0.22 in its core) and
+   0.11 uA in the transconductor, 3.95 uW in all, and the ``power`` bench on the extracted pair
+   4.48 uW. That is still 0.28 uW over the plan. The restorers are twice their budget and the
+   bias with the transconductor takes 0.52 uA against 0.4 uA. The extraction adds 2.9 to 5.4 fF
+   of wiring to each of the eight switching nodes of a restorer, about as much again as the
+   devices, which is most of the 0.53 uW between the schematic and the extracted run.
+
+   A third cut, to 0.42 of the current (9 um² a stage, DAC units of 15), was taken only as far as
+   block runs: the pair alone at slow gave 0.63% rms mismatch over 30 samples against 0.54% at
+   half the current, which on the ratio of the two ``mismatch`` runs points to about 2.1% in the
+   bench, past the 2.0% that keeps a point of margin. With 6/20 fingers one of the 30 samples read
+   6.1% and the rest about as before, which we did not follow up.
+
+   On the extracted pair with the other blocks on their schematics (``signoff sim ... BENCH
+   --corner ...``, one bench and corner at a time), the lowest ring rests at 1.093, 0.970 and
+   1.087 MHz at tt, slow and fast (code 8), the ring gain is 5.07 kHz/nA at tt with a worst ratio
+   of 0.908 at slow and 0.977 at fast, and the model picks codes 4, 10 and 4. The ring-down at tt
+   (code 4) reads 3.909 kHz and Q 3.04, 1.36% below the model, and at slow (code 10, reltol
+   1e-4) 3.912 kHz and Q 3.06, 2.33% below it. The restored clock's slowest edge
+   stays at most 0.11 of the kit buffer's limit at rest and 0.13 at the low extreme, the cascodes
+   keep at least 0.23 V at the high extreme, and the bias settles in 30 us at slow and 26 us at
+   fast. The model's spur margin at octave setting 8 came down to 40.08, 40.62 and 40.01 dB at tt,
+   slow and fast, against 41.7, 43.1 and 42.0 dB before, which leaves almost nothing on that
+   stretch row; we have not looked for the cause.
+
+Pair mismatch at the lower current
+   At 0.6 of the current, with each starving finger two 1.55/13 devices in series (the same
+   40 um² and inversion level, see "Starving fingers past the kit's longest model"), the
+   ``mismatch`` bench at slow gave a worst of 2.62% against 1.90% in the clean-clone CI run of the
+   old ring. Block runs of one pair at slow with a fixed sink, over the same 30 samples, put the
+   cause in the starving fingers and not in the smaller ring: rms 0.68% for the old pair, 0.85%
+   for the new ring on series fingers, 0.83% for the old ring on series fingers and 0.75% for the
+   new ring on single 2/20 fingers. Fingers of 3/20 gave 0.63% and 4/20 gave 0.54% at half the
+   current, so the pair now has four 4/20 fingers a ring (320 um²) and a 4/20 reference finger.
+   The ``mismatch`` bench then gave a worst of 1.82% (0.39% sigma over the samples).
+
+Restorer current is its own load
+   The four restorers' current hardly follows the ring's, because it is the charge of their own
+   nodes at the ring rate. In a block run of one ring and its restorer at tt, 1.8 V and 1.4 MHz
+   with a meter on each stage, the five window nodes drew 26 nA, the first inverter 19 nA, the
+   next two 6 nA each and the output stage, which drives the kit clock buffer, 16 nA. Longer first
+   inverters (L = 1 and 2) drew 74 and 94 nA in all against 73 nA, because their gates load a0,
+   and minimum-length ones 121 nA in crowbar current. A high-Vt pfet in the first inverter is
+   nearly off before a0 is half-way up, which took that stage from 19 to 14 nA and the restorer to
+   67 nA, but the kit's high-Vt pfet of 0.42 by 0.45 to 0.6 um fails ngspice's parameter check in
+   the ss models (negative Dsub and Pclm), and the sign-off decks skip that check, so it would
+   have run at slow on a broken model. We kept the standard pfet. The rest is the full-swing
+   charge of about 26 fF a cycle, which a restorer of this kind cannot shed, so the restorers stay
+   over their budget.
+
 Restored clock edge into the logic
    The ``vco`` bench prints the 20 to 80% rise and fall of every restored clock at the input of
    its kit clock buffer, against the buffer's maximum input transition in the Liberty nearest the
@@ -302,6 +372,16 @@ Layout picture
    Magic's ``plot pnm`` without a display drew only the contact layers, both from the GDS and from
    the cell as drawn, so the picture in ``doc/`` comes from KLayout's Python module
    (``make layout-picture``, ``layout/picture.py``), the one script of the project that is not Tcl.
+
+Starving fingers past the kit's longest model
+   At 0.6 of the old current a finger of the same 40 um² and the same inversion level needs
+   W/L = 0.06, about 1.55/26, but the kit's nfet models end at L = 20 and ngspice found no model
+   for it. We drew each finger as two 1.55/13 devices in series that shared their middle contact.
+   The row grew from 20.3 to 26.6 um across, and its middle contacts then sat 15.7 um from the
+   centre's tap ring, past the 15 um of rule LU.2, until the tap ring moved in to 1.6 um beyond
+   the row. The series fingers matched worse than single ones (see "Pair mismatch at the lower
+   current"), so the row is now single 4/20 fingers at a pitch of 4.8 um, as wide as the old one
+   and 21 um taller (7,619 um² for the pair against about 4,960 um²).
 
 Extracted phases
    Each ring phase carries 11.2 to 13.4 fF of wiring in the extraction (``signoff run

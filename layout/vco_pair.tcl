@@ -100,13 +100,13 @@ proc rail {u1 u2 v} {
 }
 
 # Half: five ring stages, then the restorer
-# Rows: ring nfets on 1.6 to 9.6 with restorer nfets at the top of that row, the restorer's
-# tracks on metal 2 between the rows, pfets from 15.8 up.
-set nbottom 1.6
+# Rows: ring nfets below 9.6 with restorer nfets at the top of that row, the restorer's tracks on
+# metal 2 between the rows, pfets from 15.8 up.
 set ntop 9.6
 set pbottom 15.8
-set ptop 19.8
 set vddrail 20.6
+set ring_wp 1.8
+set ring_wn 3.6
 
 # The phase tracks run over the pfet row, where the gate risers climb over the gates and the
 # outputs reach them on the drain strips, so no phase needs a long riser through the gap. Every
@@ -120,7 +120,7 @@ proc track_v {net} {
 }
 
 proc half {} {
-    global nbottom ntop pbottom ptop vddrail
+    global ntop pbottom vddrail ring_wp ring_wn
     set vias {}
 
     # ring stages
@@ -129,14 +129,16 @@ proc half {} {
         set in ph$stage
         set out ph[expr {($stage + 1) % 5}]
         # The gate contacts cover half the gate length, so the drain strips can pass them.
-        mos sky130_fd_pr__pfet_01v8_lvt $u [expr {$pbottom + 2.0}] w 4 l 2 topc 0 botc 1 \
-            polycov 50 viagate 50
-        mos sky130_fd_pr__nfet_01v8_lvt $u [expr {$ntop - 4.0}] w 8 l 2 topc 1 botc 0 \
-            polycov 50 viagate 50
+        mos sky130_fd_pr__pfet_01v8_lvt $u [expr {$pbottom + $ring_wp / 2.0}] w $ring_wp l 2 \
+            topc 0 botc 1 polycov 50 viagate 50
+        mos sky130_fd_pr__nfet_01v8_lvt $u [expr {$ntop - $ring_wn / 2.0}] w $ring_wn l 2 \
+            topc 1 botc 0 polycov 50 viagate 50
         riser $u [expr {$ntop + 0.2}] [expr {[track_v $in] + 0.16}]
-        riser [expr {$u - 1.145}] [expr {$ntop - 0.5}] [expr {$pbottom + 0.5}]
-        riser [expr {$u + 1.145}] [expr {$ptop - 0.5}] [expr {$vddrail + 0.2}]
-        riser [expr {$u + 1.145}] 0.6 [expr {$nbottom + 0.5}]
+        # The drain strip climbs past the narrow pfet to the output's track.
+        riser [expr {$u - 1.145}] [expr {$ntop - 0.5}] \
+            [expr {max($pbottom + 0.5, [track_v $out] + 0.16)}]
+        riser [expr {$u + 1.145}] [expr {$pbottom + $ring_wp - 0.5}] [expr {$vddrail + 0.2}]
+        riser [expr {$u + 1.145}] 0.6 [expr {$ntop - $ring_wn + 0.5}]
         lappend vias $u $in [expr {$u - 1.145}] $out
     }
 
@@ -245,9 +247,9 @@ foreach {u level line} [list -8.355 6.0 $line_plus 0.0 6.6 $line_vbn 8.355 7.2 $
 # fingers face the same way; the dummies have every terminal on vssa. Drains are on the left
 # at -edge, sources on the right, and the gate strip runs along the top.
 set row {dummy A B B A D A B B A dummy}
-set finger_w 2.0
+set finger_w 4.0
 set finger_l 20.0
-set pitch 2.8
+set pitch [expr {$finger_w + 0.8}]
 set first 9.0
 set edge [expr {$finger_l / 2.0 + 0.145}]
 set strip [expr {$finger_w / 2.0 + 0.275}]
