@@ -22,14 +22,13 @@ XMip dp inp srcp srcp sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.
 XMin dn inn srcn srcn sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * degeneration
-* 4.35 Mohm of the bias resistor's poly, about the pair's own 2/gm, sets G_m near 0.22 uS. That is
-* half the 0.44 uS that 2.1 Mohm gave with tails of 72 units, as the damping unit is, so the
-* counts per volt (G_m over the damping unit) stay as they were. A full-scale 100 mV input then
-* moves about 22 nA, well inside the 72 units that the two tails carry.
-XRd1 srcp rd1 vssa sky130_fd_pr__res_high_po_0p35 l=1160
-XRd2 rd1 rd2 vssa sky130_fd_pr__res_high_po_0p35 l=1160
-XRd3 rd2 rd3 vssa sky130_fd_pr__res_high_po_0p35 l=1160
-XRd4 rd3 srcn vssa sky130_fd_pr__res_high_po_0p35 l=1160
+* 3.0 Mohm of the bias resistor's poly sets G_m so that a full-scale centre tone reaches about
+* 15 counts, as it did before the pair's current was halved. Twice the old 2.1 Mohm (4.35 Mohm)
+* left it at 12.4 counts in the model, and the spur margin at octave setting 8 under 40 dB.
+XRd1 srcp rd1 vssa sky130_fd_pr__res_high_po_0p35 l=800
+XRd2 rd1 rd2 vssa sky130_fd_pr__res_high_po_0p35 l=800
+XRd3 rd2 rd3 vssa sky130_fd_pr__res_high_po_0p35 l=800
+XRd4 rd3 srcn vssa sky130_fd_pr__res_high_po_0p35 l=800
 
 * folding diodes
 XMdp dp dp vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 m=28 mult=28 ad=0.58 as=0.58 pd=4.58 ps=4.58

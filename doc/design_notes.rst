@@ -132,8 +132,9 @@ Analog power at half the ring current
    in the ``power`` bench, but a worst pair mismatch of 2.62% (see "Pair mismatch at the lower
    current"). The ring now takes 152 bias units instead of 300 on 10.8 um² of gate a stage, the
    DAC references and igm take 18 units instead of 36 (iaa 6 instead of 12), and the
-   transconductor's degeneration went from 2.1 to 4.35 Mohm, which halves G_m with the tails and
-   keeps the counts per volt. Twice the bias resistor with half its copy and core units takes the
+   transconductor's degeneration went from 2.1 to 4.35 Mohm, meant to halve G_m with the tails
+   and keep the counts per volt (it cut them by 17%, see "Transconductor gain at half the
+   current"). Twice the bias resistor with half its copy and core units takes the
    bias core from 0.33 to 0.22 uA. The same schematic run then gave 0.91 uA in the rings,
    0.43 uA in the restorers, 0.34 uA in the DACs, 0.41 uA in the bias (0.22 in its core) and
    0.11 uA in the transconductor, 3.95 uW in all, and the ``power`` bench on the extracted pair
@@ -159,6 +160,16 @@ Analog power at half the ring current
    fast. The model's spur margin at octave setting 8 came down to 40.08, 40.62 and 40.01 dB at tt,
    slow and fast, against 41.7, 43.1 and 42.0 dB before, which leaves almost nothing on that
    stretch row; we have not looked for the cause.
+
+Transconductor gain at half the current
+   With the degeneration doubled to 4.35 Mohm, the clean-clone CI run of commit cab9c1c met every
+   row but the stretch row on the model's spur margin at octave setting 8, which read 39.91, 40.89
+   and 39.69 dB at tt, slow and fast against 41.7, 43.1 and 42.0 dB before. The full-scale centre
+   tone had fallen from about 15 to 12.4 counts (energy 39,092 against about 57,600), while the
+   spur stayed where it was in counts. We did not find which part of G_m/(2·I_AA) moved, as the
+   model's DAC unit at the same code had halved exactly. Strips of 800 um (3.0 Mohm) instead of
+   1160 um brought the tone back to 15.1 counts (energy 58,313) and the spur margin to 43.1 dB at
+   tt and fast (``signoff sim ... model``); 740 um gave 16 counts and 42.5 dB at tt.
 
 Pair mismatch at the lower current
    At 0.6 of the current, with each starving finger two 1.55/13 devices in series (the same
@@ -1151,6 +1162,14 @@ Logic power against transistors
    the 13.1 us of the gate netlist, about 28 s of CPU a simulated microsecond. The same deck
    took 535 s of CPU with 1 fF on every node and 958 s at reltol 1e-4.
 
+   The figures above are for the synchronous counters. The same target on the ripple counters
+   (commit cab9c1c, 12 minutes of wall time, 717 s of CPU) read 3.98 uW on transistors and
+   3.96 uW estimated, but the transistors' DAC codes differed from the replay's at all 649
+   samples (pair B at 8 on transistors from the first sample at 3.09 us, 0 in the replay), so the
+   bench failed and that run checks nothing. We have not found the cause. The ripple counter's
+   release latch carries no reset, and a state that the replay's unit-delay models never reach
+   is one candidate.
+
 Input record lost in a run folder with capitals
    The first ``make logic-transistors`` on a corner named ``tt_025C_1v80`` stopped after its
    channel run without an input record. ngspice folds the case of d_cosim's ``sim_args``, so the
@@ -1168,3 +1187,46 @@ Size and run time
    routing, and 3.3 minutes for the channel run. In a clean-clone ``.ci/run`` of commit 3fbb02b
    held to three cores, which took 47 minutes and ended SIGNOFF OPEN with every built row met,
    the bench took 7.5 minutes with the same figures, so its time-out is 15 minutes.
+
+Power by block
+--------------
+
+The whole channel at tt, 1.8 V and trim code 15 with its inputs idle must stay under 6 uW (row
+``channel_power``), which the plan splits into 4.2 uW of analog supply, 0.3 uW in the logic's
+pin cells and 1.5 uW of logic. The ``flow`` bench prints the figure from one channel run: vdda
+and vddd from the transistors, plus the routed logic's estimate for the same run's activity less
+the estimate's own figure for the kit cells that the run holds in transistors.
+
+The table gives the vdda current by block. The schematic columns come from ``make power-split``
+(the ``power`` bench with a meter on every block and on every ring and restorer of the schematic
+pairs), before on commit a2a4c85 and after on commit cab9c1c. The extracted rows come from the
+``power`` bench and the ``flow`` bench in clean-clone CI runs, before of commit 561bf4f and after
+of commit @CI@.
+
+========================================  ==========  ==========  ===========
+Block, tt, 1.8 V, code 15                 Before      After       Plan
+========================================  ==========  ==========  ===========
+four rings (schematic)                    1.79 uA     0.91 uA     1.3 uA
+four restorers (schematic)                0.41 uA     0.44 uA     0.2 uA
+three DACs (schematic)                    0.67 uA     0.36 uA     0.45 uA
+bias (schematic)                          0.70 uA     0.41 uA     0.4 uA with
+transconductor (schematic)                0.22 uA     0.11 uA     the bias
+vdda in all (schematic)                   6.81 uW     4.01 uW
+vdda in all (extracted pair)              7.44 uW     @AN@ uW     4.2 uW
+pin cells on vddd (extracted pair)        0.56 uW     @PIN@ uW     0.3 uW
+logic, routed estimate                    11.4 uW     @LOG@ uW     1.5 uW
+whole channel                             19.4 uW     @CH@ uW     6 uW
+========================================  ==========  ==========  ===========
+
+Before, the whole channel is the sum of the ``power`` bench and the flow's estimate, which
+double-counts the pin cells' share of the estimate. After, it is the ``flow`` bench's own figure.
+
+Three attempts were recorded against the row. The ripple counters with the binary stages on
+the DAC lines gave 14.96 uW, and with the Gray counts decoded as before 14.02 uW, both with the
+analog blocks unchanged (``flow`` bench, see "Ripple counters"). Rings, DACs, transconductor and
+bias at half their current then took the analog supply to 4.48 uW in the ``power`` bench (see
+"Analog power at half the ring current"), and the channel to @CH@ uW. The row stays pending
+with that figure. What is left is mostly logic. In the routed estimate @COMB@ uW is
+combinational, most likely the difference and clamp gates, which switch on every count of four
+rings, and the ripple counters' flip-flops take @SEQ@ uW. The restorers, whose current is the
+charge of their own nodes, stay at twice their budget.
