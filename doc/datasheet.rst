@@ -64,8 +64,8 @@ energy.
 Characterisation
 ----------------
 
-The figures below come from the clean-clone CI run of commit 561bf4f (``.ci/run``), which ended
-SIGNOFF PASS, with the VCO pair extracted from its layout and the bias, transconductor, DACs and
+The figures below come from the clean-clone CI run of commit 4a511e7 (``.ci/run``), which ended
+SIGNOFF OPEN with every row met but the pending whole-channel power, with the VCO pair extracted from its layout and the bias, transconductor, DACs and
 the logic's pin cells on their schematics, while the rest of the logic ran event-driven in Icarus.
 The model rows are the model's own figures, built from tables of the same corner's transistor
 runs, and the logic rows come from Icarus and the routed logic. The corners are tt (1.6 V, 27 C),
@@ -84,15 +84,15 @@ slow (ss, 1.4 V, 0 C, high passives) and fast (ff, 1.8 V, 70 C, low passives). R
      - Netlist
    * - Ring rest frequency, lowest of four, code 8
      - ≥ 0.7 MHz
-     - 1.139 MHz
-     - 0.992 MHz
-     - 1.134 MHz
+     - 1.092 MHz
+     - 0.971 MHz
+     - 1.088 MHz
      - extracted pair
    * - Ring gain over its tt value, worst ring
      - 0.75 to 1.25
      - 1
-     - 0.905
-     - 0.972
+     - 0.908
+     - 0.974
      - extracted pair
    * - Rings oscillating, 30 samples at 27 C
      - 4
@@ -103,62 +103,62 @@ slow (ss, 1.4 V, 0 C, high passives) and fast (ff, 1.8 V, 70 C, low passives). R
    * - Rest mismatch of a pair, worst of 30 samples at 27 C
      - ≤ 3%
      - 
-     - 1.90%
+     - 1.70%
      - 
      - extracted pair
    * - Centre frequency, ring-down, octave setting 1
      - 3.76 to 4.24 kHz
-     - 3.950 kHz
-     - 3.947 kHz
-     - 4.034 kHz
+     - 3.902 kHz
+     - 3.940 kHz
+     - 4.012 kHz
      - extracted pair
    * - Q, ring-down, octave setting 1
      - 2 to 4
-     - 3.00
-     - 3.05
-     - 2.94
+     - 3.07
+     - 3.06
+     - 3.12
      - extracted pair
    * - Model centre against the ring-down's
      - ≤ 4%
-     - 1.17%
-     - 2.32%
-     - 1.32%
+     - 2.02%
+     - 2.44%
+     - 1.46%
      - model and extracted pair
    * - Selectivity, 4 kHz over 40 kHz tone, octave setting 1
      - ≥ 20 dB
-     - 30.4 dB
+     - 32.0 dB
      - 
      - 
      - extracted pair
    * - Analog power on vdda, 1.8 V, code 15
      - ≤ 8 uW
-     - 7.44 uW
+     - 4.48 uW
      - 
      - 
      - extracted pair
    * - Bias start-up settling, code 8
      - ≤ 500 us
-     - 39.4 us
-     - 43.1 us
-     - 38.4 us
+     - 27.2 us
+     - 30.0 us
+     - 25.8 us
      - bias schematic
    * - Selectivity, framed energy, octave setting 1
      - ≥ 20 dB
-     - 25.3 dB
+     - 25.5 dB
      - 25.4 dB
-     - 25.3 dB
+     - 25.4 dB
      - model
    * - Selectivity, framed energy, octave setting 8
      - ≥ 20 dB
-     - 25.0 dB
      - 25.4 dB
-     - 25.4 dB
+     - 25.3 dB
+     - 25.5 dB
      - model
    * - Spur margin within 20 kHz, octave setting 8 (stretch)
      - ≥ 40 dB
-     - 41.7 dB
      - 43.1 dB
-     - 42.0 dB
+     - 42.9 dB
+     - 43.1 dB
      - model
    * - Logic bench failures in its checks
      - 0 in ≥ 1,000
@@ -174,13 +174,13 @@ slow (ss, 1.4 V, 0 C, high passives) and fast (ff, 1.8 V, 70 C, low passives). R
      - RTL and gate netlist
    * - Setup and hold slack at ss_n40C_1v40, 5% derate
      - ≥ 0
-     - 23.30 ns and 0.641 ns
+     - 12.32 ns and 0.077 ns
      - 
      - 
      - routed logic
    * - Setup and hold slack at ff_n40C_1v95, 5% derate
      - ≥ 0
-     - 46.23 ns and 0.189 ns
+     - 44.35 ns and 0.172 ns
      - 
      - 
      - routed logic
@@ -192,33 +192,39 @@ slow (ss, 1.4 V, 0 C, high passives) and fast (ff, 1.8 V, 70 C, low passives). R
      - routed logic
    * - Trim code picked (ours)
      - 1 to 14
-     - 3
-     - 9
-     - 3
+     - 4
+     - 10
+     - 4
      - model
    * - Restored clock's slowest edge at rest over the buffer's limit (ours)
      - ≤ 0.7
-     - 0.105
-     - 0.028
-     - 0.071
+     - 0.108
+     - 0.027
+     - 0.073
      - extracted pair
    * - The same at the low overload extreme (ours)
      - ≤ 0.7
-     - 0.122
-     - 0.037
+     - 0.121
+     - 0.041
      - 0.090
      - extracted pair
    * - Starving cascode Vds at the high overload extreme (ours)
      - ≥ 0.1 V
-     - 0.46 V
-     - 0.17 V
-     - 0.74 V
+     - 0.52 V
+     - 0.23 V
+     - 0.81 V
      - extracted pair
+   * - Whole channel idle, 1.8 V, code 15 (ours, pending)
+     - ≤ 6 uW
+     - 9.81 uW
+     - 
+     - 
+     - extracted pair and routed logic's estimate
 
 The ring-down runs at reltol 1e-4 at slow and at ngspice's default 1e-3 at tt and fast. At 1e-3
 the transistor centre reads about 1.6% low at slow and about 0.5% low at tt and fast, against
-runs at 1e-4 of the same circuits. The analog power is the vdda supply alone; the logic's pin
-cells draw another 0.56 uW from vddd. The spur margin is a stretch row and gates nothing.
+runs at 1e-4 of the same circuits. The analog power is the vdda supply alone, and the logic's pin
+cells draw another 0.48 uW from vddd. The spur margin is a stretch row and gates nothing.
 
 Trim
 ~~~~
@@ -226,7 +232,8 @@ Trim
 The model picks each corner's trim code from its own ring-down on tables measured at that corner,
 simulates the blocks again at the picked code and picks once more. The ring-down and tone runs on
 transistors use the same pick. The bias resistor is sized so that the pick keeps a spare code at
-each end at every corner and at the five crossings of ``make crossings`` (codes 2 to 12).
+each end at every corner. The five crossings of ``make crossings`` picked codes 2 to 12 before
+the ring current was halved and have not been run since.
 
 .. list-table::
    :header-rows: 1
@@ -236,28 +243,28 @@ each end at every corner and at the five crossings of ``make crossings`` (codes 
      - slow
      - fast
    * - First pick, from code 8
-     - 4
+     - 5
      - 9
      - 4
    * - Trim code used
-     - 3
-     - 9
-     - 3
+     - 4
+     - 10
+     - 4
    * - Loop DAC unit at that code
-     - 4.39 nA
-     - 5.28 nA
-     - 4.48 nA
+     - 2.29 nA
+     - 2.73 nA
+     - 2.34 nA
    * - Model centre and Q
-     - 3.996 kHz, 2.92
-     - 4.039 kHz, 2.95
-     - 4.088 kHz, 2.94
+     - 3.980 kHz, 2.92
+     - 4.036 kHz, 2.90
+     - 4.071 kHz, 2.95
 
 Frequency response
 ~~~~~~~~~~~~~~~~~~
 
 .. image:: response.png
 
-The model's response at tt and trim code 3, with a full-scale input, at every octave setting. Each
+The model's response at tt and trim code 4, with a full-scale input, at every octave setting. Each
 point is the amplitude of pair A's continuous state fitted over two periods after five time
 constants (``doc/plots.tcl`` on the CI run's folder, which ``make plots`` runs on the last local
 sign-off run). The peak of about 15 counts at every setting
@@ -268,8 +275,11 @@ Ring-down
 
 .. image:: ringdown.png
 
-Pair A's state after a 120 mV input step at tt and trim code 3, on transistors (extracted VCO
+Pair A's state after a 120 mV input step at tt and trim code 4, on transistors (extracted VCO
 pair, other blocks on their schematics) and in the model at the same code, from the same CI run.
+The transistors' first peak is about half as high again as the model's, and their state rings
+about a count above it. The centre and Q fitted to the transistors' phase lie within 2.0% and 5%
+of the model's. We have not found where the difference in amplitude comes from.
 
 Overload
 ~~~~~~~~
@@ -277,27 +287,49 @@ Overload
 The model bench holds 1 V at the input for 20 ms and, in a second run, bursts a tone at ten times
 full scale for 2 ms, each followed by a full-scale tone, at octave setting 8, where the loop is
 slowest. At every corner the states stay at most 26 counts under the held input and reach the
-clamp under the burst, leave it 650 to 710 us after the burst, and the first whole frame after
-the overload reads within 0.17 dB of the settled tone's energy. The model's ring tables reach the
+clamp under the burst, leave it 690 to 1,070 us after the burst, and the first whole frame after
+the overload reads within 0.08 dB of the settled tone's energy. The model's ring tables reach the
 currents that such an overload puts on a summing node (0.10 to 1.90 times the rest current), and
 the model stops on any current outside them. On transistors at tt (``make burst``, octave setting
 1, the same burst in the loop's own time) the largest states reached 32.0 and 39.8 counts against
-the model's 31.5 and 39.6.
+the model's 31.5 and 39.6, in a run made before the ring current was halved.
 
 Layout
 ~~~~~~
 
 .. image:: vco_pair_layout.png
 
-The VCO pair is drawn by ``layout/vco_pair.tcl`` in Magic: 125.2 by 39.6 um (4,959 um²), DRC
-clean and LVS matched in the same CI run (``signoff/vco_pair.toml``).
-Fed from a kit mirror with the current pair B takes, the pair alone rests at 0.999, 0.846 and
-1.027 MHz at tt, slow and fast.
+The VCO pair is drawn by ``layout/vco_pair.tcl`` in Magic, 7,619 um² with the 4/20 starving row,
+DRC clean and LVS matched in the same CI run (``signoff/vco_pair.toml``). Fed from a kit mirror
+with the current pair B takes, the pair alone rests at 0.964, 0.832 and 0.991 MHz at tt, slow
+and fast.
 
 Logic power
 ~~~~~~~~~~~
 
-OpenROAD's power report on the routed channel logic at tt_025C_1v80 gives 11.4 uW, with the
-activity of a co-simulated channel run at tt, 1.8 V, trim code 15 and idle inputs replayed into
-the routed netlist (``flow`` bench). It is an estimate, not a measured supply current, and about
-eight times the plan's 1.5 uW. The routed block holds 1,405 cells in 13,816 um².
+The counters are ripple counters, so only the first stage of each ring's counter runs at the ring
+rate. OpenROAD's power report on the routed channel logic at tt_025C_1v80 gives 5.59 uW (1.72 uW
+in flip-flops, 3.06 uW combinational, 0.81 uW in clock cells), with the activity of a
+co-simulated channel run at tt, 1.8 V, trim code 15 and idle inputs replayed into the routed
+netlist (``flow`` bench). It is an estimate, not a measured supply current. With that run's vdda
+(4.50 uW) and vddd (0.47 uW) and less the estimate's 0.76 uW for the kit cells that the run holds
+in transistors, the whole channel takes 9.81 uW, against 6 uW in the plan (pending).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block on vdda, tt, 1.8 V, code 15, schematic pairs
+     - Current
+   * - four rings
+     - 0.91 uA
+   * - four restorers
+     - 0.44 uA
+   * - three DACs
+     - 0.36 uA
+   * - bias
+     - 0.41 uA
+   * - transconductor
+     - 0.11 uA
+
+The block currents come from ``make power-split`` on commit cab9c1c, whose transconductor had
+4.35 Mohm of degeneration instead of 3.0 Mohm.

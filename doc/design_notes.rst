@@ -1043,23 +1043,35 @@ Clean-clone CI runs after the overload and trim changes
    folders' file times, with the CPU time a simulated microsecond of each bench's longest
    ngspice run:
 
-   ==========================  ===================  ==============================  =========
-   Bench                       Time in CI           Longest run, CPU a simulated us  Time-out
-   ==========================  ===================  ==============================  =========
-   ``ringdown``                13, 26, 14 min            3.1 s (slow, 1e-4); 0.9 s (tt, fast)                          90 min
-   ``tones``                   17.7 min          0.84 s (tones, 764 us, tt)       60 min
-   ``model``                   5.2 to 8.8 min         0.48 s (table run, 130 us)       30 min
-   ``flow``                    5.5 min           1.2 s (activity run, 150 us)     25 min
-   ``startup``                 2.6 to 6.0 min         (a plain deck, 200 us)           25 min
-   ``power``                   2.9 min          1.16 s (150 us, 1.8 V, code 15)  12 min
-   ``vco``                     1.4 to 1.9 min           0.5 to 0.7 s (rest run, 26 us)   15 min
-   ``vco_gain``                0.5 to 1.0 min          0.6 s (48 us)                    8 min
-   ``mismatch``, a sample      11 to 19 s of CPU    0.5 to 0.8 s (23 us)             8 min
-   ``logic``                   1.9 min          (Icarus only)                    8 min
-   ==========================  ===================  ==============================  =========
+   In that run the ring-downs took 13, 26 and 14 minutes at tt, slow and fast, the tone bench
+   17.7, the model 5.2 to 8.8 and the flow 5.5 minutes. After the ripple counters and the halved
+   ring current, ``.ci/run`` of commit 4a511e7 in a fresh clone took 43.8 minutes and ended
+   SIGNOFF OPEN for the channel (only the pending power row missed) and SIGNOFF PASS for the pair.
+   Bench times from its run folders' file times:
 
-   The faults run after the specification's rows, as signoff schedules them, and took
-   several hundred s, the model bench of the crossed damping DAC the longest. The longest chain is the
+   =======================  =======================  =========
+   Bench                    Time in CI               Time-out
+   =======================  =======================  =========
+   ``ringdown``             14.5, 28.9, 13.0 min     90 min
+   ``tones``                18.9 min                 60 min
+   ``model``                8.5, 7.8, 7.1 min        30 min
+   ``flow``                 10.3 min                 60 min
+   ``startup``              3.9, 2.5, 5.1 min        25 min
+   ``power``                3.3 min                  12 min
+   ``vco``                  1.6, 1.9, 2.0 min        15 min
+   ``vco_gain``             0.5, 1.1, 1.3 min        8 min
+   ``mismatch``, a sample   0.2 to 0.3 min           8 min
+   ``logic``                1.8 min                  8 min
+   =======================  =======================  =========
+
+   Times are at tt, slow and fast. The slow ring-down and the tone run sit just over three times
+   under their time-outs (3.1 and 3.2). The flow took twice its earlier time, most of it in
+   detailed routing of the ripple counters' logic. On a machine three times slower the whole run
+   would take about 131 minutes, over the 120 that we allow; the longest chain is the slow model,
+   the slow ring-down at 1e-4 and then the faults, and it has not been shortened yet.
+
+   The faults run after the specification's rows, as signoff schedules them, and took 725 s in
+   the run of commit 4a511e7, the model bench of the crossed damping DAC the longest. The longest chain is the
    slow ring-down (the model's pick, then 412 us of the channel at 1e-4).
 
 Counter logic alone
@@ -1201,7 +1213,7 @@ The table gives the vdda current by block. The schematic columns come from ``mak
 (the ``power`` bench with a meter on every block and on every ring and restorer of the schematic
 pairs), before on commit a2a4c85 and after on commit cab9c1c. The extracted rows come from the
 ``power`` bench and the ``flow`` bench in clean-clone CI runs, before of commit 561bf4f and after
-of commit @CI@.
+of commit 4a511e7.
 
 ========================================  ==========  ==========  ===========
 Block, tt, 1.8 V, code 15                 Before      After       Plan
@@ -1209,13 +1221,13 @@ Block, tt, 1.8 V, code 15                 Before      After       Plan
 four rings (schematic)                    1.79 uA     0.91 uA     1.3 uA
 four restorers (schematic)                0.41 uA     0.44 uA     0.2 uA
 three DACs (schematic)                    0.67 uA     0.36 uA     0.45 uA
-bias (schematic)                          0.70 uA     0.41 uA     0.4 uA with
-transconductor (schematic)                0.22 uA     0.11 uA     the bias
+bias (schematic)                          0.70 uA     0.41 uA     0.4 uA both
+transconductor (schematic)                0.22 uA     0.11 uA
 vdda in all (schematic)                   6.81 uW     4.01 uW
-vdda in all (extracted pair)              7.44 uW     @AN@ uW     4.2 uW
-pin cells on vddd (extracted pair)        0.56 uW     @PIN@ uW     0.3 uW
-logic, routed estimate                    11.4 uW     @LOG@ uW     1.5 uW
-whole channel                             19.4 uW     @CH@ uW     6 uW
+vdda in all (extracted pair)              7.44 uW     4.48 uW     4.2 uW
+pin cells on vddd (extracted pair)        0.56 uW     0.48 uW     0.3 uW
+logic, routed estimate                    11.4 uW     5.59 uW     1.5 uW
+whole channel                             19.4 uW     9.81 uW     6 uW
 ========================================  ==========  ==========  ===========
 
 Before, the whole channel is the sum of the ``power`` bench and the flow's estimate, which
@@ -1225,8 +1237,8 @@ Three attempts were recorded against the row. The ripple counters with the binar
 the DAC lines gave 14.96 uW, and with the Gray counts decoded as before 14.02 uW, both with the
 analog blocks unchanged (``flow`` bench, see "Ripple counters"). Rings, DACs, transconductor and
 bias at half their current then took the analog supply to 4.48 uW in the ``power`` bench (see
-"Analog power at half the ring current"), and the channel to @CH@ uW. The row stays pending
-with that figure. What is left is mostly logic. In the routed estimate @COMB@ uW is
+"Analog power at half the ring current"), and the channel to 9.81 uW. The row stays pending
+with that figure. What is left is mostly logic. In the routed estimate 3.06 uW is
 combinational, most likely the difference and clamp gates, which switch on every count of four
-rings, and the ripple counters' flip-flops take @SEQ@ uW. The restorers, whose current is the
+rings, and the ripple counters' flip-flops take 1.72 uW. The restorers, whose current is the
 charge of their own nodes, stay at twice their budget.

@@ -6,7 +6,7 @@ the plan. A second reading of the plan added the start-up case (S1), and a revie
 added the F rows. Each row below gives the failing case that was worked through, how serious it
 was, what we changed and which bench or run now covers it. Two more rows come from our own runs:
 the lock of a pair's halves (L1) and the crossings of the corners (X1). A review of the signed-off
-channel added F11 and the lesser findings M1 to M5.
+channel added F11 to F16 and the lesser findings M1 to M5.
 
 .. list-table::
    :header-rows: 1
@@ -256,6 +256,20 @@ channel added F11 and the lesser findings M1 to M5.
      - Not built yet. It belongs to the ADC mode (counters cleared through their synchronous
        release, no ``frame_valid`` for the frame that spans a change).
      - nothing yet
+   * - F15
+     - 68 flip-flops clocked at the ring rate took about 3.9 uW from their clock pins alone, against
+       1.5 uW for the whole logic, and the parked DAC units always carried 31·(1 + 1 + 1/3)·I_u.
+     - serious
+     - Ripple counters clock only their first stage at the ring rate, with the Gray count from
+       toggle flip-flops on the binary stages' rising edges and a release that stops clocking once
+       it is done. The ring's gates are 10.8 um² a stage instead of 24, so the ring, the DAC units
+       (and with them the parked units), the transconductor and the bias outputs run at half their
+       current, on starving fingers of 4/20. The whole channel's power at tt, 1.8 V, code 15 has
+       a row of its own, still missed at 9.81 uW against 6 uW and pending, mostly in the logic's
+       combinational estimate. The window samplers belong to the fine-phase readout.
+     - ``flow`` bench (row ``channel_power``, pending), ``power`` bench (vdda by block),
+       ``make power-split``, ``make logic-transistors``; figures in the design notes, "Power by
+       block"
    * - F16
      - The area budget was smaller than the parts that the plan keeps.
      - medium

@@ -70,7 +70,7 @@ close $data
 # ring-down at tt
 set transistor [open [file join $work ringdown_transistor.dat] w]
 set edges [fixture::clock_edges [file join $ringdown_dir ringdown.wave]]
-lassign [channel::states $edges 14e-6 610e-6 1e-6] times xa
+lassign [channel::states $edges 14e-6 [expr {$model::step_at + $model::record - 2e-6}] 1e-6] times xa
 foreach t $times x $xa {
     puts $transistor "[expr {($t - 12e-6) * 1e3}] $x"
 }

@@ -157,62 +157,67 @@ The VCO pair is drawn (`layout/vco_pair.tcl`, picture in `doc/vco_pair_layout.pn
 transistor bench runs on its extracted netlist. The bias, transconductor, DACs and the logic's pin
 cells are schematics with estimated wire loads, and the counter logic runs event-driven in Icarus.
 The corners are those of the specification: tt (1.6 V, 27 C), slow (ss, 1.4 V, 0 C) and fast (ff,
-1.8 V, 70 C). VCO figures are at trim code 8, filter figures at the code the model picks (3, 9
-and 3). The figures come from the clean-clone CI run of commit 561bf4f (`.ci/run`, 41 minutes),
-which ended SIGNOFF PASS for both configurations. CI writes the same table to
+1.8 V, 70 C). VCO figures are at trim code 8, filter figures at the code the model picks (4, 10
+and 4). The figures come from the clean-clone CI run of commit 4a511e7 (`.ci/run`, 44
+minutes), which ended SIGNOFF OPEN for the channel, every row met but the pending whole-channel
+power row, and SIGNOFF PASS for the VCO pair. CI writes the same table to
 `build/signoff/bandpass/spec/table.md`. The datasheet (`doc/datasheet.rst`) holds every row with
 its netlist, the trim, the frequency response and the ring-down. The margin is the distance to
 the nearer limit at the worst corner.
 
 | Row | Limit | tt | slow | fast | Margin |
 |---|---|---|---|---|---|
-| VCO rest frequency, lowest ring, code 8 | ≥ 0.7 MHz | 1.139 MHz | 0.992 MHz | 1.134 MHz | 42% |
-| Rest frequency over tt (plan: 0.83 to 1.33) | | 1 | 0.864 | 0.995 | |
-| VCO gain over its tt value, worst ring | 0.75 to 1.25 | 1 (2.66 kHz/nA) | 0.905 | 0.972 | 0.155 |
+| VCO rest frequency, lowest ring, code 8 | ≥ 0.7 MHz | 1.092 MHz | 0.971 MHz | 1.088 MHz | 39% |
+| Rest frequency over tt (plan: 0.83 to 1.33) | | 1 | 0.882 | 0.996 | |
+| VCO gain over its tt value, worst ring | 0.75 to 1.25 | 1 (5.09 kHz/nA) | 0.908 | 0.974 | 0.158 |
 | Rings oscillating, 30 mismatch samples, 27 C | ≥ 4 | | 4 in every sample | | met |
-| Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 1.90% | | 1.10 points |
-| Centre frequency, ring-down | 3.76 to 4.24 kHz | 3.950 kHz | 3.947 kHz | 4.034 kHz | 4.9% at fast |
-| Q, ring-down | 2 to 4 | 3.00 | 3.05 | 2.94 | 0.94 |
-| Model centre against the ring-down | ≤ 4% | 1.17% | 2.32% | 1.32% | 1.68 points |
-| Selectivity on transistors, 4 kHz over 40 kHz tone | ≥ 20 dB | 30.4 dB | | | 10.4 dB |
-| Analog power on vdda, 1.8 V, code 15 | ≤ 8 uW | 7.44 uW | | | 0.56 uW |
-| Bias start-up settling, code 8 | ≤ 500 us | 39.4 us | 43.1 us | 38.4 us | 457 us |
-| Selectivity in the model, framed energy, octave 1 | ≥ 20 dB | 25.3 dB | 25.4 dB | 25.3 dB | 5.3 dB |
-| Selectivity in the model, framed energy, octave 8 | ≥ 20 dB | 25.0 dB | 25.4 dB | 25.4 dB | 5.0 dB |
-| Spur margin in the model, octave 8 (stretch) | ≥ 40 dB | 41.7 dB | 43.1 dB | 42.0 dB | 1.7 dB |
+| Rest mismatch of a pair, worst of 30 samples | ≤ 3% | | 1.70% | | 1.30 points |
+| Centre frequency, ring-down | 3.76 to 4.24 kHz | 3.902 kHz | 3.940 kHz | 4.012 kHz | 3.8% at tt |
+| Q, ring-down | 2 to 4 | 3.07 | 3.06 | 3.12 | 0.88 |
+| Model centre against the ring-down | ≤ 4% | 2.02% | 2.44% | 1.46% | 1.56 points |
+| Selectivity on transistors, 4 kHz over 40 kHz tone | ≥ 20 dB | 32.0 dB | | | 12.0 dB |
+| Analog power on vdda, 1.8 V, code 15 | ≤ 8 uW | 4.48 uW | | | 3.52 uW |
+| Bias start-up settling, code 8 | ≤ 500 us | 27.2 us | 30.0 us | 25.8 us | 470 us |
+| Selectivity in the model, framed energy, octave 1 | ≥ 20 dB | 25.5 dB | 25.4 dB | 25.4 dB | 5.4 dB |
+| Selectivity in the model, framed energy, octave 8 | ≥ 20 dB | 25.4 dB | 25.3 dB | 25.5 dB | 5.3 dB |
+| Spur margin in the model, octave 8 (stretch) | ≥ 40 dB | 43.1 dB | 42.9 dB | 43.1 dB | 2.9 dB |
 | Logic bench failures and checks | 0, ≥ 1,000 | 0 of 2,252,750 | | | met |
 | Unknown output bits after reset, RTL and gate netlist | 0 | 0 and 0 | | | met |
-| Flow setup and hold slack, ss_n40C_1v40, 5% derate | ≥ 0 | 23.30 ns, 0.641 ns | | | 0.641 ns |
-| Flow setup and hold slack, ff_n40C_1v95, 5% derate | ≥ 0 | 46.23 ns, 0.189 ns | | | 0.189 ns |
+| Flow setup and hold slack, ss_n40C_1v40, 5% derate | ≥ 0 | 12.32 ns, 0.077 ns | | | 0.077 ns |
+| Flow setup and hold slack, ff_n40C_1v95, 5% derate | ≥ 0 | 44.35 ns, 0.172 ns | | | 0.172 ns |
 | Flow routing violations | 0 | 0 | | | met |
 
 Rows of our own hold what the specification leaves open. They gate CI like the rows above.
 
 | Row | Limit | tt | slow | fast | Margin |
 |---|---|---|---|---|---|
-| Trim code that the model picks (`trim_reserve`) | 1 to 14 | 3 | 9 | 3 | 2 codes |
-| Restored clock's slowest edge over the kit buffer's limit, at rest (`restorer_edge`) | ≤ 0.7 | 0.105 (0.16 ns) | 0.028 (0.28 ns) | 0.071 (0.11 ns) | 0.60 |
-| The same at the low overload extreme (`overload_edge`) | ≤ 0.7 | 0.122 (0.18 ns) | 0.037 (0.37 ns) | 0.090 (0.14 ns) | 0.58 |
-| Starving cascode's Vds at the high overload extreme (`overload_cascode`) | ≥ 0.1 V | 0.46 V | 0.17 V | 0.74 V | 0.07 V |
+| Trim code that the model picks (`trim_reserve`) | 1 to 14 | 4 | 10 | 4 | 3 codes |
+| Restored clock's slowest edge over the kit buffer's limit, at rest (`restorer_edge`) | ≤ 0.7 | 0.108 | 0.027 | 0.073 | 0.59 |
+| The same at the low overload extreme (`overload_edge`) | ≤ 0.7 | 0.121 | 0.041 | 0.090 | 0.58 |
+| Starving cascode's Vds at the high overload extreme (`overload_cascode`) | ≥ 0.1 V | 0.52 V | 0.23 V | 0.81 V | 0.13 V |
+| Whole channel idle, 1.8 V, code 15 (`channel_power`, pending) | ≤ 6 uW | 9.81 uW | | | missed by 3.81 uW |
 
 At the overload extremes (every DAC at −31 or +31 with the input at +1 or −1 V) pair A's rings
-carry 0.12 and 1.88 times their rest current at tt, 0.14 and 1.85 at slow and 0.10 and 1.90 at
+carry 0.12 and 1.87 times their rest current at tt, 0.15 and 1.85 at slow and 0.11 and 1.89 at
 fast, and the lowest ring still runs at 0.16 to 0.19 MHz. The model's ring tables span the same
 range. The ring-down at slow runs at reltol 1e-4, because ngspice's default 1e-3 reads the slow
 centre about 1.6% low, and tt and fast stay at 1e-3 (design notes). The transistors' centre
 still lies below the model's at every corner. The pair alone (`signoff/vco_pair.toml`, kind
-analog: DRC, LVS, extraction and one row) rested at 0.999, 0.846 and 1.027 MHz at tt, slow and fast in the same CI run. Its bench feeds it from a fixed kit mirror, not from the bias, so the bias change does not show there.
+analog: DRC, LVS, extraction and one row) rested at 0.964, 0.832 and 0.991 MHz at tt, slow and fast in the same CI run. Its bench feeds it from a fixed kit mirror with the current that pair B takes from the bias.
 
-The analog power above is the vdda supply alone. The logic's pin cells draw another 0.56 uW
-from vddd in the same run, so the transistor cells of the channel draw 7.99 uW together.
-The channel logic goes through the stock OpenROAD flow on sky130hd (`make flow`, the `flow`
-bench) and is routed with no violations. Its power at tt_025C_1v80 is estimated at 11.4 uW by
-OpenROAD's power report, with the activity of a co-simulated channel run at tt, 1.8 V, trim code
+The analog power above is the vdda supply alone. The logic's pin cells draw another 0.48 uW
+from vddd in the same run. The channel logic goes through the stock OpenROAD flow on sky130hd
+(`make flow`, the `flow` bench) and is routed with no violations. Its power at tt_025C_1v80 is
+estimated at 5.59 uW by OpenROAD's power report (1.72 uW in flip-flops, 3.06 uW combinational,
+0.81 uW in clock cells), with the activity of a co-simulated channel run at tt, 1.8 V, trim code
 15 and idle inputs, whose core inputs are replayed into the routed netlist in Icarus. That is an
-estimate, not a measured supply current, and it is about eight times the plan's 1.5 uW. On
-`counter_core` alone, with the same activity and no wire, the same method reads 8.08 uW against
-6.59 uW drawn by the kit's transistors (`make logic-transistors`), 23% high. The design notes
-give the parts of that difference.
+estimate, not a measured supply current. The same bench adds vdda (4.50 uW) and vddd (0.47 uW)
+of that run to the estimate less its own 0.76 uW for the kit cells that the run holds in
+transistors, and gives 9.81 uW for the whole channel, against 6 uW in the plan (row
+`channel_power`, pending). On the former synchronous `counter_core` alone, with the same
+activity and no wire, the estimate read 8.08 uW against 6.59 uW drawn by the kit's transistors
+(`make logic-transistors`). On the ripple counters that check failed, because the transistors'
+codes did not follow the replay's (design notes).
 
 Runs too long for CI are `make pair-lock` (pair A's halves across zero current difference at
 reltol 1e-5), `make crossings` (the corners crossed with supply, temperature and passives),
@@ -222,7 +227,7 @@ reltol 1e-5), `make crossings` (the corners crossed with supply, temperature and
 `long/gates.toml`). Their results are in the design notes. `make plots` redraws the
 datasheet's response and ring-down plots from the last sign-off run with gnuplot.
 
-Open items are listed in `signoff/pending`, which CI prints. It holds none at present.
+Open items are listed in `signoff/pending`, which CI prints. It holds one, the whole channel's power (9.81 uW against 6 uW), missed after three recorded attempts (design notes, "Power by block").
 
 ## Building and testing
 
