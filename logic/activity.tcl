@@ -1,6 +1,8 @@
 # Power of the routed channel logic from the activity of a co-simulated channel run, and the whole
 # channel's power from the same run (sourced by flow.tcl)
 
+source [file join [file dirname [info script]] .. tcl replay.tcl]
+
 namespace eval activity {
     # the power bench's case (1.8 V, trim code 15, inputs idle) and its window
     variable supply 1.8
@@ -32,16 +34,6 @@ proc activity::check_annotation {text} {
     if {$annotated == 0 || [llength $missing] > 0} {
         flow::fail "[llength $missing] pins have no activity from the dump, $annotated have"
     }
-}
-
-# Total power (W) from the Total row of report_power.
-proc activity::total_power {text} {
-    variable number
-    set found [regexp -all -inline -line "^Total\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+100\\.0%\\s*$" $text]
-    if {[llength $found] != 5} {
-        flow::fail "no single Total row in the power report"
-    }
-    return [lindex $found 4]
 }
 
 # Summed total power (W) of the named instances from the rows of report_power -instances, which
@@ -241,7 +233,7 @@ proc activity::estimate {dir results sdc kept expected} {
     set text [flow::read_text $log]
     flow::check_kept $text $expected
     activity::check_annotation $text
-    set logic [expr {[activity::total_power $text] * 1e6}]
+    set logic [expr {[replay::total_power $text] * 1e6}]
     set kept_cells [expr {[activity::instance_power $text $marker $names] * 1e6}]
 
     puts "logic_power_uw = [format %.4g $logic]"

@@ -11,11 +11,11 @@ proc read_case {name} {
 
 # power
 test power-1 {total power from report_power} -body {
-    activity::total_power [read_case flow_power.rpt]
+    replay::total_power [read_case flow_power.rpt]
 } -result 3.637988e-05
 
 test power-2 {a report without its Total row fails} -body {
-    activity::total_power [read_case flow_power_garbled.rpt]
+    replay::total_power [read_case flow_power_garbled.rpt]
 } -returnCodes error -match glob -result {*no single Total row*}
 
 test power-3 {every pin annotated from the dump passes} -body {
