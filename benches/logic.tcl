@@ -89,18 +89,28 @@ proc logic::main {} {
     }
     logic::run [list yosys -q -l $out/synth/synth.log -c $root/logic/synth.tcl] $out/synth_run.log
 
-    # reset test on the RTL and on the gate netlist
+    # reset test on the RTL and on the gate netlist; reset_unknowns counts both of its channels,
+    # late_start_unknowns the one whose rings start after rst_n rises
     set unknowns [dict create]
+    set late [dict create]
     foreach {netlist files} [list rtl $sources gates [list $out/synth/channel_logic.v]] {
         logic::run [list {*}$compile -s channel_reset_tb -o $out/reset_$netlist.vvp {*}$files \
             $root/benches/logic_reset_tb.sv {*}$models] $out/reset_${netlist}_compile.log
         set text [logic::run [list vvp -n $out/reset_$netlist.vvp] \
             $out/reset_$netlist.log]
-        set reset [logic::figures $text {power_up_unknowns reset_looks reset_unknowns}]
-        if {[dict get $reset power_up_unknowns] == 0} {
-            logic::fail "the reset test on the $netlist started with no unknown output, see $out/reset_$netlist.log"
+        set reset [logic::figures $text {
+            power_up_unknowns late_power_up_unknowns reset_looks late_start_unknowns reset_unknowns
+        }]
+        foreach {name channel} {power_up_unknowns "" late_power_up_unknowns "late "} {
+            if {[dict get $reset $name] == 0} {
+                logic::fail "the reset test's ${channel}channel on the $netlist started with no unknown output, see $out/reset_$netlist.log"
+            }
+        }
+        if {[dict get $reset late_start_unknowns] > [dict get $reset reset_unknowns]} {
+            logic::fail "the reset test on the $netlist counts more unknowns in its late channel than in all, see $out/reset_$netlist.log"
         }
         dict set unknowns $netlist [dict get $reset reset_unknowns]
+        dict set late $netlist [dict get $reset late_start_unknowns]
     }
 
     puts "failures = [dict get $bench failures]"
@@ -109,6 +119,8 @@ proc logic::main {} {
     puts "ambiguous_samples = [dict get $bench ambiguous_samples]"
     puts "reset_unknowns_rtl = [dict get $unknowns rtl]"
     puts "reset_unknowns_gates = [dict get $unknowns gates]"
+    puts "late_start_unknowns_rtl = [dict get $late rtl]"
+    puts "late_start_unknowns_gates = [dict get $late gates]"
     puts "reset_unknowns = [expr {[dict get $unknowns rtl] + [dict get $unknowns gates]}]"
 }
 
