@@ -166,7 +166,8 @@ slow (ss, 1.4 V, 0 C, high passives) and fast (ff, 1.8 V, 70 C, low passives). R
      - 
      - 
      - RTL
-   * - Unknown output bits after reset
+   * - Unknown output bits after reset, rings running through it or starting after it (rst_n
+       clears each ring counter's release latch too)
      - 0
      - 0
      - 

@@ -622,13 +622,17 @@ Ripple counters
    at the slow Liberty corner fell from 21.7 to 12.5 ns, on the DAC lines' 50 ns bound from the
    ring's edge, ripple included.
 
-   rst_n clears everything at once. Its release reaches the counter through two flip-flops on
-   the ring's falling edges, clocked through an OR gate with a latch that is open while the clock
-   is high. Once released is set, the latch passes it at the next rising edge and the gate holds
-   the clock high, so those flip-flops stop. The latch changes only while the clock is high, when
-   the OR output is high already, so the gate cannot glitch, even when rst_n falls. Counting
-   starts with the rising edge after release, half a ring period earlier than with the old
-   synchroniser on rising edges. The octave pins pass two flip-flops clocked by the same release
+   rst_n clears everything at once, the release latch included. Its release reaches the counter
+   through two flip-flops on the ring's falling edges, clocked through an OR gate with that latch,
+   which is open while the clock is high. Once released is set, the latch passes it at the next
+   rising edge and the gate holds the clock high, so those flip-flops stop. While rst_n is high
+   the latch changes only while the clock is high, when the OR output is high already, so the gate
+   cannot glitch. A falling rst_n clears the latch at once and may pull the gate low, but it holds
+   every flip-flop behind the gate clear by then. Because the latch is cleared, the gate passes
+   the clock from the start of reset even before the ring's first edge, so the gate netlist leaves
+   reset with every state known when the rings start only after rst_n rises, as at power-on (the
+   reset test's second channel). Counting starts with the rising edge after release, half a ring
+   period earlier than with the old synchroniser on rising edges. The octave pins pass two flip-flops clocked by the same release
    clock and afterwards by the rising edges of t2, through a gate that t2 can reach only once the
    release clock rests high. The octave is therefore valid by the first counting edge, and
    afterwards a new setting takes effect within 16 ring edges. A change of setting moves the
@@ -1178,9 +1182,9 @@ Logic power against transistors
    (commit cab9c1c, 12 minutes of wall time, 717 s of CPU) read 3.98 uW on transistors and
    3.96 uW estimated, but the transistors' DAC codes differed from the replay's at all 649
    samples (pair B at 8 on transistors from the first sample at 3.09 us, 0 in the replay), so the
-   bench failed and that run checks nothing. We have not found the cause. The ripple counter's
-   release latch carries no reset, and a state that the replay's unit-delay models never reach
-   is one candidate.
+   bench failed and that run checks nothing. We have not found the cause. That run's release
+   latch had no reset, and a state that the replay's unit-delay models never reach was one
+   candidate. The target has not been run since rst_n clears the latch.
 
 Input record lost in a run folder with capitals
    The first ``make logic-transistors`` on a corner named ``tt_025C_1v80`` stopped after its

@@ -6,7 +6,7 @@ the plan. A second reading of the plan added the start-up case (S1), and a revie
 added the F rows. Each row below gives the failing case that was worked through, how serious it
 was, what we changed and which bench or run now covers it. Two more rows come from our own runs:
 the lock of a pair's halves (L1) and the crossings of the corners (X1). A review of the signed-off
-channel added F11 to F16 and the lesser findings M1 to M5.
+channel added F11 to F16 and the lesser findings M1 to M5, and a later run of our own M6.
 
 .. list-table::
    :header-rows: 1
@@ -276,3 +276,9 @@ channel added F11 to F16 and the lesser findings M1 to M5.
      - Not built yet. Only the VCO pair is drawn, and the area table belongs to the work that draws
        the bias, the transconductor and the DACs.
      - nothing yet
+   * - M6
+     - With the ring clocks low until rst_n rose, the gate netlist's release latch stayed unknown,
+       and so did every count.
+     - minor
+     - rst_n clears the release latch too.
+     - ``logic`` bench (reset test's second channel)

@@ -15,12 +15,16 @@ module ring_counter (
   // The two flip-flops take falling edges of the ring's clock through an OR gate, which holds
   // their clock high once released is set, so they stop when the counter runs. released changes
   // just after a falling edge, and a latch that is open only while the clock is high passes it to
-  // the gate at the next rising edge, so the gate's output never glitches, even when rst_n falls.
-  // Counting starts with that rising edge.
+  // the gate at the next rising edge, so the gate's output never glitches while rst_n is high.
+  // Counting starts with that rising edge. rst_n clears the latch too, so the gate passes the
+  // clock from the start of reset, even if the ring has not yet had an edge. A falling rst_n may
+  // let the cleared latch pull the gate low, but the same rst_n holds every flip-flop behind the
+  // gate clear by then.
   logic reset_meta, released, release_hold, release_clock;
 
   always_latch
-    if (clock) release_hold <= released;
+    if (!rst_n)     release_hold <= 1'b0;
+    else if (clock) release_hold <= released;
 
   assign release_clock = clock | release_hold;
 

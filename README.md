@@ -182,7 +182,7 @@ the nearer limit at the worst corner.
 | Selectivity in the model, framed energy, octave 8 | ≥ 20 dB | 25.4 dB | 25.3 dB | 25.5 dB | 5.3 dB |
 | Spur margin in the model, octave 8 (stretch) | ≥ 40 dB | 43.1 dB | 42.9 dB | 43.1 dB | 2.9 dB |
 | Logic bench failures and checks | 0, ≥ 1,000 | 0 of 2,252,750 | | | met |
-| Unknown output bits after reset, RTL and gate netlist | 0 | 0 and 0 | | | met |
+| Unknown output bits after reset, rings running through it or starting after it, RTL and gate netlist | 0 | 0 and 0 | | | met |
 | Flow setup and hold slack, ss_n40C_1v40, 5% derate | ≥ 0 | 12.32 ns, 0.077 ns | | | 0.077 ns |
 | Flow setup and hold slack, ff_n40C_1v95, 5% derate | ≥ 0 | 44.35 ns, 0.172 ns | | | 0.172 ns |
 | Flow routing violations | 0 | 0 | | | met |
@@ -260,5 +260,8 @@ latency, spectra, and the model's tables, runs and trim pick. The start-up bench
 `channel_logic` with `logic_tb.sv` and four rings of the model (`model/ring.sv`, on the table
 `tests/cases/ring_linear.txt`) and checks every code, frame_valid and energy word against
 reference counts kept in the testbench. It then runs the reset test (`logic_reset_tb.sv`) on the
-RTL and on a gate netlist that it synthesises into its run folder. The design review and the
+RTL and on a gate netlist that it synthesises into its run folder. The reset test holds two
+channels: one whose ring clocks run from power-up through the whole reset, and one whose ring
+clocks stay low until 20 us after rst_n rises, as at power-on. rst_n clears each ring counter's
+release latch as well, so the second channel leaves reset with every state known. The design review and the
 design notes are in `doc/`.
