@@ -41,7 +41,10 @@ Temperature                    0 to 70 C
 Input common mode              0.6 V
 Full-scale input               100 mV peak, differential
 Frame clock                    32.768 kHz
-Trim code                      the code the model picks for the corner (see below)
+Trim code                      picked for the process, supply and temperature in use
+                               (see below). A code picked at one supply and
+                               temperature and held over their ranges does not keep
+                               the centre within 6% of 4 kHz.
 =============================  =====================================================
 
 Operation
@@ -233,8 +236,8 @@ Trim
 The model picks each corner's trim code from its own ring-down on tables measured at that corner,
 simulates the blocks again at the picked code and picks once more. The ring-down and tone runs on
 transistors use the same pick. The bias resistor is sized so that the pick keeps a spare code at
-each end at every corner. The five crossings of ``make crossings`` picked codes 2 to 12 before
-the ring current was halved and have not been run since.
+each end at tt, slow and fast, the corners where the pick was run. The five crossings of ``make
+crossings`` picked codes 2 to 12 before the ring current was halved and have not been run since.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ the plan. A second reading of the plan added the start-up case (S1), and a revie
 added the F rows. Each row below gives the failing case that was worked through, how serious it
 was, what we changed and which bench or run now covers it. Two more rows come from our own runs:
 the lock of a pair's halves (L1) and the crossings of the corners (X1). A review of the signed-off
-channel added F11 to F16 and the lesser findings M1 to M5, and a later run of our own M6.
+channel added F11 to F16 and the lesser findings M1 to M5, and later runs of our own M6 and M7.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,9 @@ channel added F11 to F16 and the lesser findings M1 to M5, and a later run of ou
      - minor
      - rst_n clears the release latch too.
      - ``logic`` bench (reset test's second channel)
+   * - M7
+     - Documents tied the trim code to the process, yet a code held over supply and temperature
+       moves the centre out of range.
+     - minor
+     - The datasheet and README: the code is picked for process, supply and temperature.
+     - datasheet, README

@@ -158,9 +158,11 @@ transistor bench runs on its extracted netlist. The bias, transconductor, DACs a
 cells are schematics with estimated wire loads, and the counter logic runs event-driven in Icarus.
 The corners are those of the specification: tt (1.6 V, 27 C), slow (ss, 1.4 V, 0 C) and fast (ff,
 1.8 V, 70 C). VCO figures are at trim code 8, filter figures at the code the model picks (4, 10
-and 4). The figures come from the clean-clone CI run of commit 4a511e7 (`.ci/run`, 44
-minutes), which ended SIGNOFF OPEN for the channel, every row met but the pending whole-channel
-power row, and SIGNOFF PASS for the VCO pair. CI writes the same table to
+and 4). The code is picked for the process, supply and temperature in use. A code picked at one
+supply and temperature and held over their ranges does not keep the centre within 6% of 4 kHz.
+The figures come from the clean-clone CI run of commit 4a511e7 (`.ci/run`, 44 minutes), which
+ended SIGNOFF OPEN for the channel, every row met but the pending whole-channel power row, and
+SIGNOFF PASS for the VCO pair. CI writes the same table to
 `build/signoff/bandpass/spec/table.md`. The datasheet (`doc/datasheet.rst`) holds every row with
 its netlist, the trim, the frequency response and the ring-down. The margin is the distance to
 the nearer limit at the worst corner.
