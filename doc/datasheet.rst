@@ -67,7 +67,7 @@ energy.
 Characterisation
 ----------------
 
-The figures below come from the clean-clone CI run of commit 4a511e7 (``.ci/run``), which ended
+The figures below come from the clean-clone CI run of commit 33bbbdc (``.ci/run``), which ended
 SIGNOFF OPEN with every row met but the pending whole-channel power, with the VCO pair extracted from its layout and the bias, transconductor, DACs and
 the logic's pin cells on their schematics, while the rest of the logic ran event-driven in Icarus.
 The model rows are the model's own figures, built from tables of the same corner's transistor
@@ -178,13 +178,13 @@ slow (ss, 1.4 V, 0 C, high passives) and fast (ff, 1.8 V, 70 C, low passives). R
      - RTL and gate netlist
    * - Setup and hold slack at ss_n40C_1v40, 5% derate
      - ≥ 0
-     - 12.32 ns and 0.077 ns
+     - 11.82 ns and 0.180 ns
      - 
      - 
      - routed logic
    * - Setup and hold slack at ff_n40C_1v95, 5% derate
      - ≥ 0
-     - 44.35 ns and 0.172 ns
+     - 44.24 ns and 0.171 ns
      - 
      - 
      - routed logic
@@ -220,7 +220,7 @@ slow (ss, 1.4 V, 0 C, high passives) and fast (ff, 1.8 V, 70 C, low passives). R
      - extracted pair
    * - Whole channel idle, 1.8 V, code 15 (ours, pending)
      - ≤ 6 uW
-     - 9.81 uW
+     - 9.73 uW
      - 
      - 
      - extracted pair and routed logic's estimate
@@ -312,12 +312,12 @@ Logic power
 ~~~~~~~~~~~
 
 The counters are ripple counters, so only the first stage of each ring's counter runs at the ring
-rate. OpenROAD's power report on the routed channel logic at tt_025C_1v80 gives 5.59 uW (1.72 uW
-in flip-flops, 3.06 uW combinational, 0.81 uW in clock cells), with the activity of a
+rate. OpenROAD's power report on the routed channel logic at tt_025C_1v80 gives 5.55 uW (1.73 uW
+in flip-flops, 3.00 uW combinational, 0.82 uW in clock cells), with the activity of a
 co-simulated channel run at tt, 1.8 V, trim code 15 and idle inputs replayed into the routed
 netlist (``flow`` bench). It is an estimate, not a measured supply current. With that run's vdda
-(4.50 uW) and vddd (0.47 uW) and less the estimate's 0.76 uW for the kit cells that the run holds
-in transistors, the whole channel takes 9.81 uW, against 6 uW in the plan (pending).
+(4.50 uW) and vddd (0.47 uW) and less the estimate's 0.78 uW for the kit cells that the run holds
+in transistors, the whole channel takes 9.73 uW, against 6 uW in the plan (pending).
 
 .. list-table::
    :header-rows: 1

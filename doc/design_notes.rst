@@ -1048,35 +1048,36 @@ Clean-clone CI runs after the overload and trim changes
    ngspice run:
 
    In that run the ring-downs took 13, 26 and 14 minutes at tt, slow and fast, the tone bench
-   17.7, the model 5.2 to 8.8 and the flow 5.5 minutes. After the ripple counters and the halved
-   ring current, ``.ci/run`` of commit 4a511e7 in a fresh clone took 43.8 minutes and ended
-   SIGNOFF OPEN for the channel (only the pending power row missed) and SIGNOFF PASS for the pair.
-   Bench times from its run folders' file times:
+   17.7, the model 5.2 to 8.8 and the flow 5.5 minutes. After the ripple counters, the halved
+   ring current and the release latch cleared by rst_n, ``.ci/run`` of commit 33bbbdc in a fresh
+   clone (empty HOME, CI=true) took 47.5 minutes (2,848 s from ``make logic``) and ended SIGNOFF
+   OPEN for the channel (only the pending power row missed) and SIGNOFF PASS for the pair. Bench
+   times from its run folders' file times:
 
    =======================  =======================  =========
    Bench                    Time in CI               Time-out
    =======================  =======================  =========
-   ``ringdown``             14.5, 28.9, 13.0 min     90 min
-   ``tones``                18.9 min                 60 min
-   ``model``                8.5, 7.8, 7.1 min        30 min
-   ``flow``                 10.3 min                 60 min
-   ``startup``              3.9, 2.5, 5.1 min        25 min
+   ``ringdown``             13.8, 32.1, 12.3 min     100 min
+   ``tones``                20.5 min                 65 min
+   ``model``                8.1, 6.8, 6.3 min        30 min
+   ``flow``                 7.6 min                  60 min
+   ``startup``              4.3, 2.7, 5.8 min        25 min
    ``power``                3.3 min                  12 min
-   ``vco``                  1.6, 1.9, 2.0 min        15 min
-   ``vco_gain``             0.5, 1.1, 1.3 min        8 min
-   ``mismatch``, a sample   0.2 to 0.3 min           8 min
-   ``logic``                1.8 min                  8 min
+   ``vco``                  2.2, 2.1, 2.5 min        15 min
+   ``vco_gain``             0.6, 1.1, 1.3 min        8 min
+   ``mismatch``, a sample   0.2 to 0.4 min           8 min
+   ``logic``                1.6 min                  8 min
    =======================  =======================  =========
 
-   Times are at tt, slow and fast. The slow ring-down and the tone run sit just over three times
-   under their time-outs (3.1 and 3.2). The flow took twice its earlier time, most of it in
-   detailed routing of the ripple counters' logic. On a machine three times slower the whole run
-   would take about 131 minutes, over the 120 that we allow; the longest chain is the slow model,
-   the slow ring-down at 1e-4 and then the faults, and it has not been shortened yet.
+   Times are at tt, slow and fast. The slow ring-down and the tone run took 32.1 and 20.5
+   minutes, against 28.9 and 18.9 in the run of commit 4a511e7 with the same benches. Three times
+   those is more than the 90 and 60 minutes they had, so their time-outs are now 100 and 65.
+   On a machine three times slower the whole run would take about 142 minutes, over the 120 that
+   we allow; the longest chain is the slow model, the slow ring-down at 1e-4 and then the faults,
+   and it has not been shortened yet.
 
-   The faults run after the specification's rows, as signoff schedules them, and took 725 s in
-   the run of commit 4a511e7, the model bench of the crossed damping DAC the longest. The longest chain is the
-   slow ring-down (the model's pick, then 412 us of the channel at 1e-4).
+   The faults run after the specification's rows, as signoff schedules them, and took 730 s in
+   the run of commit 33bbbdc, the model bench of the crossed damping DAC the longest.
 
 Counter logic alone
    The flip-flop gate netlist alone, driven by four clocks near 1 MHz, cost 2.6 to 3.3 s of CPU a
@@ -1241,8 +1242,9 @@ Three attempts were recorded against the row. The ripple counters with the binar
 the DAC lines gave 14.96 uW, and with the Gray counts decoded as before 14.02 uW, both with the
 analog blocks unchanged (``flow`` bench, see "Ripple counters"). Rings, DACs, transconductor and
 bias at half their current then took the analog supply to 4.48 uW in the ``power`` bench (see
-"Analog power at half the ring current"), and the channel to 9.81 uW. The row stays pending
-with that figure. What is left is mostly logic. In the routed estimate 3.06 uW is
-combinational, most likely the difference and clamp gates, which switch on every count of four
-rings, and the ripple counters' flip-flops take 1.72 uW. The restorers, whose current is the
+"Analog power at half the ring current"), and the channel to 9.81 uW. With rst_n clearing the
+ring counters' release latches, the clean-clone CI run of commit 33bbbdc gave 9.73 uW, and the
+row stays pending with that figure. What is left is mostly logic. In that run's routed estimate
+3.00 uW is combinational, most likely the difference and clamp gates, which switch on every count
+of four rings, and the ripple counters' flip-flops take 1.73 uW. The restorers, whose current is the
 charge of their own nodes, stay at twice their budget.

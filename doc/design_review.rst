@@ -265,7 +265,7 @@ channel added F11 to F16 and the lesser findings M1 to M5, and later runs of our
        it is done. The ring's gates are 10.8 um² a stage instead of 24, so the ring, the DAC units
        (and with them the parked units), the transconductor and the bias outputs run at half their
        current, on starving fingers of 4/20. The whole channel's power at tt, 1.8 V, code 15 has
-       a row of its own, still missed at 9.81 uW against 6 uW and pending, mostly in the logic's
+       a row of its own, still missed at 9.73 uW against 6 uW and pending, mostly in the logic's
        combinational estimate. The window samplers belong to the fine-phase readout.
      - ``flow`` bench (row ``channel_power``, pending), ``power`` bench (vdda by block),
        ``make power-split``, ``make logic-transistors``; figures in the design notes, "Power by

@@ -160,7 +160,7 @@ The corners are those of the specification: tt (1.6 V, 27 C), slow (ss, 1.4 V, 0
 1.8 V, 70 C). VCO figures are at trim code 8, filter figures at the code the model picks (4, 10
 and 4). The code is picked for the process, supply and temperature in use. A code picked at one
 supply and temperature and held over their ranges does not keep the centre within 6% of 4 kHz.
-The figures come from the clean-clone CI run of commit 4a511e7 (`.ci/run`, 44 minutes), which
+The figures come from the clean-clone CI run of commit 33bbbdc (`.ci/run`, 47 minutes), which
 ended SIGNOFF OPEN for the channel, every row met but the pending whole-channel power row, and
 SIGNOFF PASS for the VCO pair. CI writes the same table to
 `build/signoff/bandpass/spec/table.md`. The datasheet (`doc/datasheet.rst`) holds every row with
@@ -185,8 +185,8 @@ the nearer limit at the worst corner.
 | Spur margin in the model, octave 8 (stretch) | ≥ 40 dB | 43.1 dB | 42.9 dB | 43.1 dB | 2.9 dB |
 | Logic bench failures and checks | 0, ≥ 1,000 | 0 of 2,252,750 | | | met |
 | Unknown output bits after reset, rings running through it or starting after it, RTL and gate netlist | 0 | 0 and 0 | | | met |
-| Flow setup and hold slack, ss_n40C_1v40, 5% derate | ≥ 0 | 12.32 ns, 0.077 ns | | | 0.077 ns |
-| Flow setup and hold slack, ff_n40C_1v95, 5% derate | ≥ 0 | 44.35 ns, 0.172 ns | | | 0.172 ns |
+| Flow setup and hold slack, ss_n40C_1v40, 5% derate | ≥ 0 | 11.82 ns, 0.180 ns | | | 0.180 ns |
+| Flow setup and hold slack, ff_n40C_1v95, 5% derate | ≥ 0 | 44.24 ns, 0.171 ns | | | 0.171 ns |
 | Flow routing violations | 0 | 0 | | | met |
 
 Rows of our own hold what the specification leaves open. They gate CI like the rows above.
@@ -197,7 +197,7 @@ Rows of our own hold what the specification leaves open. They gate CI like the r
 | Restored clock's slowest edge over the kit buffer's limit, at rest (`restorer_edge`) | ≤ 0.7 | 0.108 | 0.027 | 0.073 | 0.59 |
 | The same at the low overload extreme (`overload_edge`) | ≤ 0.7 | 0.121 | 0.041 | 0.090 | 0.58 |
 | Starving cascode's Vds at the high overload extreme (`overload_cascode`) | ≥ 0.1 V | 0.52 V | 0.23 V | 0.81 V | 0.13 V |
-| Whole channel idle, 1.8 V, code 15 (`channel_power`, pending) | ≤ 6 uW | 9.81 uW | | | missed by 3.81 uW |
+| Whole channel idle, 1.8 V, code 15 (`channel_power`, pending) | ≤ 6 uW | 9.73 uW | | | missed by 3.73 uW |
 
 At the overload extremes (every DAC at −31 or +31 with the input at +1 or −1 V) pair A's rings
 carry 0.12 and 1.87 times their rest current at tt, 0.15 and 1.85 at slow and 0.11 and 1.89 at
@@ -210,12 +210,12 @@ analog: DRC, LVS, extraction and one row) rested at 0.964, 0.832 and 0.991 MHz a
 The analog power above is the vdda supply alone. The logic's pin cells draw another 0.48 uW
 from vddd in the same run. The channel logic goes through the stock OpenROAD flow on sky130hd
 (`make flow`, the `flow` bench) and is routed with no violations. Its power at tt_025C_1v80 is
-estimated at 5.59 uW by OpenROAD's power report (1.72 uW in flip-flops, 3.06 uW combinational,
-0.81 uW in clock cells), with the activity of a co-simulated channel run at tt, 1.8 V, trim code
+estimated at 5.55 uW by OpenROAD's power report (1.73 uW in flip-flops, 3.00 uW combinational,
+0.82 uW in clock cells), with the activity of a co-simulated channel run at tt, 1.8 V, trim code
 15 and idle inputs, whose core inputs are replayed into the routed netlist in Icarus. That is an
 estimate, not a measured supply current. The same bench adds vdda (4.50 uW) and vddd (0.47 uW)
-of that run to the estimate less its own 0.76 uW for the kit cells that the run holds in
-transistors, and gives 9.81 uW for the whole channel, against 6 uW in the plan (row
+of that run to the estimate less its own 0.78 uW for the kit cells that the run holds in
+transistors, and gives 9.73 uW for the whole channel, against 6 uW in the plan (row
 `channel_power`, pending). On the former synchronous `counter_core` alone, with the same
 activity and no wire, the estimate read 8.08 uW against 6.59 uW drawn by the kit's transistors
 (`make logic-transistors`). On the ripple counters that check failed, because the transistors'
@@ -229,7 +229,7 @@ reltol 1e-5), `make crossings` (the corners crossed with supply, temperature and
 `long/gates.toml`). Their results are in the design notes. `make plots` redraws the
 datasheet's response and ring-down plots from the last sign-off run with gnuplot.
 
-Open items are listed in `signoff/pending`, which CI prints. It holds one, the whole channel's power (9.81 uW against 6 uW), missed after three recorded attempts (design notes, "Power by block").
+Open items are listed in `signoff/pending`, which CI prints. It holds one, the whole channel's power (9.73 uW against 6 uW), missed after three recorded attempts (design notes, "Power by block").
 
 ## Building and testing
 
