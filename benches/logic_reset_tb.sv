@@ -23,7 +23,7 @@ module channel_reset_tb;
   // clocks
   // Four unequal ring periods near 1 MHz, high over 0.4 of each, and the 32.768 kHz frame clock.
   // The late channel's rings have the same periods and start 20 us after rst_n rises, in another
-  // order.
+  // order (started with the release, below).
   localparam realtime ClockPeriod = 1e9 / 32768.0;
   localparam realtime PowerUp = 20_000.0, ResetHeld = 60_000.0, LateStart = 20_000.0;
 
@@ -47,10 +47,6 @@ module channel_reset_tb;
       ring(1, 1.0, 1131.0);
       ring(2, 7.0, 967.0);
       ring(3, 2.0, 1071.0);
-      ring(4, PowerUp + ResetHeld + LateStart + 5.0, 1003.0);
-      ring(5, PowerUp + ResetHeld + LateStart + 1.0, 1131.0);
-      ring(6, PowerUp + ResetHeld + LateStart + 2.0, 967.0);
-      ring(7, PowerUp + ResetHeld + LateStart + 9.0, 1071.0);
     join_none
   end
 
@@ -58,6 +54,11 @@ module channel_reset_tb;
   assign clk_an = clocks[1];
   assign clk_bp = clocks[2];
   assign clk_bn = clocks[3];
+
+  logic [32:0] outputs, late_outputs;
+
+  assign outputs = {a, b, energy, frame_valid};
+  assign late_outputs = {late_a, late_b, late_energy, late_frame_valid};
 
   channel_logic late (
     .rst_n, .oct, .clk, .clk_ap(clocks[4]), .clk_an(clocks[5]), .clk_bp(clocks[6]),
@@ -76,8 +77,8 @@ module channel_reset_tb;
 
   task automatic look(string when);
     int found, late_found;
-    found = unknown_bits({a, b, energy, frame_valid});
-    late_found = unknown_bits({late_a, late_b, late_energy, late_frame_valid});
+    found = unknown_bits(outputs);
+    late_found = unknown_bits(late_outputs);
     if (found > 0 && unknowns < 200)
       $display("UNKNOWN %0d output bits %s at %t: a=%b b=%b energy=%b frame_valid=%b",
                found, when, $realtime, a, b, energy, frame_valid);
@@ -114,8 +115,8 @@ module channel_reset_tb;
     // power-up with rst_n unknown, the first channel's clocks running and the late one's low
     rst_n = 1'bx;
     #(PowerUp);
-    power_up_unknowns = unknown_bits({a, b, energy, frame_valid});
-    late_power_up_unknowns = unknown_bits({late_a, late_b, late_energy, late_frame_valid});
+    power_up_unknowns = unknown_bits(outputs);
+    late_power_up_unknowns = unknown_bits(late_outputs);
 
     rst_n = 1'b0;
     look_after("after rst_n is asserted", ResetHeld);
@@ -123,6 +124,12 @@ module channel_reset_tb;
     // two whole frames and the energy words that end them; the late channel's rings start on
     // the way
     rst_n = 1'b1;
+    fork
+      ring(4, LateStart + 5.0, 1003.0);
+      ring(5, LateStart + 1.0, 1131.0);
+      ring(6, LateStart + 2.0, 967.0);
+      ring(7, LateStart + 9.0, 1071.0);
+    join_none
     look_after("after rst_n is released", 2.2 * 512 * ClockPeriod);
 
     $display("power_up_unknowns = %0d", power_up_unknowns);
