@@ -625,21 +625,22 @@ Ripple counters
    rst_n clears everything at once, the release latch included. Its release reaches the counter
    through two flip-flops on the ring's falling edges, clocked through an OR gate with that latch,
    which is open while the clock is high. Once released is set, the latch passes it at the next
-   rising edge and the gate holds the clock high, so those flip-flops stop. While rst_n is high
-   the latch changes only while the clock is high, when the OR output is high already, so the gate
+   rising edge and the gate holds the clock high, so those flip-flops stop. While rst_n is high the
+   latch changes only while the clock is high, when the OR output is high already, so the gate
    cannot glitch. A falling rst_n clears the latch at once and may pull the gate low, but it holds
-   every flip-flop behind the gate clear by then. Because the latch is cleared, the gate passes
-   the clock from the start of reset even before the ring's first edge, so the gate netlist leaves
+   every flip-flop behind the gate clear by then. Because the latch is cleared, the gate passes the
+   clock from the start of reset even before the ring's first edge, so the gate netlist leaves
    reset with every state known when the rings start only after rst_n rises, as at power-on (the
    reset test's second channel). Counting starts with the rising edge after release, half a ring
-   period earlier than with the old synchroniser on rising edges. The octave pins pass two flip-flops clocked by the same release
-   clock and afterwards by the rising edges of t2, through a gate that t2 can reach only once the
-   release clock rests high. The octave is therefore valid by the first counting edge, and
-   afterwards a new setting takes effect within 16 ring edges. A change of setting moves the
-   count to the new bits at once, so the state jumps to about its old value scaled by the ratio of
-   the divisions, and several Gray bits move together. The pins are static in use. The reference
-   counters of the logic bench and of the counter testbench follow the jump, and the counter
-   testbench leaves out its one-bit Gray step check where the setting changed.
+   period earlier than with the old synchroniser on rising edges. The octave pins pass two
+   flip-flops clocked by the same release clock and afterwards by the rising edges of t2, through a
+   gate that t2 can reach only once the release clock rests high. The octave is therefore valid by
+   the first counting edge, and afterwards a new setting takes effect within 16 ring edges. A
+   change of setting moves the count to the new bits at once, so the state jumps to about its old
+   value scaled by the ratio of the divisions, and several Gray bits move together. The pins are
+   static in use. The reference counters of the logic bench and of the counter testbench follow the
+   jump, and the counter testbench leaves out its one-bit Gray step check where the setting
+   changed.
 
    Per ring the counter holds 11 binary stages, 10 Gray stages, two release and four octave
    flip-flops and one latch. Only t0, the latch and the two gates take the ring's clock, against
